@@ -1,0 +1,32 @@
+PYTHON ?= python3
+VENV = .venv
+RUN = $(VENV)/bin/python
+UPWAVE = $(RUN) -m upwave.cli
+
+.PHONY: library test bench extract signoff pending clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --quiet --no-cache-dir -e .
+	touch $@
+
+library: $(VENV)/installed
+	$(UPWAVE) library
+
+extract: $(VENV)/installed
+	$(UPWAVE) extract
+
+test: $(VENV)/installed
+	$(RUN) -m pytest -q tests
+
+bench: $(VENV)/installed
+	$(UPWAVE) bench
+
+signoff:
+	signoff run signoff/sky130_ring.toml
+
+pending: $(VENV)/installed
+	$(UPWAVE) pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import UpwaveError
+
+POWER_ROLES = {"primary_power", "backup_power", "nwell"}
+
+
+@dataclass
+class Cell:
+    name: str
+    netlist: Path
+    ports: list
+    inputs: list
+    outputs: list
+    supplies: list
+
+    @property
+    def short(self):
+        return self.name.split("__", 1)[-1]
+
+
+def netlist_ports(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise UpwaveError(f"{name}: no extracted netlist {path} (run upwave extract first)")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", path.read_text(), re.M | re.I)
+    if not match:
+        raise UpwaveError(f"{name}: {path} has no .subckt {name}")
+    return match.group(1).split()
+
+
+def verilog_directions(kit, name):
+    """Pin directions from the kit's Verilog model."""
+    text = kit.verilog.read_text(errors="replace")
+    start = re.search(rf"^module\s+{re.escape(name)}\s*\(", text, re.M)
+    if not start:
+        raise UpwaveError(f"{name} is not in the kit's Verilog {kit.verilog}")
+    body = text[start.end():text.index("endmodule", start.end())]
+    directions = {}
+    for direction, names in re.findall(r"^\s*(input|output|inout)\s+([^;]+);", body, re.M):
+        for pin in names.replace(",", " ").split():
+            directions[pin] = direction
+    return directions
+
+
+def load(kit, name, folder="build/extracted"):
+    netlist = Path(folder) / f"{name}.spice"
+    ports = netlist_ports(netlist, name)
+    directions = verilog_directions(kit, name)
+    supplies = [port for port in ports if port in kit.supplies]
+    unknown = [port for port in ports if port not in kit.supplies and port not in directions]
+    if unknown:
+        raise UpwaveError(f"{name}: port {', '.join(unknown)} is neither a signal of the Verilog model nor a supply of kit {kit.name}")
+    for port in ports:
+        if port in directions and directions[port] != "output" and port not in kit.supplies and port.upper() in ("VPWR", "VGND", "KAPWR", "VPB", "VNB"):
+            raise UpwaveError(f"{name}: supply port {port} has no role in kit {kit.name}")
+    inputs = [port for port in ports if directions.get(port) == "input" and port not in kit.supplies]
+    outputs = [port for port in ports if directions.get(port) == "output"]
+    return Cell(name, netlist, ports, inputs, outputs, supplies)
+
+
+def supply_volts(kit, port, vdd):
+    return vdd if kit.role(port) in POWER_ROLES else 0.0

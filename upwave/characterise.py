@@ -1,0 +1,336 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import UpwaveError, capacitance, cells, drive, header, logic, tables
+from .bench import UNSHAPED, Bench, opposite
+from .capacitance import resistor_measures, resistor_result
+from .edges import EDGES, Calibration, edge_pass, shares
+from .tables import Grid, geometric, midpoints, point_measures, point_result
+
+DRIVER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_16"
+FIRST_SLEW = 5e-12
+SLEW_POINTS = 7
+FIRST_LOAD = 0.5e-15
+LOAD_POINTS = 7
+PROBE_LOADS = geometric(0.5e-15, 5e-12, 15)
+TYPICAL_SLEW = 50e-12
+BOUNDARY = 0.97
+DRIVE_LOADS = 6
+RING_BAND = (10e-12, 100e-12)
+
+
+def output_edge(edge, sense):
+    return edge if sense == "positive_unate" else opposite(edge)
+
+
+class Characterisation:
+    """One cell at one corner."""
+
+    def __init__(self, runner, kit, corner, cell_name, extracted="build/extracted", log=print):
+        self.runner = runner
+        self.kit = kit
+        self.corner = corner
+        self.log = log
+        self.cell = cells.load(kit, cell_name, extracted)
+        self.driver = cells.load(kit, DRIVER, extracted)
+        self.bench = Bench(kit, corner, self.cell, self.driver)
+        self.header = header.read(corner)
+        for name in header.THRESHOLDS:
+            expected = 0.5 if "input" in name or "output" in name else 0.2 if "lower" in name else 0.8
+            if abs(header.threshold(self.header, name) - expected) > 1e-9:
+                raise UpwaveError(f"{corner.liberty.name}: {name} is not {expected * 100:.0f}%, "
+                                  "which is the only threshold set these decks measure")
+        self.max_transition = float(self.header["attributes"]["default_max_transition"]) * header.seconds(self.header)
+        self.where = f"{self.cell.short} at {corner.name}"
+
+    def say(self, text):
+        self.log(f"{self.where}: {text}")
+
+    def run(self):
+        record = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.corner.vdd,
+                  "temp": self.corner.temp, "netlist": str(self.cell.netlist), "ports": self.cell.ports, "inputs": self.cell.inputs,
+                  "outputs": self.cell.outputs, "supplies": {port: self.kit.role(port) for port in self.cell.supplies},
+                  "max_transition": self.max_transition, "pins": {}, "arcs": []}
+        self.say("truth table")
+        spice = logic.spice_truth(self.runner, self.kit, self.corner, self.cell)
+        verilog = logic.verilog_truth(self.kit, self.cell)
+        logic.compare(self.cell, spice, verilog)
+        record["truth"] = spice
+        record["function"] = {output: logic.function_string(self.cell.inputs, spice[output]) for output in self.cell.outputs}
+        if len(self.cell.outputs) != 1:
+            raise UpwaveError(f"{self.where}: cells with {len(self.cell.outputs)} outputs are not handled")
+        output = self.cell.outputs[0]
+        arcs = logic.arcs(self.cell.inputs, spice[output])
+        for pin, sense, sides in arcs:
+            if len(sides) != 1 or sides[0]:
+                raise UpwaveError(f"{self.where}: pin {pin} needs side states {sides}, which this step does not handle yet")
+            record["pins"][pin], arc = self.pin(pin, output, sense)
+            record["arcs"].append(arc)
+        return record
+
+    def pin(self, pin, output, sense):
+        vdd = self.corner.vdd
+        edges_out = {edge: output_edge(edge, sense) for edge in EDGES}
+        pin_record, arc = {}, {"pin": pin, "output": output, "sense": sense, "timing_type": "combinational", "tables": {}}
+
+        self.say(f"probe pin {pin}")
+        probe = self.probe(pin, edges_out)
+        out_slews = np.maximum([point["out_slew"] for point in probe["rise"]], [point["out_slew"] for point in probe["fall"]])
+        max_cap = tables.max_capacitance(PROBE_LOADS, out_slews, self.max_transition)
+        settle = tables.Settle(PROBE_LOADS, out_slews)
+        arc["max_capacitance"] = max_cap
+        self.say(f"max_capacitance {max_cap * 1e15:.2f} fF at {self.max_transition * 1e12:.0f} ps")
+
+        loads = geometric(FIRST_LOAD, max_cap, LOAD_POINTS)
+        reference = loads[LOAD_POINTS // 2]
+        calibration = Calibration(self.runner, self.bench, pin, reference, settle(reference), log=self.log)
+        calibration.sweep()
+        targets, wanted = {}, {}
+        for edge in EDGES:
+            fastest = calibration.fastest[edge]
+            plain = geometric(FIRST_SLEW, self.max_transition, SLEW_POINTS)
+            below = [slew for slew in plain if slew < BOUNDARY * fastest]
+            above = [slew for slew in plain if slew > fastest / BOUNDARY]
+            targets[edge] = below + [BOUNDARY * fastest, fastest] + above
+            wanted[edge] = sorted(targets[edge] + midpoints(below + [BOUNDARY * fastest]) + midpoints([fastest] + above)
+                                  + [TYPICAL_SLEW])
+        self.say(f"calibrate {len(wanted['rise'])} edges a direction at {reference * 1e15:.2f} fF")
+        rows = calibration.run(wanted)
+        pin_record["fastest_stage_edge"] = calibration.fastest
+        pin_record["calibration_load"] = reference
+
+        grids = {}
+        for edge in EDGES:
+            grid = Grid(edge)
+            by_target = {row.target: row for row in rows[edge]}
+            for row in rows[edge]:
+                grid.row_index(row)
+            grid.grid_rows = [grid.row_index(by_target[target]) for target in targets[edge]]
+            grid.grid_loads = list(loads)
+            grid.typical = by_target[TYPICAL_SLEW]
+            grids[edge] = grid
+        all_loads = sorted(loads + midpoints(loads))
+        self.simulate(grids, pin, edges_out, {edge: list(range(len(grids[edge].rows))) for edge in EDGES}, all_loads, settle)
+
+        report = []
+        for round_number in range(1, tables.MAX_ROUNDS + 1):
+            pending = {}
+            for edge, grid in grids.items():
+                found = grid.check()
+                slew_split, load_split = tables.split(found)
+                if not slew_split and not load_split:
+                    continue
+                pending[edge] = (slew_split, load_split)
+            if not pending:
+                break
+            self.say(f"refinement round {round_number}: " + ", ".join(
+                f"{edge} splits {len(a)} slew and {len(b)} load intervals" for edge, (a, b) in pending.items()))
+            self.refine(grids, pending, calibration, pin, edges_out, settle)
+        for edge, grid in grids.items():
+            found = grid.check(fraction=1.0)
+            worst = {}
+            for score, quantity, slew, load, simulated, interpolated, _, _ in found:
+                if quantity not in worst:
+                    worst[quantity] = {"error_of_bound": score, "slew": slew, "load": load, "simulated": simulated,
+                                       "interpolated": interpolated}
+            report.append({"edge": edge, "test_points": len(found) // 2, "rows": len(grid.grid_rows),
+                           "loads": len(grid.grid_loads), "worst": worst})
+        arc["refinement"] = report
+
+        for edge, grid in grids.items():
+            out = edges_out[edge]
+            for quantity, name in (("delay", f"cell_{out}"), ("out_slew", f"{out}_transition")):
+                index_1, index_2, values = grid.table(quantity)
+                tables.strictly_rising(index_1, f"{self.where} {name} index_1")
+                tables.strictly_rising(index_2, f"{self.where} {name} index_2")
+                arc["tables"][name] = {"index_1": index_1, "index_2": index_2, "values": values}
+            waveform_rows = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
+            pin_record.setdefault("waveforms", {})[edge] = {
+                "index_1": [grid.rows[index].slew for index in waveform_rows], "index_2": shares(),
+                "values": [grid.rows[index].times for index in waveform_rows],
+                "drivers": [grid.rows[index].driver for index in waveform_rows]}
+
+        self.say("straight-ramp comparison")
+        arc["ramp_shift"] = self.ramp_shift(grids, pin, edges_out, settle)
+        self.say("capacitance by both methods")
+        pin_record["capacitance"] = self.capacitance(grids, pin, calibration, settle, [loads[0], reference, loads[-1]])
+        self.say("drive fit")
+        arc["drive"] = self.drive(grids, pin, edges_out, settle, pin_record["capacitance"]["liberty"]["capacitance"], max_cap)
+        return pin_record, arc
+
+    def probe(self, pin, edges_out):
+        vdd = self.corner.vdd
+        passes = []
+        for index, load in enumerate(PROBE_LOADS):
+            for edge in EDGES:
+                settle = 100e-12 + 60e3 * load
+                passes.append(edge_pass(self.bench, "stage", edge, UNSHAPED, load, 20e-12, settle,
+                                        point_measures(f"p{index}{edge[0]}", vdd, edge, edges_out[edge], charges=False)))
+        deck = self.bench.deck(f"probe of {self.where} pin {pin}", [self.bench.circuit("stage", pin)], passes)
+        values = self.runner.run([deck], step="probe")[0]
+        return {edge: [point_result(values, f"p{index}{edge[0]}", vdd, edge, charges=False)
+                       for index, _ in enumerate(PROBE_LOADS)] for edge in EDGES}
+
+    def simulate(self, grids, pin, edges_out, row_sets, loads_by, settle):
+        """Every (row, load) pair asked for, in decks of passes, grouped by driver."""
+        vdd = self.corner.vdd
+        jobs = {"stage": [], "resistor": []}
+        for edge, grid in grids.items():
+            row_list = row_sets[edge]
+            load_list = loads_by if isinstance(loads_by, list) else loads_by[edge]
+            for row_number in row_list:
+                row = grid.rows[row_number]
+                for load in load_list:
+                    if (row_number, load) in grid.points:
+                        continue
+                    jobs[row.driver].append((edge, row_number, row, load))
+        decks, plans = [], []
+        for kind, entries in jobs.items():
+            for start in range(0, len(entries), tables.PASSES_PER_DECK):
+                chunk = entries[start:start + tables.PASSES_PER_DECK]
+                passes = []
+                for index, (edge, _, row, load) in enumerate(chunk):
+                    measures = point_measures(f"g{index}", vdd, edge, edges_out[edge], charges=(kind == "stage"))
+                    passes.append(edge_pass(self.bench, kind, edge, row.value, load, row.slew, settle(load), measures))
+                decks.append(self.bench.deck(f"timing of {self.where} pin {pin}, {kind} rows, part {start // tables.PASSES_PER_DECK + 1}",
+                                             [self.bench.circuit(kind, pin)], passes))
+                plans.append((kind, chunk))
+        for (kind, chunk), values in zip(plans, self.runner.run(decks, step="tables")):
+            for index, (edge, row_number, _, load) in enumerate(chunk):
+                grids[edge].points[(row_number, load)] = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
+
+    def refine(self, grids, pending, calibration, pin, edges_out, settle):
+        new_targets = {}
+        load_plan = {}
+        for edge, (slew_split, load_split) in pending.items():
+            grid = grids[edge]
+            rows_sorted = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
+            loads_sorted = sorted(grid.grid_loads)
+            mid_rows = {}
+            for index, row in enumerate(grid.rows):
+                if index not in grid.grid_rows:
+                    mid_rows[index] = row
+            for interval_index in sorted(slew_split):
+                low, high = grid.rows[rows_sorted[interval_index]].slew, grid.rows[rows_sorted[interval_index + 1]].slew
+                inside = [index for index, row in mid_rows.items() if low < row.slew < high and row is not grid.typical]
+                if inside:
+                    chosen = min(inside, key=lambda index: abs(grid.rows[index].slew - (low + high) / 2))
+                    grid.grid_rows.append(chosen)
+                    slew = grid.rows[chosen].slew
+                    new_targets.setdefault(edge, []).extend([(low + slew) / 2, (slew + high) / 2])
+            for interval_index in sorted(load_split):
+                low, high = loads_sorted[interval_index], loads_sorted[interval_index + 1]
+                middle = (low + high) / 2
+                grid.grid_loads.append(middle)
+                load_plan.setdefault(edge, []).extend([(low + middle) / 2, (middle + high) / 2])
+        rows = calibration.run(new_targets) if new_targets else {}
+        row_sets, loads_by = {}, {}
+        for edge, grid in grids.items():
+            for row in rows.get(edge, []):
+                grid.row_index(row)
+            all_loads = sorted(set(grid.grid_loads) | set(load for _, load in grid.points) | set(load_plan.get(edge, [])))
+            row_sets[edge] = list(range(len(grid.rows)))
+            loads_by[edge] = all_loads
+        self.simulate(grids, pin, edges_out, row_sets, loads_by, settle)
+
+    def ramp_shift(self, grids, pin, edges_out, settle):
+        vdd = self.corner.vdd
+        passes, plan = [], []
+        for edge, grid in grids.items():
+            for row_number in grid.grid_rows:
+                row = grid.rows[row_number]
+                for load in grid.grid_loads:
+                    tag = f"r{len(plan)}"
+                    passes.append(edge_pass(self.bench, "ramp", edge, row.slew / 0.6, load, row.slew, settle(load),
+                                            point_measures(tag, vdd, edge, edges_out[edge], charges=False)))
+                    plan.append((edge, row_number, load, tag))
+        decks, chunks = [], []
+        for start in range(0, len(passes), tables.PASSES_PER_DECK):
+            decks.append(self.bench.deck(f"straight ramps into {self.where} pin {pin}, part {start // tables.PASSES_PER_DECK + 1}",
+                                         [self.bench.circuit("resistor", pin)], passes[start:start + tables.PASSES_PER_DECK]))
+            chunks.append(plan[start:start + tables.PASSES_PER_DECK])
+        shifts = {}
+        for chunk, values in zip(chunks, self.runner.run(decks, step="ramp")):
+            for edge, row_number, load, tag in chunk:
+                ramp = point_result(values, tag, vdd, edge, charges=False)
+                real = grids[edge].points[(row_number, load)]
+                out = edges_out[edge]
+                for quantity, name in (("delay", f"cell_{out}"), ("out_slew", f"{out}_transition")):
+                    shifts.setdefault(name, []).append({"slew": real["in_slew"], "load": load,
+                                                        "edge": real[quantity], "ramp": ramp[quantity],
+                                                        "ramp_in_slew": ramp["in_slew"]})
+        summary = {}
+        for name, points in shifts.items():
+            relative = [(point["edge"] - point["ramp"]) / point["ramp"] for point in points]
+            worst = int(np.argmax(np.abs(relative)))
+            summary[name] = {"median_pct": float(np.median(relative) * 100), "worst_pct": float(relative[worst] * 100),
+                             "worst_slew": points[worst]["slew"], "worst_load": points[worst]["load"], "points": len(points)}
+        return summary
+
+    def capacitance(self, grids, pin, calibration, settle, loads):
+        vdd = self.corner.vdd
+        low, high = capacitance.CHARGE_TIMES
+        stage_points = {}
+        targets = {}
+        for edge, grid in grids.items():
+            chosen = [row for row in grid.rows if row.driver == "stage" and low <= row.slew <= 1.2 * high]
+            stage_points[edge] = chosen
+            targets[edge] = [row.slew for row in chosen]
+        resistors = calibration.run(targets, only="resistor")
+        for edge in EDGES:
+            capacitance.check_resistors([row.slew for row in resistors[edge]])
+        passes, plan = [], []
+        for edge in EDGES:
+            for stage_row, resistor_row in zip(stage_points[edge], resistors[edge]):
+                for load in loads:
+                    tag = f"c{len(plan)}"
+                    passes.append(edge_pass(self.bench, "resistor", edge, resistor_row.value, load, resistor_row.slew,
+                                            settle(load), resistor_measures(tag, vdd, edge)))
+                    plan.append((edge, stage_row, resistor_row, load, tag))
+        deck = self.bench.deck(f"series-resistor capacitance of {self.where} pin {pin}", [self.bench.circuit("resistor", pin)], passes)
+        values = self.runner.run([deck], step="capacitance")[0]
+        comparison = []
+        for edge, stage_row, resistor_row, load, tag in plan:
+            series = resistor_result(values, tag, resistor_row.value)
+            grid = grids[edge]
+            charge = grid.points[(grid.row_index(stage_row), load)]
+            for swing in tables.SWINGS:
+                comparison.append({"edge": edge, "swing": swing, "load": load, "ohms": resistor_row.value,
+                                   "series_slew": series["slew"], "charge_slew": charge["in_slew"],
+                                   "series": series["cap"][swing], "charge": charge["charge_cap"][swing],
+                                   "spread": capacitance.spread(series["cap"][swing], charge["charge_cap"][swing])})
+        reference = loads[1]
+        band = {}
+        for edge, grid in grids.items():
+            for swing in tables.SWINGS:
+                points = [(grid.rows[row].slew, result["charge_cap"][swing]) for (row, load), result in grid.points.items()
+                          if load == reference and "charge_cap" in result]
+                band[(edge, swing)] = capacitance.band_mean(points, *RING_BAND)
+        liberty = {"rise_capacitance": band[("rise", "20_80")], "fall_capacitance": band[("fall", "20_80")]}
+        liberty["capacitance"] = (liberty["rise_capacitance"] + liberty["fall_capacitance"]) / 2
+        return {"comparison": comparison, "band": {"slews": list(RING_BAND), "load": reference},
+                "band_values": {f"{edge}_{swing}": value for (edge, swing), value in band.items()}, "liberty": liberty}
+
+    def drive(self, grids, pin, edges_out, settle, pin_cap, max_cap):
+        vdd = self.corner.vdd
+        loads = geometric(2 * pin_cap, max_cap, DRIVE_LOADS)
+        row_sets = {edge: [grid.row_index(grid.typical)] for edge, grid in grids.items()}
+        self.simulate(grids, pin, edges_out, row_sets, loads, settle)
+        fits = {}
+        for edge, grid in grids.items():
+            row = grid.row_index(grid.typical)
+            points = [grid.points[(row, load)] for load in loads]
+            out = edges_out[edge]
+            fits[out] = {"input_slew": grid.typical.slew, "loads": loads,
+                         "20_80": drive.fit(loads, [point["out_slew"] for point in points], "20_80", vdd),
+                         "0_50": drive.fit(loads, [point["delay"] for point in points], "0_50", vdd)}
+        return fits
+
+
+def save(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))

@@ -1,0 +1,171 @@
+import math
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from . import UpwaveError
+from .bench import Pass, crossing, edge_points, interval, levels
+
+FRACTIONS = (0.01, 0.03, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.97, 0.99)
+SHAPING = (1e-18, 1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15, 1e-12, 2e-12, 5e-12)
+OHMS = (20.0, 50.0, 100.0, 200.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
+SECANT_STEPS = 2
+TOLERANCE = 0.05
+EDGES = ("rise", "fall")
+START = 50e-12
+LEAD = 5e-12
+CHAIN_DELAY = 60e-12
+
+
+@dataclass
+class Row:
+    """One calibrated input edge at a pin."""
+    edge: str
+    driver: str
+    value: float
+    target: float
+    slew: float
+    times: list
+
+    def asdict(self):
+        return asdict(self)
+
+
+def slew_measure(name, node, edge, vdd, after):
+    low, high = levels(vdd, (0.2, 0.8), edge)
+    return interval(name, node, low, edge, node, high, edge, after)
+
+
+def wave_measures(tag, node, edge, vdd, after):
+    return [crossing(f"{tag}w{k}", node, volts, edge, after) for k, volts in enumerate(levels(vdd, FRACTIONS, edge))]
+
+
+def normalized_times(values, tag):
+    """Times at 0, each fraction and 1 of the swing, from 0; the two ends are extrapolated."""
+    times = [values[f"{tag}w{k}"] for k in range(len(FRACTIONS))]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise UpwaveError(f"pin waveform {tag} does not pass its levels in order")
+    first = times[0] - (times[1] - times[0]) * FRACTIONS[0] / (FRACTIONS[1] - FRACTIONS[0])
+    last = times[-1] + (times[-1] - times[-2]) * (1 - FRACTIONS[-1]) / (FRACTIONS[-1] - FRACTIONS[-2])
+    return [0.0] + [time - first for time in times] + [last - first]
+
+
+def shares():
+    return [0.0, *FRACTIONS, 1.0]
+
+
+def interpolate(target, slews, values):
+    """Driver value for a target slew, log-log between the bracketing points of a rising sweep."""
+    order = np.argsort(slews)
+    slews, values = np.asarray(slews, float)[order], np.asarray(values, float)[order]
+    index = min(max(int(np.searchsorted(slews, target)), 1), len(slews) - 1)
+    low, high = index - 1, index
+    fraction = (math.log(target) - math.log(slews[low])) / (math.log(slews[high]) - math.log(slews[low]))
+    return math.exp(math.log(values[low]) + fraction * (math.log(values[high]) - math.log(values[low])))
+
+
+def edge_pass(bench, kind, edge, value, load, slew_guess, settle, measures):
+    """One transient: a single input edge from the chosen driver into the pin."""
+    ramp = bench.ramp(kind) if kind != "ramp" else value
+    element_value = value if kind != "ramp" else 1e-3
+    element = bench.driver_element("stage" if kind == "stage" else "resistor")
+    stop = START + CHAIN_DELAY + 3.0 * slew_guess + settle + ramp
+    return Pass(stop, alters=[(element, element_value), ("cl0", load)],
+                sources=[("vs0", edge_points(edge, START, ramp, bench.vdd))], measures=measures)
+
+
+def edge_start():
+    return START - LEAD
+
+
+class Calibration:
+    """The drivers of every target slew of one pin and corner, found together."""
+
+    def __init__(self, runner, bench, pin, load, settle, log=print):
+        self.runner = runner
+        self.bench = bench
+        self.pin = pin
+        self.load = load
+        self.settle = settle
+        self.log = log
+        self.where = f"{bench.cell.short} pin {pin} at {bench.corner.name}"
+        self.table = None
+
+    def _deck(self, kind, title, entries, waveform):
+        vdd = self.bench.vdd
+        passes = []
+        for index, (edge, value, guess) in enumerate(entries):
+            measures = [slew_measure(f"sl{index}", "a0", edge, vdd, edge_start())]
+            if waveform:
+                measures += wave_measures(f"c{index}", "a0", edge, vdd, edge_start())
+            passes.append(edge_pass(self.bench, kind, edge, value, self.load, guess, self.settle, measures))
+        return self.bench.deck(f"{title}, {self.where}", [self.bench.circuit(kind, self.pin)], passes)
+
+    def sweep(self):
+        """Slew against driver value for both drivers; the first stage entry is the unshaped, fastest edge."""
+        if self.table is not None:
+            return self.table
+        plans = {"stage": [(edge, value, 20e-12 + value * 900.0) for value in SHAPING for edge in EDGES],
+                 "resistor": [(edge, value, 5e-12 + value * 50e-15) for value in OHMS for edge in EDGES]}
+        decks = [self._deck(kind, f"{kind} driver sweep", entries, False) for kind, entries in plans.items()]
+        results = self.runner.run(decks, step="calibrate")
+        self.table = {}
+        for (kind, entries), values in zip(plans.items(), results):
+            for index, (edge, value, _) in enumerate(entries):
+                self.table.setdefault((edge, kind), []).append((value, values[f"sl{index}"]))
+        self.fastest = {edge: self.table[(edge, "stage")][0][1] for edge in EDGES}
+        return self.table
+
+    def run(self, targets, only=None):
+        """{edge: [target slews]} -> {edge: [Row]}, each row measured at the last step."""
+        table = self.sweep()
+        plan = []
+        for edge, wanted in targets.items():
+            for target in wanted:
+                kind = only or ("stage" if target >= self.fastest[edge] else "resistor")
+                points = table[(edge, kind)]
+                slews = [slew for _, slew in points]
+                if any(b <= a for a, b in zip(slews, slews[1:])):
+                    raise UpwaveError(f"{self.where}: {edge} slews of the {kind} sweep do not rise with its value")
+                if not slews[0] <= target <= slews[-1]:
+                    raise UpwaveError(f"{self.where}: target {edge} slew {target * 1e12:.4g} ps is outside the "
+                                      f"{kind} driver's bracket, {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+                plan.append({"edge": edge, "kind": kind, "target": target, "points": list(points),
+                             "value": interpolate(target, slews, [value for value, _ in points])})
+        for step in range(SECANT_STEPS):
+            decks, groups = [], []
+            for kind in ("stage", "resistor"):
+                group = [item for item in plan if item["kind"] == kind]
+                if group:
+                    entries = [(item["edge"], item["value"], item["target"]) for item in group]
+                    decks.append(self._deck(kind, f"{kind} calibration step {step + 1}", entries, True))
+                    groups.append(group)
+            for group, values in zip(groups, self.runner.run(decks, step="calibrate")):
+                for index, item in enumerate(group):
+                    item["slew"] = values[f"sl{index}"]
+                    item["times"] = normalized_times(values, f"c{index}")
+                    item["points"].append((item["value"], item["slew"]))
+                    if step + 1 < SECANT_STEPS:
+                        item["value"] = secant(item)
+        rows = {edge: [] for edge in targets}
+        for item in plan:
+            if abs(item["slew"] - item["target"]) > TOLERANCE * item["target"]:
+                raise UpwaveError(f"{self.where}: {item['edge']} slew {item['target'] * 1e12:.4g} ps reached only "
+                                  f"{item['slew'] * 1e12:.4g} ps after {SECANT_STEPS} steps")
+            rows[item["edge"]].append(Row(item["edge"], item["kind"], item["value"], item["target"],
+                                          item["slew"], item["times"]))
+        return rows
+
+
+def secant(item):
+    """The next driver value, between the nearest measured points on either side of the target."""
+    target = item["target"]
+    points = sorted(set(item["points"]), key=lambda point: point[1])
+    below = [point for point in points if point[1] <= target]
+    above = [point for point in points if point[1] >= target]
+    if not below or not above:
+        return item["value"]
+    (value_low, slew_low), (value_high, slew_high) = below[-1], above[0]
+    if slew_high == slew_low:
+        return value_low
+    return interpolate(target, [slew_low, slew_high], [value_low, value_high])

@@ -1,0 +1,122 @@
+import itertools
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import UpwaveError, ngspice
+from .cells import supply_volts
+
+
+def vectors(inputs):
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def spice_truth(runner, kit, corner, cell):
+    """{output: [level for each input vector]} from a DC operating point of the extracted netlist."""
+    entries = []
+    for index, vector in enumerate(vectors(cell.inputs)):
+        nodes = []
+        for port in cell.ports:
+            if port in cell.inputs:
+                nodes.append("hi" if vector[port] else "0")
+            elif port in cell.outputs:
+                nodes.append(f"o_{port.lower()}_{index}")
+            else:
+                nodes.append(f"sup_{port.lower()}")
+        entries.append({"id": index, "nodes": " ".join(nodes),
+                        "outputs": [f"o_{port.lower()}_{index}" for port in cell.outputs]})
+    supplies = [{"node": f"sup_{port.lower()}", "volts": supply_volts(kit, port, corner.vdd)} for port in cell.supplies]
+    text = ngspice.render("truth.sp.j2", title=f"truth table of {cell.short} at {corner.name}", models=kit.models,
+                          section=corner.section, netlist=str(cell.netlist.resolve()), temp=corner.temp,
+                          supplies=supplies, vdd=corner.vdd, vectors=entries, cell=cell.name, points=1000)
+    expects = tuple(output for entry in entries for output in entry["outputs"])
+    values = runner.run([ngspice.Deck(f"truth table of {cell.short}", text, expects)], step="logic")[0]
+    table = {}
+    for index, _ in enumerate(entries):
+        for port in cell.outputs:
+            volts = values[f"o_{port.lower()}_{index}"]
+            if volts <= 0.1 * corner.vdd:
+                level = 0
+            elif volts >= 0.9 * corner.vdd:
+                level = 1
+            else:
+                raise UpwaveError(f"{cell.short} at {corner.name}: output {port} sits at {volts:.3f} V for "
+                                  f"{vectors(cell.inputs)[index]}, neither level")
+            table.setdefault(port, []).append(level)
+    return table
+
+
+def verilog_truth(kit, cell):
+    """{output: [level for each input vector]} from the kit's Verilog model, run in Icarus."""
+    lines = ["`timescale 1ns/1ps", "module tb;"]
+    lines += [f"reg {pin};" for pin in cell.inputs] + [f"wire {pin};" for pin in cell.outputs]
+    connections = ", ".join(f".{pin}({pin})" for pin in cell.inputs + cell.outputs)
+    lines += [f"{cell.name} dut({connections});", "initial begin"]
+    for vector in vectors(cell.inputs):
+        lines += [f"  {pin} = {level};" for pin, level in vector.items()]
+        lines.append("  #1 $display(\"@@ " + " ".join(f"{pin}=%b" for pin in cell.outputs) + "\", "
+                     + ", ".join(cell.outputs) + ");")
+    lines += ["  $finish;", "end", "endmodule"]
+    with tempfile.TemporaryDirectory(prefix="truth-") as work:
+        bench = Path(work) / "tb.v"
+        bench.write_text("\n".join(lines) + "\n")
+        try:
+            built = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "tb.vvp", "-s", "tb",
+                                    str(bench), str(kit.primitives), str(kit.verilog)],
+                                   cwd=work, capture_output=True, text=True, timeout=300)
+            if built.returncode != 0:
+                raise UpwaveError(f"iverilog could not build the kit model of {cell.name}: {built.stderr[-1500:]}")
+            done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=300)
+        except FileNotFoundError as error:
+            raise UpwaveError(f"{error.filename} is not on PATH") from None
+    rows = [line for line in done.stdout.splitlines() if line.startswith("@@ ")]
+    if done.returncode != 0 or len(rows) != 2 ** len(cell.inputs):
+        raise UpwaveError(f"the kit model of {cell.name} printed {len(rows)} of {2 ** len(cell.inputs)} vectors")
+    table = {}
+    for row in rows:
+        for pin, level in re.findall(r"(\w+)=(\S+)", row):
+            if level not in ("0", "1"):
+                raise UpwaveError(f"the kit model of {cell.name} gives {pin}={level}")
+            table.setdefault(pin, []).append(int(level))
+    return table
+
+
+def function_string(inputs, levels):
+    """A sum of products, in Liberty syntax."""
+    if all(levels):
+        return "1"
+    if not any(levels):
+        return "0"
+    if len(inputs) == 1:
+        return f"({inputs[0]})" if levels == [0, 1] else f"(!{inputs[0]})"
+    terms = []
+    for vector, level in zip(vectors(inputs), levels):
+        if level:
+            terms.append("&".join(pin if vector[pin] else f"!{pin}" for pin in inputs))
+    return "(" + ") | (".join(terms) + ")" if len(terms) > 1 else f"({terms[0]})"
+
+
+def arcs(inputs, levels):
+    """[(pin, sense, side states)] by Boolean difference."""
+    found = []
+    table = {tuple(vector[pin] for pin in inputs): level for vector, level in zip(vectors(inputs), levels)}
+    for index, pin in enumerate(inputs):
+        senses, sides = set(), []
+        for key, level in table.items():
+            if key[index]:
+                continue
+            high = table[key[:index] + (1,) + key[index + 1:]]
+            if high != level:
+                senses.add("positive_unate" if high else "negative_unate")
+                sides.append({other: key[k] for k, other in enumerate(inputs) if other != pin})
+        if senses:
+            found.append((pin, senses.pop() if len(senses) == 1 else "non_unate", sides))
+    return found
+
+
+def compare(cell, spice, verilog):
+    for output in cell.outputs:
+        if spice.get(output) != verilog.get(output):
+            raise UpwaveError(f"{cell.name}: output {output} is {spice.get(output)} in ngspice and "
+                              f"{verilog.get(output)} in the kit's Verilog model over {cell.inputs}")

@@ -1,0 +1,74 @@
+from pathlib import Path
+
+from . import UpwaveError
+
+
+def table(headings, rows):
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def ps(value):
+    return f"{value * 1e12:.2f}"
+
+
+def ff(value):
+    return f"{value * 1e15:.3f}"
+
+
+def text(record):
+    short = record["cell"].split("__", 1)[-1]
+    out = [f"# {short} at {record['corner']}", "",
+           f"Made by `upwave characterise` from build/char/{record['corner']}/{record['cell']}.json "
+           f"({record['vdd']} V, {record['temp']} C). Function: "
+           + ", ".join(f"{pin} = {function}" for pin, function in record["function"].items()) + ".", ""]
+    for pin_name, pin in record["pins"].items():
+        caps = pin["capacitance"]
+        band = caps["band"]
+        out += [f"## Pin {pin_name}", "",
+                f"Fastest same-family edge: rise {ps(pin['fastest_stage_edge']['rise'])} ps, fall "
+                f"{ps(pin['fastest_stage_edge']['fall'])} ps, at a {ff(pin['calibration_load'])} fF load. "
+                "Faster rows are driven through the series resistor.", "",
+                f"Liberty capacitance from charge integration over slews of {ps(band['slews'][0])} to "
+                f"{ps(band['slews'][1])} ps at {ff(band['load'])} fF: rise {ff(caps['liberty']['rise_capacitance'])} fF, "
+                f"fall {ff(caps['liberty']['fall_capacitance'])} fF.", "",
+                table(["edge", "swing", "band mean (fF)"],
+                      [[key.split("_", 1)[0], key.split("_", 1)[1].replace("_", "-") + "%", ff(value)]
+                       for key, value in caps["band_values"].items()]), "",
+                "Series resistor against charge integration, at the same load and matched pin slew:", "",
+                table(["edge", "swing", "load (fF)", "R (kOhm)", "slew R (ps)", "slew stage (ps)",
+                       "C series (fF)", "C charge (fF)", "spread (%)"],
+                      [[row["edge"], row["swing"].replace("_", "-") + "%", ff(row["load"]), f"{row['ohms'] / 1e3:.2f}",
+                        ps(row["series_slew"]), ps(row["charge_slew"]), ff(row["series"]), ff(row["charge"]),
+                        f"{row['spread'] * 100:+.1f}"] for row in caps["comparison"]]), ""]
+    for arc in record["arcs"]:
+        out += [f"## Arc {arc['pin']} to {arc['output']} ({arc['sense']})", "",
+                f"max_capacitance {ff(arc['max_capacitance'])} fF, where the output slew reaches "
+                f"{ps(record['max_transition'])} ps.", "", "Drive, fitted over "
+                f"{len(next(iter(arc['drive'].values()))['loads'])} loads:", "",
+                table(["output edge", "swing", "input slew (ps)", "current (uA)", "R eff (kOhm)",
+                       "intercept (ps)", "residual rms (ps)"],
+                      [[edge, swing.replace("_", "-") + "%", ps(fit["input_slew"]), f"{fit[swing]['current'] * 1e6:.1f}",
+                        f"{fit[swing]['resistance'] / 1e3:.3f}", ps(fit[swing]["intercept"]),
+                        ps(fit[swing]["residual_rms"])] for edge, fit in arc["drive"].items() for swing in ("20_80", "0_50")]), "",
+                "Interpolation between grid points, worst test point after refinement (1.0 is the specification's bound):", "",
+                table(["input edge", "grid", "test points", "table", "worst", "at slew (ps)", "at load (fF)"],
+                      [[report["edge"], f"{report['rows']} x {report['loads']}", report["test_points"], quantity,
+                        f"{worst['error_of_bound']:.2f}", ps(worst["slew"]), ff(worst["load"])]
+                       for report in arc["refinement"] for quantity, worst in report["worst"].items()]), "",
+                "Shift against a straight ramp of the same 20-80% slew, over the grid (positive: the realistic edge is slower):", "",
+                table(["table", "points", "median (%)", "worst (%)", "at slew (ps)", "at load (fF)"],
+                      [[name, shift["points"], f"{shift['median_pct']:+.1f}", f"{shift['worst_pct']:+.1f}",
+                        ps(shift["worst_slew"]), ff(shift["worst_load"])] for name, shift in arc["ramp_shift"].items()]), ""]
+    return "\n".join(out)
+
+
+def write(record, folder):
+    if not record.get("pins") or not record.get("arcs"):
+        raise UpwaveError(f"{record.get('cell')}: record has no pins or arcs to report")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{record['cell'].split('__', 1)[-1]}.{record['corner']}.md"
+    target.write_text(text(record))
+    return target
