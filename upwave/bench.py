@@ -107,7 +107,7 @@ class Bench:
                               netlists=netlists, temp=self.corner.temp, options=OPTIONS, supplies=self.supplies(),
                               vdd=self.vdd, copies=copies, passes=passes, points=points)
         expects = tuple(name for one in passes for name, _ in one.measures)
-        return ngspice.Deck(title, text, expects, models=True)
+        return ngspice.Deck(title, text, expects, models=True, owner=f"{self.cell.name} {self.corner.name}")
 
 
 def levels(vdd, fractions, edge):

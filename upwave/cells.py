@@ -49,6 +49,9 @@ def load(kit, name, folder="build/extracted"):
     netlist = Path(folder) / f"{name}.spice"
     ports = netlist_ports(netlist, name)
     directions = verilog_directions(kit, name)
+    absent = [port for port in directions if port not in ports]
+    if absent:
+        raise UpwaveError(f"{name}: {netlist} lacks port {', '.join(absent)} of the kit's Verilog model")
     supplies = [port for port in ports if port in kit.supplies]
     unknown = [port for port in ports if port not in kit.supplies and port not in directions]
     if unknown:

@@ -156,7 +156,8 @@ class Characterisation:
         self.say("straight-ramp comparison")
         arc["ramp_shift"] = self.ramp_shift(grids, pin, edges_out, settle)
         self.say("capacitance by both methods")
-        pin_record["capacitance"] = self.capacitance(grids, pin, calibration, settle, [loads[0], reference, loads[-1]])
+        pin_record["capacitance"] = self.capacitance(grids, pin, calibration, settle, [loads[0], reference, loads[-1]],
+                                                     edges_out)
         self.say("drive fit")
         arc["drive"] = self.drive(grids, pin, edges_out, settle, pin_record["capacitance"]["liberty"]["capacitance"], max_cap)
         return pin_record, arc
@@ -270,25 +271,25 @@ class Characterisation:
                              "worst_slew": points[worst]["slew"], "worst_load": points[worst]["load"], "points": len(points)}
         return summary
 
-    def capacitance(self, grids, pin, calibration, settle, loads):
+    def capacitance(self, grids, pin, calibration, settle, loads, edges_out):
         vdd = self.corner.vdd
         low, high = capacitance.CHARGE_TIMES
-        stage_points = {}
-        targets = {}
+        matched, targets = {}, {}
         for edge, grid in grids.items():
             chosen = [row for row in grid.rows if row.driver == "stage" and low <= row.slew <= 1.2 * high]
-            stage_points[edge] = chosen
-            targets[edge] = [row.slew for row in chosen]
+            matched[edge] = [None] * (low < calibration.fastest[edge]) + chosen
+            targets[edge] = [low] * (low < calibration.fastest[edge]) + [row.slew for row in chosen]
         resistors = calibration.run(targets, only="resistor")
         for edge in EDGES:
             capacitance.check_resistors([row.slew for row in resistors[edge]])
         passes, plan = [], []
         for edge in EDGES:
-            for stage_row, resistor_row in zip(stage_points[edge], resistors[edge]):
+            for stage_row, resistor_row in zip(matched[edge], resistors[edge]):
                 for load in loads:
                     tag = f"c{len(plan)}"
+                    measures = resistor_measures(tag, vdd, edge) + point_measures(f"{tag}x", vdd, edge, edges_out[edge])
                     passes.append(edge_pass(self.bench, "resistor", edge, resistor_row.value, load, resistor_row.slew,
-                                            settle(load), resistor_measures(tag, vdd, edge)))
+                                            settle(load), measures))
                     plan.append((edge, stage_row, resistor_row, load, tag))
         deck = self.bench.deck(f"series-resistor capacitance of {self.where} pin {pin}", [self.bench.circuit("resistor", pin)], passes)
         values = self.runner.run([deck], step="capacitance")[0]
@@ -296,10 +297,13 @@ class Characterisation:
         for edge, stage_row, resistor_row, load, tag in plan:
             series = resistor_result(values, tag, resistor_row.value)
             grid = grids[edge]
-            charge = grid.points[(grid.row_index(stage_row), load)]
+            if stage_row is None:
+                charge, driver = point_result(values, f"{tag}x", vdd, edge), "resistor"
+            else:
+                charge, driver = grid.points[(grid.row_index(stage_row), load)], "stage"
             for swing in tables.SWINGS:
                 comparison.append({"edge": edge, "swing": swing, "load": load, "ohms": resistor_row.value,
-                                   "series_slew": series["slew"], "charge_slew": charge["in_slew"],
+                                   "series_slew": series["slew"], "charge_slew": charge["in_slew"], "charge_driver": driver,
                                    "series": series["cap"][swing], "charge": charge["charge_cap"][swing],
                                    "spread": capacitance.spread(series["cap"][swing], charge["charge_cap"][swing])})
         reference = loads[1]

@@ -31,7 +31,8 @@ def spice_truth(runner, kit, corner, cell):
                           section=corner.section, netlist=str(cell.netlist.resolve()), temp=corner.temp,
                           supplies=supplies, vdd=corner.vdd, vectors=entries, cell=cell.name, points=1000)
     expects = tuple(output for entry in entries for output in entry["outputs"])
-    values = runner.run([ngspice.Deck(f"truth table of {cell.short}", text, expects)], step="logic")[0]
+    deck = ngspice.Deck(f"truth table of {cell.short}", text, expects, owner=f"{cell.name} {corner.name}")
+    values = runner.run([deck], step="logic")[0]
     table = {}
     for index, _ in enumerate(entries):
         for port in cell.outputs:

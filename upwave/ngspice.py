@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import queue
 import re
@@ -20,9 +21,9 @@ PARSER_VERSION = "1"
 DECKS = Path(__file__).resolve().parent / "decks"
 
 FAILURES = [
+    (re.compile(r"simulation interrupted|pause requested|condition met: stop", re.I), "the analysis stopped on its point limit"),
     (re.compile(r"^\s*error\b", re.I | re.M), "ngspice printed an error"),
     (re.compile(r"\bfailed!", re.I), "a .measure failed"),
-    (re.compile(r"simulation interrupted|pause requested|condition met: stop", re.I), "the analysis stopped on its point limit"),
     (re.compile(r"timestep too small|singular matrix|gmin stepping failed|source stepping failed", re.I), "the analysis did not converge"),
     (re.compile(r"no such (vector|variable)", re.I), "a measurement was missing"),
     (re.compile(r"^\s*fatal\b", re.I | re.M), "ngspice stopped"),
@@ -58,6 +59,20 @@ def render(template, **params):
     return environment.get_template(template).render(**params)
 
 
+def altered(line):
+    """(element, value) of an alter of an R or C, or None."""
+    rest = re.sub(r"^alter\s+", "", line, flags=re.I)
+    tokens = [token for token in re.split(r"[\s=]+", rest) if token]
+    if len(tokens) < 2:
+        return None
+    element = tokens[0]
+    if element.startswith("@"):
+        element = element[1:].split("[", 1)[0]
+    if element[:1].lower() not in "rc" or tokens[-1].startswith("[") or tokens[-1].endswith("]"):
+        return None
+    return element, tokens[-1]
+
+
 def check_values(name, text):
     """Refuse a zero, negative or unreadable R or C before ngspice sees it."""
     in_control = False
@@ -73,10 +88,12 @@ def check_values(name, text):
         if not stripped or stripped[0] in "*.+;":
             continue
         if in_control:
-            match = re.match(r"alter\s+([rc]\S*)\s*=?\s*(\S+)", stripped, re.I)
-            if not match:
+            if not lower.startswith("alter"):
                 continue
-            element, value = match.groups()
+            found = altered(stripped)
+            if found is None:
+                continue
+            element, value = found
         else:
             if stripped[0].lower() not in "rc":
                 continue
@@ -93,16 +110,32 @@ def check_values(name, text):
             raise DeckError(name, f"line {number}: {element} = {value} is zero or negative")
 
 
+def check_netlists(name, text, folder):
+    """The same for the netlists that a deck includes; device models come through .lib and are not read."""
+    for match in re.finditer(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?", text, re.I | re.M):
+        path = Path(match.group(1))
+        path = path if path.is_absolute() else Path(folder) / path
+        if not path.is_file():
+            raise DeckError(name, f"included netlist {path} is missing")
+        try:
+            check_values(name, path.read_text(errors="replace"))
+        except DeckError as error:
+            raise DeckError(name, f"in {path.name}: {error.reason}") from None
+
+
+ANALYSES = r"(tran|dc|op|ac|noise|tf|sens|pz|disto|pss|sp)"
+
+
 def check_bounded(name, text):
-    control = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", text, re.S | re.I | re.M)
-    if not control:
+    blocks = re.findall(r"^\s*\.control\b(.*?)^\s*\.endc\b", text, re.S | re.I | re.M)
+    if not blocks:
         raise DeckError(name, "has no .control block, so its analyses are not bounded")
-    body = control.group(1)
+    body = "\n".join(blocks)
     first_stop = re.search(r"^\s*stop\s+after\s+\d+", body, re.M | re.I)
-    first_analysis = re.search(r"^\s*(tran|dc|op|ac|noise)\b", body, re.M | re.I)
+    first_analysis = re.search(rf"^\s*{ANALYSES}\b", body, re.M | re.I)
     if first_analysis and (not first_stop or first_stop.start() > first_analysis.start()):
         raise DeckError(name, "runs an analysis before any 'stop after N'")
-    if re.search(r"^\s*\.(tran|dc|op|ac|noise)\b", text, re.M | re.I):
+    if re.search(rf"^\s*\.{ANALYSES}\b", text, re.M | re.I):
         raise DeckError(name, "has a dot analysis outside .control, which 'stop after' does not bound")
 
 
@@ -112,7 +145,7 @@ _file_lock = threading.Lock()
 
 def file_digest(path):
     stat = path.stat()
-    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    key = (str(path), stat.st_ino, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size)
     with _file_lock:
         if key in _file_hashes:
             return _file_hashes[key]
@@ -125,6 +158,7 @@ def file_digest(path):
 def referenced_files(text, folder, seen=None):
     """Every file that a deck reads, through nested .include and .lib, and data files."""
     seen = {} if seen is None else seen
+    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
     for pattern in (INCLUDE, DATA):
         for match in pattern.finditer(text):
             path = Path(match.group(1))
@@ -197,12 +231,15 @@ def parse_output(name, text, expects=()):
             if not match:
                 raise DeckError(name, f"unparsed result line: {line}", text)
             key, value = match.groups()
+            if key in values:
+                raise DeckError(name, f"result {key} is given twice", text)
             try:
-                values[key] = float(value)
+                number = float(value)
             except ValueError:
                 raise DeckError(name, f"result {key} is not a number: {value}", text) from None
-            if values[key] != values[key]:
-                raise DeckError(name, f"result {key} is nan", text)
+            if not math.isfinite(number):
+                raise DeckError(name, f"result {key} is {value}", text)
+            values[key] = number
     missing = [key for key in expects if key not in values]
     if missing:
         raise DeckError(name, f"results missing: {', '.join(missing[:5])}", text)
@@ -215,6 +252,7 @@ class Deck:
     text: str
     expects: tuple = ()
     models: bool = True
+    owner: str = ""
 
 
 @dataclass
@@ -224,6 +262,7 @@ class Stats:
     hits: int = 0
     seconds: float = 0.0
     by_step: dict = field(default_factory=dict)
+    by_owner: dict = field(default_factory=dict)
 
 
 class Runner:
@@ -248,10 +287,15 @@ class Runner:
         folder = self.folders.get()
         try:
             folder.mkdir(parents=True, exist_ok=True)
+            check_netlists(deck.name, deck.text, folder)
             key = deck_key(deck.text, folder)
             entry = self.entry(key)
             if entry.is_file():
-                stored = json.loads(entry.read_text())
+                try:
+                    stored = json.loads(entry.read_text())
+                    stored["values"]
+                except (ValueError, KeyError):
+                    raise DeckError(deck.name, f"cache entry {entry} is unreadable; remove it to run the deck again") from None
                 with self.lock:
                     self.stats.hits += 1
                 return stored["values"]
@@ -277,6 +321,8 @@ class Runner:
                 self.stats.seconds += seconds
                 count, total = self.stats.by_step.get(step, (0, 0.0))
                 self.stats.by_step[step] = (count + 1, total + seconds)
+                count, loads, total = self.stats.by_owner.get(deck.owner, (0, 0, 0.0))
+                self.stats.by_owner[deck.owner] = (count + 1, loads + int(deck.models), total + seconds)
             output = done.stdout + done.stderr
             if done.returncode != 0:
                 raise DeckError(deck.name, f"ngspice exited {done.returncode}", output)

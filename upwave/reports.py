@@ -36,11 +36,12 @@ def text(record):
                 table(["edge", "swing", "band mean (fF)"],
                       [[key.split("_", 1)[0], key.split("_", 1)[1].replace("_", "-") + "%", ff(value)]
                        for key, value in caps["band_values"].items()]), "",
-                "Series resistor against charge integration, at the same load and matched pin slew:", "",
-                table(["edge", "swing", "load (fF)", "R (kOhm)", "slew R (ps)", "slew stage (ps)",
+                "Series resistor against charge integration, at the same load and matched pin slew. Below the fastest "
+                "stage edge the charge is integrated on the resistor-driven edge itself:", "",
+                table(["edge", "swing", "load (fF)", "R (kOhm)", "slew R (ps)", "charge driver", "slew (ps)",
                        "C series (fF)", "C charge (fF)", "spread (%)"],
                       [[row["edge"], row["swing"].replace("_", "-") + "%", ff(row["load"]), f"{row['ohms'] / 1e3:.2f}",
-                        ps(row["series_slew"]), ps(row["charge_slew"]), ff(row["series"]), ff(row["charge"]),
+                        ps(row["series_slew"]), row["charge_driver"], ps(row["charge_slew"]), ff(row["series"]), ff(row["charge"]),
                         f"{row['spread'] * 100:+.1f}"] for row in caps["comparison"]]), ""]
     for arc in record["arcs"]:
         out += [f"## Arc {arc['pin']} to {arc['output']} ({arc['sense']})", "",

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The 5 ps row cannot come from a same-family stage. A clkinvkapwr_16 stage gives about 9 ps at clkinvkapwr_1 pin A at tt (12.2 ps fall and 13.2 ps rise in this project's chain, where the first stage is driven by a 10 ps ramp). The secant then asks for a negative capacitor, or clamped rows repeat an index value, which OpenSTA answers with nan.
+     - high
+     - The unshaped stage edge is measured first for each pin and corner. Targets below it are driven through the series resistor, with that edge's own waveform row. Every target is bracketed before the secant steps, and a table or waveform whose index does not strictly rise is refused before it is written.
+     - tests/test_edges.py: test_fast_rows_through_resistor, test_target_outside_bracket; tests/test_tables.py: test_strictly_rising; upwave/liberty.py refuses a falling index
+   * - 2
+     - Kit median at ss and ff: 10.9% and 12.8% with the combined models, 5.6% and 6.7% with the discrete-corner models that the kit's ss and ff tables follow.
+     - high
+     - No fix inside signoff's models. A corner that misses is left out of the written library and listed with its measured median.
+     - not built yet: the ss and ff corners (signoff/pending ``upwave:review:2``)
+   * - 3
+     - Edge shape moves delay at equal 20-80% slew: clkinvkapwr_1 at tt goes from 9.9% to 10.7% median against the kit with a same-family edge.
+     - high
+     - The driver is chosen for its likeness to a ring stage, and the shift against a straight ramp of the same slew is reported for every arc.
+     - build/reports/CELL.CORNER.md, section "Shift against a straight ramp"; signoff reference at tt (5.07% for both cells, 10.2% for clkinvkapwr_1 alone)
+   * - 4
+     - Miller capacitance from the held output's charge counts the channel current: 2.2 fF for 0.83 fF of coupling at 50 ps, growing with swing time.
+     - high
+     - Subtract the time integral of the table current along the same input waveform, and check one point against the extracted coupling.
+     - not built yet: the current-source model (``upwave:review:4``)
+   * - 5
+     - The two capacitance methods differ by 19 to 24% when one straight line is fitted over 10 to 500 ps, and agree within about 2% at matched slew.
+     - high
+     - C is taken from each resistor separately, and each resistor is calibrated to the slew of a stage row, so that both methods are compared at the same pin slew and output load. The Liberty takes the charge-integration values of the band of slews and loads that the rings use.
+     - the spread table of build/reports/CELL.CORNER.md; tests/test_methods.py: test_series_resistor_reads_capacitor, test_charge_integration_reads_capacitor, test_swapped_logarithm_misses
+   * - 6
+     - Interpolation on a 7x7 grid misses 5% or 2 ps at 105 interval midpoints, most in the last slew interval. signoff checks one interval a table.
+     - medium
+     - Every interval midpoint is simulated while the table is built, and an interval whose bilinear value misses by more than half the bound is split, for up to three rounds. The worst test point of each table is reported.
+     - tests/test_tables.py (planted curved table); the interpolation table of build/reports/CELL.CORNER.md
+   * - 7
+     - A run that never ends: a secant step that renders -5 fF makes ngspice crawl with no message.
+     - high
+     - Every analysis is bounded by ``stop after N`` and fails when it stops there, zero or negative R and C values are refused before ngspice runs, and calibration is bracketed with a fixed number of steps.
+     - tests/test_runner.py: test_point_limit_fails, test_bad_element_refused, test_bad_alter_refused
+   * - 8
+     - A table2d over 0 to 2 V returns its edge value at 2.5 V and -1 V without a message, and the output overshoots the rails by up to 0.48 V.
+     - medium
+     - Sweep 0.6 V past both rails and make every playback measure each table input's extremes.
+     - not built yet: the current-source model (``upwave:review:8``)
+   * - 9
+     - Stale cache: a refit writes new data files under the same names, and the combined model library is only .include lines.
+     - medium
+     - The cache key holds the content of every file a deck reads through nested .include and .lib, data files named by ``file=``, ~/.spiceinit, the parser version and the ngspice version line.
+     - tests/test_runner.py: test_nested_include_change_misses, test_data_file_change_misses
+   * - 10
+     - OpenSTA on a closed ring breaks the loop inside the first stage and drops its delay.
+     - medium
+     - Write an opened copy of each ring for STA and report port to port for both edges.
+     - not built yet: the ring check (``upwave:review:10``)
+   * - 11
+     - receiver_capacitance2 had no measurement.
+     - medium
+     - The 50-80% swing is measured by both methods already (build/reports). receiver_capacitance1 and receiver_capacitance2 are written with the current-source model.
+     - not built yet in the Liberty (``upwave:review:11``)
+   * - 12
+     - Sequential calibration would take about 95 minutes on two cores, and a ``make test`` that needs a built library would characterise twice.
+     - medium
+     - All targets of a pin are calibrated together, ``make test`` needs no library, and CI builds once. ``make bench`` prints the build's time and model loads.
+     - the bench figures in the README; the whole-build budget on two cores with all corners is not built yet (``upwave:review:12``)
+   * - 13
+     - The current-source model counts the Miller charge twice: the effective input capacitance is measured with the output free to move, so it already holds Miller charge, and the separate Miller part adds it again (about 30% too much on clkinvkapwr_1 pin A). Neither the capacitance check nor an inverter's own playback shows it.
+     - high
+     - The capacitances to ground are fitted with the Miller part, and at the output the table current, taken out. The charge drawn by the played-back model is checked, and a chain of models is played back against transistors.
+     - not built yet: the current-source model (``upwave:review:13``)
+   * - 14
+     - The ring check averages both trips, so a path that is 24% slow and one that is 17% fast give a correct mean.
+     - medium
+     - Each OpenSTA trip is also compared with the matching high or low time at the opened net of the ngspice ring, and the worse of the two is held to 10%.
+     - not built yet: the ring check (``upwave:review:14``)

@@ -1,0 +1,209 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from upwave import UpwaveError
+from upwave.bench import Bench
+from upwave.cells import Cell
+from upwave.edges import FRACTIONS, START, Calibration, interpolate, normalized_times, secant, shares
+from upwave.kit import Corner, Kit
+from upwave.ngspice import check_bounded, check_values
+
+PS = 1e-12
+PORTS = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]
+SUPPLIES = {"KAPWR": "backup_power", "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+def stage_slew(value):
+    return 20 * PS + value * 900.0
+
+
+def resistor_slew(value):
+    return 1 * PS + value * 40e-15 * math.log(4.0)
+
+
+class FakeRunner:
+    """Measures each pass of a rendered deck from its driver value: a slew, and a straight ramp for the waveform."""
+
+    def __init__(self, stage=stage_slew, resistor=resistor_slew, step_error=1.0):
+        self.slews = {"cs0": stage, "rs0": resistor}
+        self.step_error = step_error
+        self.decks = []
+
+    def run(self, decks, step="other"):
+        results = []
+        for deck in decks:
+            check_values(deck.name, deck.text)
+            check_bounded(deck.name, deck.text)
+            self.decks.append(deck)
+            error = self.step_error if "calibration step" in deck.name else 1.0
+            values = {}
+            for chunk in deck.text.split(".control", 1)[1].split("destroy all")[:-1]:
+                element, value = re.search(r"^alter ([cr]s0) = (\S+)$", chunk, re.M).groups()
+                first_volts = re.search(r"^alter @vs0\[pwl\] = \[ \S+ (\S+)", chunk, re.M).group(1)
+                fall = 1.25 if float(first_volts) > 0 else 1.0
+                slew = self.slews[element](float(value)) * fall * error
+                for name in re.findall(r"^meas tran (\S+) ", chunk, re.M):
+                    wave = re.fullmatch(r"c\d+w(\d+)", name)
+                    values[name] = START + 3 * PS + FRACTIONS[int(wave.group(1))] * slew / 0.6 if wave else slew
+            assert set(deck.expects) <= set(values)
+            results.append(values)
+        return results
+
+
+def cell(name):
+    return Cell(name, Path(f"cells/{name}.spice"), PORTS, ["A"], ["Y"], [port for port in PORTS if port in SUPPLIES])
+
+
+@pytest.fixture
+def bench():
+    kit = Kit("sky130A", "sky130A", "sky130_fd_sc_hd", *[Path(f"kit/{name}") for name in
+              ("models.lib", "magicrc", "mag", "cells.spice", "cells.v", "primitives.v", "cells.lef")], SUPPLIES)
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0, Path("kit/tt.lib"))
+    return Bench(kit, corner, cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_16"))
+
+
+def calibration(bench, runner):
+    return Calibration(runner, bench, "A", 2e-15, 200 * PS, log=lambda text: None)
+
+
+def test_sweep_brackets(bench):
+    runner = FakeRunner()
+    found = calibration(bench, runner)
+
+    table = found.sweep()
+
+    assert len(runner.decks) == 2
+    assert found.fastest["rise"] / stage_slew(1e-18) == pytest.approx(1)
+    assert found.fastest["fall"] / (1.25 * stage_slew(1e-18)) == pytest.approx(1)
+    assert table[("rise", "resistor")][0][0] == 20.0
+    assert found.sweep() is table
+    assert len(runner.decks) == 2
+
+
+@pytest.mark.parametrize("edge, target, shown, kind", [
+    ("rise", 9000 * PS, "rise slew 9000 ps", "stage"),
+    ("fall", 0.5 * PS, "fall slew 0.5 ps", "resistor"),
+])
+def test_target_outside_bracket(bench, edge, target, shown, kind):
+    with pytest.raises(UpwaveError) as caught:
+        calibration(bench, FakeRunner()).run({edge: [target]})
+
+    message = str(caught.value)
+    assert "pin A" in message
+    assert "tt_025C_1v80" in message
+    assert shown in message
+    assert f"outside the {kind} driver's bracket" in message
+
+
+def test_fast_rows_through_resistor(bench):
+    rows = calibration(bench, FakeRunner()).run({"rise": [10 * PS, 100 * PS], "fall": [10 * PS, 100 * PS]})
+
+    assert [row.driver for row in rows["rise"]] == ["resistor", "stage"]
+    assert [row.driver for row in rows["fall"]] == ["resistor", "stage"]
+    for edge, fall in (("rise", 1.0), ("fall", 1.25)):
+        fast, slow = rows[edge]
+        assert abs(fast.slew / fast.target - 1) < 0.05
+        assert abs(slow.slew / slow.target - 1) < 0.05
+        assert fall * resistor_slew(fast.value) / fast.slew == pytest.approx(1, rel=1e-5)
+        assert fall * stage_slew(slow.value) / slow.slew == pytest.approx(1, rel=1e-5)
+
+
+def test_fastest_edge_is_a_stage_row(bench):
+    found = calibration(bench, FakeRunner())
+    found.sweep()
+    fastest = found.fastest["rise"]
+
+    rows = found.run({"rise": [fastest, 0.97 * fastest]})
+
+    assert [row.driver for row in rows["rise"]] == ["stage", "resistor"]
+
+
+def test_only_resistor(bench):
+    rows = calibration(bench, FakeRunner()).run({"rise": [100 * PS]}, only="resistor")
+
+    assert rows["rise"][0].driver == "resistor"
+
+
+def test_falling_sweep_refused(bench):
+    runner = FakeRunner(stage=lambda value: 10 * PS if value == 50e-15 else stage_slew(value))
+
+    with pytest.raises(UpwaveError, match="stage sweep do not rise"):
+        calibration(bench, runner).run({"rise": [100 * PS]})
+
+
+def test_unreached_target_refused(bench):
+    with pytest.raises(UpwaveError, match="rise slew 100 ps reached only 12"):
+        calibration(bench, FakeRunner(step_error=1.3)).run({"rise": [100 * PS]})
+
+
+def test_normalized_times():
+    fractions = list(FRACTIONS)
+    values = {f"cw{k}": 80 * PS + fraction * 60 * PS for k, fraction in enumerate(fractions)}
+
+    times = normalized_times(values, "c")
+
+    assert times[0] == 0.0
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert [time / (60 * PS) for time in times] == pytest.approx(shares())
+    assert len(times) == len(shares())
+
+
+@pytest.mark.parametrize("swap", [1, 7, 13])
+def test_normalized_times_refuses_disorder(swap):
+    times = [80 * PS + fraction * 60 * PS for fraction in FRACTIONS]
+    times[swap], times[swap + 1] = times[swap + 1], times[swap]
+
+    with pytest.raises(UpwaveError, match="does not pass its levels in order"):
+        normalized_times({f"cw{k}": time for k, time in enumerate(times)}, "c")
+
+
+def test_normalized_times_refuses_flat():
+    times = [80 * PS + fraction * 60 * PS for fraction in FRACTIONS]
+    times[5] = times[4]
+
+    with pytest.raises(UpwaveError):
+        normalized_times({f"cw{k}": time for k, time in enumerate(times)}, "c")
+
+
+def test_interpolate_log_log():
+    slews = [10 * PS, 40 * PS, 160 * PS, 640 * PS]
+    values = [slew ** 2 for slew in slews]
+
+    found = interpolate(60 * PS, slews, values)
+
+    assert found / (60 * PS) ** 2 == pytest.approx(1)
+    assert values[1] < found < values[2]
+    assert interpolate(60 * PS, slews[::-1], values[::-1]) == pytest.approx(found)
+
+
+def test_interpolate_in_last_interval():
+    slews = [10 * PS, 40 * PS, 160 * PS]
+    values = [1.0, 3.0, 5.0]
+
+    assert 3.0 < interpolate(100 * PS, slews, values) < 5.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_between_nearest(order):
+    points = [(1.0, 10 * PS), (2.0, 30 * PS), (3.0, 55 * PS), (4.0, 90 * PS)][::order]
+    item = {"target": 50 * PS, "value": 9.0, "points": points}
+
+    found = secant(item)
+
+    assert 2.0 < found < 3.0
+    assert found == pytest.approx(interpolate(50 * PS, [30 * PS, 55 * PS], [2.0, 3.0]))
+
+
+def test_secant_without_bracket_keeps_value():
+    item = {"target": 100 * PS, "value": 9.0, "points": [(1.0, 10 * PS), (2.0, 30 * PS)]}
+
+    assert secant(item) == 9.0
+
+
+def test_secant_on_target():
+    item = {"target": 30 * PS, "value": 9.0, "points": [(1.0, 10 * PS), (2.0, 30 * PS), (3.0, 50 * PS)]}
+
+    assert secant(item) == 2.0

@@ -1,0 +1,75 @@
+import pytest
+
+from upwave import UpwaveError, pending
+
+CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_read_rows(tmp_path):
+    path = write(tmp_path, f"# open rows\n\nsky130_ring:liberty:{CELL}  not characterised, no arcs yet\n"
+                           "upwave:csm not built yet, waits for the stage model\n")
+
+    rows = pending.read(path)
+
+    assert rows == [(f"sky130_ring:liberty:{CELL}", "not characterised, no arcs yet"),
+                    ("upwave:csm", "not built yet, waits for the stage model")]
+    assert "2 open rows" in pending.show(rows)
+
+
+@pytest.mark.parametrize("line", ["sky130_ring:liberty two words", "sky130_ring:liberty", "sky130_ring:liberty   "])
+def test_short_reason_refused(tmp_path, line):
+    with pytest.raises(UpwaveError, match=":1: a row is a key and a reason of three words"):
+        pending.read(write(tmp_path, line + "\n"))
+
+
+def test_key_without_check_refused(tmp_path):
+    with pytest.raises(UpwaveError, match=":2: key sky130_ring is not NAME:CHECK"):
+        pending.read(write(tmp_path, "# rows\nsky130_ring waits for the liberty check\n"))
+
+
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(UpwaveError, match="is missing"):
+        pending.read(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("key, reason", [
+    ("sky130_ring:reference", "kit tables not compared yet"),
+    (f"sky130_ring:arcs:{CELL}/tt_025C_1v80/delay/A-X/fall", "fall delay misses by 6%"),
+    ("upwave:csm", "misses the slow corner by 4%"),
+    ("upwave:rings", "built but still off by 3%"),
+    ("upwave:capacitance-gate", "spread above the gate at 5 ps"),
+])
+def test_accuracy_row_refused(key, reason):
+    rows = [(f"sky130_ring:liberty:{CELL}", "not characterised, no arcs yet"), (key, reason)]
+
+    with pytest.raises(UpwaveError, match=f"accuracy checks stand on the pending list: {key}$"):
+        pending.check(rows)
+
+
+def test_open_rows_accepted():
+    pending.check([(f"sky130_ring:liberty:{CELL}", "present but not characterised yet"),
+                   ("sky130_ring:liberty", "one cell of the list not built yet"),
+                   ("upwave:csm", "not built yet, waits for the stage model"),
+                   ("upwave:rings", "not built yet for the ff corner")])
+
+
+def test_every_bad_row_named():
+    rows = [("sky130_ring:reference", "kit tables not compared"), ("upwave:csm", "off by 4% at ss"),
+            ("sky130_ring:arcs:x", "delay misses by 6%")]
+
+    with pytest.raises(UpwaveError, match="sky130_ring:reference, upwave:csm, sky130_ring:arcs:x"):
+        pending.check(rows)
+
+
+def test_read_then_check(tmp_path):
+    path = write(tmp_path, "upwave:csm\tnot built yet, waits for the stage model\n"
+                           "sky130_ring:reference  kit tables not compared yet\n")
+
+    with pytest.raises(UpwaveError, match="sky130_ring:reference"):
+        pending.check(pending.read(path))
