@@ -1,0 +1,143 @@
+Characterisation method
+=======================
+
+Each cell is characterised at one corner from its Magic-extracted netlist with the combined sky130 device models and the corner's section. The kit description (kits/sky130hd.toml) names the model library and section of each corner, the kit Liberty from which the header is read, the layouts and magicrc, and the role of each supply port. The library description (library.toml) names the cells and corners that are built.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - supplies in the Liberty
+     - related_power_pin
+   * - sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+     - Y = !A
+     - KAPWR backup_power, VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell
+     - KAPWR
+   * - sky130_fd_sc_hd__lpflow_clkinvkapwr_8
+     - Y = !A
+     - as above
+     - KAPWR
+
+The function is found by a DC operating point of the extracted netlist in every input state, and is compared with the kit's Verilog model run in Icarus Verilog. related_power_pin is the power port that reaches a transistor terminal in the extracted netlist; VPWR of these cells is a rail only.
+
+Extraction
+----------
+
+upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
+
+Decks
+-----
+
+Every deck is a Jinja2 template under upwave/decks. A transient deck holds one test circuit and a ``.control`` loop that alters the driver, the load and the source's PWL between analyses, so that one model load serves up to 60 measurement points. Alters were measured to be about four times cheaper than independent copies of the circuit in one netlist, whose union of time points grows with every copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - options
+     - ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``
+     - with the step limited by truncation error, a 13 ps edge read within 0.2% of a run with a 0.5 ps step, in 430 points instead of 8000
+   * - maximum step
+     - a hundredth of the analysis
+     - smaller steps were the main cost of an analysis
+   * - ``stop after``
+     - 5000 accepted points
+     - the densest of 7241 analyses in the tt build took 343; an analysis that stops there is a failed run
+   * - threads
+     - one a run, one run a core
+     - ``OMP_NUM_THREADS=1`` and ``set num_threads=1``
+
+Before a deck runs, every R and C value in it and in the netlists it includes, and every altered R or C, must read as a positive number. A run fails, and nothing is cached, when ngspice exits non-zero, prints an error, stops on its point limit, leaves a ``.measure`` failed, prints no end marker, or gives a result that is missing, repeated or not a finite number.
+
+Input edges
+-----------
+
+Two drivers feed the input pin through a 0 V source whose current is the pin's charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - circuit
+     - slew set by
+   * - same-family stage
+     - a 10 ps ramp into two lpflow_clkinvkapwr_16 stages in a chain, with a shaping capacitor at the second stage's output
+     - the shaping capacitor (1 aF stands for none)
+   * - series resistor
+     - a 1 ps step through a resistor
+     - the resistor
+
+The unshaped stage edge is the family's fastest edge at that pin and corner. Rows below it are driven through the resistor, and a resistor row is placed at 0.97 of the fastest edge, so that the step between the two edge shapes lies in one narrow slew interval. That interval is not split by refinement. Calibration first sweeps both drivers over a fixed set of values, which brackets every target slew. A target outside its driver's bracket is an error naming the pin, corner and slew. Two secant steps follow, each a deck of all targets of the pin, and each row ends within 5% of its target. A row's index value is its measured 20-80% slew at the calibration load, which is the middle load of the table's first grid.
+
+The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps of 10), 95, 97 and 99% of the swing, with 0 and 100% extrapolated from the nearest two, and is written as a normalized_driver_waveform group. Each input pin names its groups in driver_waveform_rise and driver_waveform_fall.
+
+Every grid point is also run with a straight ramp of the same 20-80% slew, and the shift of delay and slew is reported per table.
+
+Timing tables
+-------------
+
+A probe drives the pin with the unshaped stage into 15 loads from 0.5 fF to 5 pF. max_capacitance is the load at which the slower output edge reaches the kit header's default_max_transition, interpolated log-log between probe loads. The first grid has seven slews from 5 ps to default_max_transition and seven loads from 0.5 fF to max_capacitance, both geometric, plus the two boundary rows. Delay (50% to 50%) and output slew (20% to 80%) are measured directly at every grid point and at every interval midpoint. An interval whose bilinear value misses a midpoint by more than half the specification's bound (5% or 2 ps, whichever is larger) is halved, and the new midpoints are run, for up to three rounds. The worst test point of each table after refinement is reported. A table or waveform whose index does not strictly rise is refused before it is written.
+
+Capacitance
+-----------
+
+Charge integration integrates the current into the pin between two crossings of the stage-driven edge, with C = dQ/dV, for the 20-80%, 0-50% and 50-80% swings of both edges. The 0-50% swing starts at rest, before the edge begins.
+
+The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. One resistor is calibrated to 10 ps and one to the slew of each stage row up to 600 ps, so the two methods are compared at the same pin slew and output load (the first, middle and last load of the first grid). Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. The spread is reported per pin, edge, swing, slew and load.
+
+The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean.
+
+Drive
+-----
+
+The output is loaded with six capacitors from twice the pin capacitance to max_capacitance and driven through the stage at 50 ps, the lab's input edge. A least-squares line of swing time against load gives, for each output edge, the slope, the swing-averaged current (swing voltage over slope), the effective resistance (slope over the swing's logarithm), the intercept and the residual. The 20-80% time is the output slew, and the 0-50% time is taken from the input's 50% crossing.
+
+Liberty
+-------
+
+build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Liberty of that corner with liberty-parser (units, thresholds, slew derate, nominal conditions, operating conditions, voltage_map), the waveform groups, and one cell group a cell with its area from the kit's LEF, pg_pin groups by supply role, pin capacitances, function, max_capacitance and timing groups with related_pin, timing_sense and timing_type. Power groups are not written yet.
+
+Results
+-------
+
+.. list-table:: tt_025C_1v80
+   :header-rows: 1
+
+   * - figure
+     - lpflow_clkinvkapwr_1
+     - lpflow_clkinvkapwr_8
+   * - fastest stage edge, rise / fall (ps)
+     - 13.2 / 12.2
+     - 19.9 / 18.8
+   * - rise / fall capacitance (fF)
+     - 2.888 / 2.679
+     - 20.13 / 18.45
+   * - series resistor against charge, 20-80%, at the calibration load
+     - -4.2 to +9.6% (rise), +3.1 to +31.5% (fall)
+     - -1.1 to +12.2% (rise)
+   * - max_capacitance (fF)
+     - 219.6
+     - 1701
+   * - effective resistance, 20-80%, fall / rise (kOhm)
+     - 4.87 / 4.47
+     - 0.609 / 0.629
+   * - intercept, 20-80%, fall / rise (ps)
+     - 12.5 / 11.9
+     - 11.4 / 11.7
+   * - table grid after refinement, input rise / fall
+     - 12 x 11 / 14 x 10
+     - 13 x 13 / 13 x 13
+   * - worst interpolation test point (share of the bound)
+     - 0.48
+     - 0.49
+   * - median shift against a ramp, cell_rise / cell_fall
+     - +2.5% / +2.4%
+     - +2.9% / +2.9%
+
+These figures come from build/reports of `make library` at commit d4661d6 on an 8-core machine. The spread of the two capacitance methods grows with slew, as the design review found, and the Liberty therefore takes its values from the ring band.

@@ -41,8 +41,12 @@ Per-cell figures of the lab method (capacitance by both methods, drive fits, int
 
 ## Build time
 
-From `make bench` at commit d4661d6.
+From `make bench` (two cells at tt, empty cache) on two cores of an 8-core machine, with `taskset -c 6,7` and `UPWAVE_JOBS=2`, at the commit after d4661d6 that added the 10 ps series resistor.
 
-| machine | wall | ngspice runs | model loads |
+| cell | wall | model loads | ngspice time |
 |---|---|---|---|
-| to be measured | | | |
+| lpflow_clkinvkapwr_1 | 403 s | 41 | 343 s |
+| lpflow_clkinvkapwr_8 | 422 s | 46 | 465 s |
+| build | 425 s | 87 | 810 s CPU |
+
+The table decks took 541 s of the 810 s, calibration 158 s and the ramp comparison 71 s. Each model load costs about 5 s, so loading the models is about half of the ngspice time.
