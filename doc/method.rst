@@ -103,6 +103,14 @@ Liberty
 
 build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Liberty of that corner with liberty-parser (units, thresholds, slew derate, nominal conditions, operating conditions, voltage_map), the waveform groups, and one cell group a cell with its area from the kit's LEF, pg_pin groups by supply role, pin capacitances, function, max_capacitance and timing groups with related_pin, timing_sense and timing_type. Power groups are not written yet.
 
+Parts not built yet
+-------------------
+
+The current-source model, the ring check and the parts listed in signoff/pending are not built yet. Two rules from the second reading of the plan bind them when they are.
+
+* The input and output capacitances of the current-source model are measured with the output free to move, so they hold Miller charge already. Those capacitances to ground are fitted with the Miller part, and at the output the table current, taken out, and the charge drawn by the played-back model is checked against the transistor netlist, with a chain of models played back as well as a single stage.
+* The ring check compares each OpenSTA trip with the matching high or low time at the opened net of the ngspice ring, and holds the worse of the two to 10%, besides the half-period.
+
 Results
 -------
 
@@ -120,7 +128,7 @@ Results
      - 20.13 / 18.45
    * - series resistor against charge, 20-80%, at the calibration load
      - -4.2 to +9.6% (rise), +3.1 to +31.5% (fall)
-     - -1.1 to +12.2% (rise)
+     - -2.1 to +14.7% (rise), +4.0 to +33.0% (fall)
    * - max_capacitance (fF)
      - 219.6
      - 1701
@@ -140,4 +148,4 @@ Results
      - +2.5% / +2.4%
      - +2.9% / +2.9%
 
-These figures come from build/reports of `make library` at commit d4661d6 on an 8-core machine. The spread of the two capacitance methods grows with slew, as the design review found, and the Liberty therefore takes its values from the ring band.
+These figures come from build/reports of `.ci/run` on a clean clone at commit f970dd4, on an 8-core machine. The spread of the two capacitance methods grows with slew, as the design review found, and the Liberty therefore takes its values from the ring band.

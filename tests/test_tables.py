@@ -5,6 +5,7 @@ import pytest
 
 from upwave import UpwaveError, tables
 from upwave.edges import Row
+from upwave.liberty import interpolation_misses
 from upwave.tables import Grid, bilinear, max_capacitance, miss, split, strictly_rising
 
 PS = 1e-12
@@ -209,3 +210,13 @@ def test_max_capacitance_takes_least_load(slews, crossing):
 def test_geometric_and_midpoints():
     assert tables.geometric(1.0, 100.0, 3) == pytest.approx([1.0, 10.0, 100.0])
     assert tables.midpoints([1.0, 3.0, 7.0]) == [2.0, 5.0]
+
+
+def miss_record(score):
+    worst = {"error_of_bound": score, "slew": 100e-12, "load": 5e-15, "simulated": 1.0, "interpolated": 1.0}
+    return {"arcs": [{"pin": "A", "output": "Y", "refinement": [{"edge": "rise", "worst": {"delay": worst}}]}]}
+
+
+def test_interpolation_miss_leaves_cell_out():
+    assert interpolation_misses(miss_record(1.01))
+    assert not interpolation_misses(miss_record(0.99))

@@ -1,5 +1,4 @@
 import json
-import math
 from pathlib import Path
 
 import numpy as np
@@ -72,7 +71,6 @@ class Characterisation:
         return record
 
     def pin(self, pin, output, sense):
-        vdd = self.corner.vdd
         edges_out = {edge: output_edge(edge, sense) for edge in EDGES}
         pin_record, arc = {}, {"pin": pin, "output": output, "sense": sense, "timing_type": "combinational", "tables": {}}
 

@@ -77,7 +77,14 @@ def run_liberty(arguments, data):
             path = Path(arguments.build) / "char" / corner.name / f"{name}.json"
             if not path.is_file():
                 raise UpwaveError(f"{name} at {corner.name} has no characterisation record {path}")
-            records.append(json.loads(path.read_text()))
+            record = json.loads(path.read_text())
+            misses = liberty.interpolation_misses(record)
+            if misses:
+                log(f"liberty {corner.name}: {name} left out, " + "; ".join(misses))
+                continue
+            records.append(record)
+        if not records:
+            raise UpwaveError(f"no cell at {corner.name} passes its own interpolation check")
         text = liberty.library(f"{data['name']}__{corner.name}", kit, corner, records)
         target = Path(arguments.build) / "lib" / corner.name / f"{data['name']}__{corner.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)

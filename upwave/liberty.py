@@ -38,6 +38,19 @@ def powered_by(record, netlist_text):
     return power[0], ground[0]
 
 
+def interpolation_misses(record):
+    """Arcs whose worst test point between grid points lies past the specification's bound."""
+    found = []
+    for arc in record["arcs"]:
+        for report in arc.get("refinement", []):
+            for quantity, worst in report["worst"].items():
+                if worst["error_of_bound"] > 1.0:
+                    found.append(f"{arc['pin']}->{arc['output']} {report['edge']} input {quantity}: "
+                                 f"{worst['error_of_bound']:.2f} of the bound at {worst['slew'] * 1e12:.4g} ps, "
+                                 f"{worst['load'] * 1e15:.4g} fF")
+    return found
+
+
 def library(name, kit, corner, records):
     kit_header = header.read(corner)
     seconds = header.seconds(kit_header)

@@ -27,7 +27,7 @@ Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the cou
 
 ## Results at tt_025C_1v80
 
-From `make library` at commit d4661d6 (8 cores) and `signoff run signoff/sky130_ring.toml` on its output.
+From `.ci/run` on a clean clone at commit f970dd4 (8 cores), which builds the library afresh and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open.
 
 | figure | value |
 |---|---|
