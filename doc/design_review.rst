@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The 5 ps row cannot come from a same-family stage. A clkinvkapwr_16 stage gives about 9 ps at clkinvkapwr_1 pin A at tt (12.2 ps fall and 13.2 ps rise in this project's chain, where the first stage is driven by a 10 ps ramp). The secant then asks for a negative capacitor, or clamped rows repeat an index value, which OpenSTA answers with nan.
      - high
      - The unshaped stage edge is measured first for each pin and corner. Targets below it are driven through the series resistor, with that edge's own waveform row. Every target is bracketed before the secant steps, and a table or waveform whose index does not strictly rise is refused before it is written.
-     - tests/test_edges.py: test_fast_rows_through_resistor, test_target_outside_bracket; tests/test_tables.py: test_strictly_rising; upwave/liberty.py refuses a falling index
+     - tests/test_edges.py: test_fast_rows_through_resistor, test_target_outside_bracket; tests/test_tables.py: test_strictly_rising, test_driver_change_not_tested; upwave/liberty.py refuses an index that does not rise
    * - 2
      - Kit median at ss and ff: 10.9% and 12.8% with the combined models, 5.6% and 6.7% with the discrete-corner models that the kit's ss and ff tables follow.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Interpolation on a 7x7 grid misses 5% or 2 ps at 105 interval midpoints, most in the last slew interval. signoff checks one interval a table.
      - medium
      - Every interval midpoint is simulated while the table is built, and an interval whose bilinear value misses by more than half the bound is split, for up to three rounds. The worst test point of each table is reported.
-     - tests/test_tables.py (planted curved table); the interpolation table of build/reports/CELL.CORNER.md
+     - tests/test_tables.py: test_curved_intervals_split, test_centre_misses_split_both, test_interpolation_miss_leaves_cell_out; the interpolation table of build/reports/CELL.CORNER.md
    * - 7
      - A run that never ends: a secant step that renders -5 fF makes ngspice crawl with no message.
      - high

@@ -41,12 +41,12 @@ Per-cell figures of the lab method (capacitance by both methods, drive fits, int
 
 ## Build time
 
-From `make bench` (two cells at tt, empty cache) on two cores of an 8-core machine, with `taskset -c 6,7` and `UPWAVE_JOBS=2`, at the commit after d4661d6 that added the 10 ps series resistor.
+From `make bench`'s command (two cells at tt, empty cache) at commit f970dd4, on two cores of an 8-core machine with `taskset -c 6,7` and `UPWAVE_JOBS=2`.
 
 | cell | wall | model loads | ngspice time |
 |---|---|---|---|
-| lpflow_clkinvkapwr_1 | 403 s | 41 | 343 s |
-| lpflow_clkinvkapwr_8 | 422 s | 46 | 465 s |
-| build | 425 s | 87 | 810 s CPU |
+| lpflow_clkinvkapwr_1 | 398 s | 41 | 348 s |
+| lpflow_clkinvkapwr_8 | 416 s | 46 | 450 s |
+| build | 419 s | 87 | 800 s CPU |
 
-The table decks took 541 s of the 810 s, calibration 158 s and the ramp comparison 71 s. Each model load costs about 5 s, so loading the models is about half of the ngspice time.
+The table decks took 531 s of the ngspice time, calibration 162 s and the ramp comparison 63 s. Each model load costs about 5 s, so loading the models is about half of the ngspice time.
