@@ -275,8 +275,11 @@ class Characterisation:
         matched, targets = {}, {}
         for edge, grid in grids.items():
             chosen = [row for row in grid.rows if row.driver == "stage" and low <= row.slew <= 1.2 * high]
-            matched[edge] = [None] * (low < calibration.fastest[edge]) + chosen
-            targets[edge] = [low] * (low < calibration.fastest[edge]) + [row.slew for row in chosen]
+            matched[edge], targets[edge] = list(chosen), [row.slew for row in chosen]
+            # below the fastest stage edge the resistor run is its own charge reference
+            if low < calibration.fastest[edge]:
+                matched[edge].insert(0, None)
+                targets[edge].insert(0, low)
         resistors = calibration.run(targets, only="resistor")
         for edge in EDGES:
             capacitance.check_resistors([row.slew for row in resistors[edge]])

@@ -123,7 +123,7 @@ def run_bench(arguments, data):
     log(f"bench on {runner.jobs} workers: wall {wall:.0f} s, ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
     log(f"ngspice runs {runner.stats.processes}, model loads {runner.stats.model_loads}, cache hits {runner.stats.hits}")
     for name, seconds in timings.items():
-        count, loads, busy = runner.stats.by_owner.get(name, (0, 0, 0.0))
+        _, loads, busy = runner.stats.by_owner.get(name, (0, 0, 0.0))
         log(f"  {name}: {seconds:.0f} s wall, {loads} model loads, {busy:.0f} s of ngspice time")
     for step, (count, seconds) in sorted(runner.stats.by_step.items()):
         log(f"  step {step}: {count} decks, {seconds:.0f} s of ngspice time")

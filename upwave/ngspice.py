@@ -292,13 +292,12 @@ class Runner:
             entry = self.entry(key)
             if entry.is_file():
                 try:
-                    stored = json.loads(entry.read_text())
-                    stored["values"]
+                    values = json.loads(entry.read_text())["values"]
                 except (ValueError, KeyError):
                     raise DeckError(deck.name, f"cache entry {entry} is unreadable; remove it to run the deck again") from None
                 with self.lock:
                     self.stats.hits += 1
-                return stored["values"]
+                return values
             for old in folder.iterdir():
                 if old.is_file():
                     old.unlink()
