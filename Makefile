@@ -20,7 +20,7 @@ test: $(VENV)/installed
 	$(RUN) -m pytest -q tests
 
 bench: $(VENV)/installed
-	$(UPWAVE) bench
+	$(UPWAVE) bench $(BENCH)
 
 signoff:
 	signoff run signoff/sky130_ring.toml

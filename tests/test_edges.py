@@ -62,7 +62,8 @@ def bench():
     kit = Kit("sky130A", "sky130A", "sky130_fd_sc_hd", *[Path(f"kit/{name}") for name in
               ("models.lib", "magicrc", "mag", "cells.spice", "cells.v", "primitives.v", "cells.lef")], SUPPLIES)
     corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0, Path("kit/tt.lib"))
-    return Bench(kit, corner, cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_16"))
+    return Bench(kit, corner, cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_16"),
+                 '.include "models.spice"')
 
 
 def calibration(bench, runner):

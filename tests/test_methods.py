@@ -16,7 +16,7 @@ DRIVE_LOADS = (2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15)
 
 
 def plain_deck(title, passes):
-    text = ngspice.render("transient.sp.j2", title=title, models=str(CASES / "no_devices.lib"), section="tt",
+    text = ngspice.render("transient.sp.j2", title=title, models=f'.lib "{CASES / "no_devices.lib"}" tt',
                           netlists=[], temp=25, options=OPTIONS, supplies=[], vdd=VDD,
                           copies=[Copy(0, "resistor", "a step through a resistor into a capacitor", OHMS,
                                        pin_cap=PIN_CAP)],

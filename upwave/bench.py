@@ -42,8 +42,9 @@ def edge_points(edge, start, ramp, vdd):
 class Bench:
     """Test circuits around one cell at one corner."""
 
-    def __init__(self, kit, corner, cell, driver=None):
+    def __init__(self, kit, corner, cell, driver, models):
         self.kit = kit
+        self.models = models
         self.corner = corner
         self.cell = cell
         self.driver = driver
@@ -103,7 +104,7 @@ class Bench:
             netlists.append(str(self.cell.netlist.resolve()))
         if any(copy.driver == "stage" for copy in copies):
             netlists.append(str(self.driver.netlist.resolve()))
-        text = ngspice.render("transient.sp.j2", title=title, models=self.kit.models, section=self.corner.section,
+        text = ngspice.render("transient.sp.j2", title=title, models=self.models,
                               netlists=netlists, temp=self.corner.temp, options=OPTIONS, supplies=self.supplies(),
                               vdd=self.vdd, copies=copies, passes=passes, points=points)
         expects = tuple(name for one in passes for name, _ in one.measures)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UpwaveError, capacitance, cells, drive, header, logic, tables
+from . import UpwaveError, capacitance, cells, drive, header, kit as kits, logic, tables
 from .bench import UNSHAPED, Bench, opposite
 from .capacitance import resistor_measures, resistor_result
 from .edges import EDGES, Calibration, edge_pass, shares
@@ -28,14 +28,16 @@ def output_edge(edge, sense):
 class Characterisation:
     """One cell at one corner."""
 
-    def __init__(self, runner, kit, corner, cell_name, extracted="build/extracted", log=print):
+    def __init__(self, runner, kit, corner, cell_name, extracted="build/extracted", log=print, driver=DRIVER,
+                 model_form="section"):
         self.runner = runner
         self.kit = kit
         self.corner = corner
         self.log = log
         self.cell = cells.load(kit, cell_name, extracted)
-        self.driver = cells.load(kit, DRIVER, extracted)
-        self.bench = Bench(kit, corner, self.cell, self.driver)
+        self.driver = cells.load(kit, driver, extracted)
+        self.models = kits.model_card(kit, corner, Path(runner.build) / "models", model_form)
+        self.bench = Bench(kit, corner, self.cell, self.driver, self.models)
         self.header = header.read(corner)
         for name in header.THRESHOLDS:
             expected = 0.5 if "input" in name or "output" in name else 0.2 if "lower" in name else 0.8
@@ -54,7 +56,7 @@ class Characterisation:
                   "outputs": self.cell.outputs, "supplies": {port: self.kit.role(port) for port in self.cell.supplies},
                   "max_transition": self.max_transition, "pins": {}, "arcs": []}
         self.say("truth table")
-        spice = logic.spice_truth(self.runner, self.kit, self.corner, self.cell)
+        spice = logic.spice_truth(self.runner, self.kit, self.corner, self.cell, self.models)
         verilog = logic.verilog_truth(self.kit, self.cell)
         logic.compare(self.cell, spice, verilog)
         record["truth"] = spice
@@ -80,6 +82,8 @@ class Characterisation:
         max_cap = tables.max_capacitance(PROBE_LOADS, out_slews, self.max_transition)
         settle = tables.Settle(PROBE_LOADS, out_slews)
         arc["max_capacitance"] = max_cap
+        arc["probe"] = {"loads": PROBE_LOADS, **{f"{edges_out[edge]}_transition": [point["out_slew"] for point in probe[edge]]
+                                                 for edge in EDGES}}
         self.say(f"max_capacitance {max_cap * 1e15:.2f} fF at {self.max_transition * 1e12:.0f} ps")
 
         loads = geometric(FIRST_LOAD, max_cap, LOAD_POINTS)

@@ -23,10 +23,16 @@ def config(path):
     path = Path(path)
     if not path.is_file():
         raise UpwaveError(f"no library description {path}")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise UpwaveError(f"{path} is not valid TOML: {error}") from None
     for key in ("name", "kit", "corners", "cells"):
         if key not in data:
             raise UpwaveError(f"{path} lacks {key}")
+    for key in ("corners", "cells", "extracted"):
+        if key in data and (not isinstance(data[key], list) or not all(isinstance(item, str) for item in data[key])):
+            raise UpwaveError(f"{path}: {key} is not a list of names")
     data.setdefault("extracted", data["cells"])
     return data
 
@@ -51,7 +57,8 @@ def characterise_all(arguments, data, runner):
     def one(job):
         corner, name = job
         start = time.monotonic()
-        record = Characterisation(runner, kit, corner, name, extracted=Path(arguments.build) / "extracted", log=log).run()
+        record = Characterisation(runner, kit, corner, name, extracted=Path(arguments.build) / "extracted", log=log,
+                                  model_form=getattr(arguments, "model_form", "section")).run()
         save(record, Path(arguments.build) / "char" / corner.name / f"{name}.json")
         timings[f"{name} {corner.name}"] = time.monotonic() - start
         log(f"characterise {name} at {corner.name}: done in {timings[f'{name} {corner.name}']:.0f} s")
@@ -119,14 +126,22 @@ def run_bench(arguments, data):
     timings = characterise_all(arguments, data, runner)
     wall = time.monotonic() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stats = runner.stats
     log("")
-    log(f"bench on {runner.jobs} workers: wall {wall:.0f} s, ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
-    log(f"ngspice runs {runner.stats.processes}, model loads {runner.stats.model_loads}, cache hits {runner.stats.hits}")
+    log(f"bench on {runner.jobs} workers, models by {arguments.model_form}: wall {wall:.0f} s, "
+        f"ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
+    log(f"ngspice runs {stats.processes}, model loads {stats.model_loads}, cache hits {stats.hits}")
+    log(f"model loading {stats.load_seconds:.0f} s of {stats.seconds:.0f} s of ngspice time "
+        f"({share(stats.load_seconds, stats.seconds)}), {stats.load_seconds / max(stats.model_loads, 1):.2f} s a load")
     for name, seconds in timings.items():
-        _, loads, busy = runner.stats.by_owner.get(name, (0, 0, 0.0))
+        _, loads, busy = stats.by_owner.get(name, (0, 0, 0.0))
         log(f"  {name}: {seconds:.0f} s wall, {loads} model loads, {busy:.0f} s of ngspice time")
-    for step, (count, seconds) in sorted(runner.stats.by_step.items()):
-        log(f"  step {step}: {count} decks, {seconds:.0f} s of ngspice time")
+    for step, (count, seconds, loading) in sorted(stats.by_step.items()):
+        log(f"  step {step}: {count} decks, {seconds:.0f} s of ngspice time, {share(loading, seconds)} loading models")
+
+
+def share(part, whole):
+    return f"{100 * part / whole:.0f}%" if whole > 0 else "no time"
 
 
 def run_pending(arguments, data):
@@ -149,6 +164,9 @@ def main(argv=None):
         step = steps.add_parser(name, help=help_text)
         step.add_argument("cells", nargs="*", help="cells (default: those of the library description)")
         step.add_argument("--corner", action="append", help="corner (default: those of the library description)")
+        if name == "bench":
+            step.add_argument("--model-form", choices=("section", "lib"), default="section",
+                              help="load the models from the section include (default) or by .lib, as before")
     check = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
     check.add_argument("--file", default="signoff/pending")
     arguments = parser.parse_args(argv)

@@ -32,6 +32,60 @@ def reorder(text, cell, order):
     return text[:match.start(1)] + " ".join(order) + text[match.end(1):]
 
 
+def element_key(tokens):
+    """Sort key of an element line without its name: devices by model and nodes, capacitors by node pair."""
+    prefix = tokens[0][:1].upper()
+    if prefix == "C":
+        return (1, prefix, *sorted(tokens[1:3]), spice_value(tokens[3]))
+    nodes = [token for token in tokens[1:] if "=" not in token]
+    return (int(prefix != "X"), prefix, nodes[-1], *nodes[:-1], *[token for token in tokens[1:] if "=" in token])
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text, re.I)
+    if not match:
+        raise UpwaveError(f"unreadable value {text} in an extracted netlist")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise UpwaveError(f"unreadable value {text} in an extracted netlist")
+    return float(match.group(1)) * scale[suffix]
+
+
+def canonical(text, cell, order):
+    """The netlist with ports in the kit's order and elements sorted and renumbered.
+
+    Magic writes the same capacitors in a different order from run to run, which would change every deck's
+    cache key."""
+    lines = text.replace("\n+", " ").splitlines()
+    head, elements, tail, subckt = [], [], [], None
+    for line in lines:
+        stripped = line.strip()
+        if re.match(rf"\.subckt\s+{re.escape(cell)}\s", stripped, re.I):
+            subckt = line
+        elif subckt is None:
+            head.append(line)
+        elif stripped.lower().startswith(".ends"):
+            tail.append(line)
+        elif stripped and stripped[0] not in "*.":
+            tokens = stripped.split()
+            if tokens[0][:1].upper() == "C":
+                tokens = [tokens[0], *sorted(tokens[1:3]), *tokens[3:]]
+            elements.append(tokens)
+        elif stripped:
+            raise UpwaveError(f"{cell}: unexpected line inside the extracted .subckt: {stripped}")
+    if subckt is None:
+        raise UpwaveError(f"extracted netlist has no .subckt {cell}")
+    elements.sort(key=element_key)
+    counts, body = {}, []
+    for tokens in elements:
+        prefix = tokens[0][:1].upper()
+        body.append(" ".join([f"{prefix}{counts.get(prefix, 0)}", *tokens[1:]]))
+        counts[prefix] = counts.get(prefix, 0) + 1
+    text = "\n".join(head + [subckt] + body + tail) + "\n"
+    return reorder(text, cell, order)
+
+
 def check(text, cell):
     devices = re.findall(r"^X\S*\s.*sky130_fd_pr__\S+.*$", text, re.M)
     if not devices:
@@ -63,7 +117,7 @@ def extract(kit, cell, out_folder, log=print):
         if done.returncode != 0 or not produced.is_file():
             raise UpwaveError(f"{cell}: magic failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
         text = produced.read_text()
-    text = reorder(text, cell, order)
+    text = canonical(text, cell, order)
     check(text, cell)
     target = out_folder / f"{cell}.spice"
     target.write_text(text)

@@ -12,7 +12,7 @@ def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def spice_truth(runner, kit, corner, cell):
+def spice_truth(runner, kit, corner, cell, models):
     """{output: [level for each input vector]} from a DC operating point of the extracted netlist."""
     entries = []
     for index, vector in enumerate(vectors(cell.inputs)):
@@ -27,8 +27,8 @@ def spice_truth(runner, kit, corner, cell):
         entries.append({"id": index, "nodes": " ".join(nodes),
                         "outputs": [f"o_{port.lower()}_{index}" for port in cell.outputs]})
     supplies = [{"node": f"sup_{port.lower()}", "volts": supply_volts(kit, port, corner.vdd)} for port in cell.supplies]
-    text = ngspice.render("truth.sp.j2", title=f"truth table of {cell.short} at {corner.name}", models=kit.models,
-                          section=corner.section, netlist=str(cell.netlist.resolve()), temp=corner.temp,
+    text = ngspice.render("truth.sp.j2", title=f"truth table of {cell.short} at {corner.name}", models=models,
+                          netlist=str(cell.netlist.resolve()), temp=corner.temp,
                           supplies=supplies, vdd=corner.vdd, vectors=entries, cell=cell.name, points=1000)
     expects = tuple(output for entry in entries for output in entry["outputs"])
     deck = ngspice.Deck(f"truth table of {cell.short}", text, expects, owner=f"{cell.name} {corner.name}")

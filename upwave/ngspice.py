@@ -29,6 +29,7 @@ FAILURES = [
     (re.compile(r"^\s*fatal\b", re.I | re.M), "ngspice stopped"),
 ]
 RESULT = re.compile(r"^@@ (\S+) (\S+)\s*$")
+LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*([-+\d.eE]+)", re.M)
 END = "@@end"
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.M)
 DATA = re.compile(r"\bfile\s*=\s*\"?([^\"\s)]+)\"?", re.I)
@@ -261,6 +262,7 @@ class Stats:
     model_loads: int = 0
     hits: int = 0
     seconds: float = 0.0
+    load_seconds: float = 0.0
     by_step: dict = field(default_factory=dict)
     by_owner: dict = field(default_factory=dict)
 
@@ -314,15 +316,18 @@ class Runner:
             except FileNotFoundError:
                 raise UpwaveError("ngspice is not on PATH") from None
             seconds = time.monotonic() - start
+            output = done.stdout + done.stderr
+            loading = LOAD_TIME.search(output)
+            load_seconds = float(loading.group(1)) if loading else 0.0
             with self.lock:
                 self.stats.processes += 1
                 self.stats.model_loads += int(deck.models)
                 self.stats.seconds += seconds
-                count, total = self.stats.by_step.get(step, (0, 0.0))
-                self.stats.by_step[step] = (count + 1, total + seconds)
+                self.stats.load_seconds += load_seconds
+                count, total, loads = self.stats.by_step.get(step, (0, 0.0, 0.0))
+                self.stats.by_step[step] = (count + 1, total + seconds, loads + load_seconds)
                 count, loads, total = self.stats.by_owner.get(deck.owner, (0, 0, 0.0))
                 self.stats.by_owner[deck.owner] = (count + 1, loads + int(deck.models), total + seconds)
-            output = done.stdout + done.stderr
             if done.returncode != 0:
                 raise DeckError(deck.name, f"ngspice exited {done.returncode}", output)
             values = parse_output(deck.name, output, deck.expects)

@@ -1,5 +1,5 @@
 * {{ title }}
-.lib "{{ models }}" {{ section }}
+{{ models }}
 {% for netlist in netlists %}
 .include "{{ netlist }}"
 {% endfor %}
@@ -34,6 +34,7 @@ cpin{{ copy.id }} a{{ copy.id }} 0 {{ "%.6g"|format(copy.pin_cap) }}
 
 .control
 set num_threads=1
+rusage netloadtime
 stop after {{ points }}
 {% for pass in passes %}
 {% for element, value in pass.alters %}

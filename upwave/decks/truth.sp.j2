@@ -1,5 +1,5 @@
 * {{ title }}
-.lib "{{ models }}" {{ section }}
+{{ models }}
 .include "{{ netlist }}"
 .temp {{ temp }}
 
@@ -17,6 +17,7 @@ rload{{ loop.index0 }}_{{ vector.id }} {{ output }} 0 1e9
 
 .control
 set num_threads=1
+rusage netloadtime
 stop after {{ points }}
 op
 {% for vector in vectors %}
