@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,34 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Each OpenSTA trip is also compared with the matching high or low time at the opened net of the ngspice ring, and the worse of the two is held to 10%.
      - not built yet: the ring check (``upwave:review:14``)
+   * - 15
+     - Model load. Every deck named its corner with ``.lib "…/combined/sky130.lib.spice" tt``, and ngspice parses all 19 sections of that file to use one: a one-resistor ``op`` deck took 6.8 to 10.3 s, and loads were about 45% of the build's ngspice CPU.
+     - high
+     - Each deck includes a file generated at build time from the kit's own section (build/models/KIT.SECTION.spice), which holds that section's lines with every file by its full path. The cache key follows it to every model file. kits/sky130hd.toml still names the library and section, as signoff does.
+     - tests/test_models.py: test_section_include_gives_identical_values (one timing deck both ways, every measurement identical), test_missing_section_refused, test_section_include_keys_every_file; ``make bench`` prints the model-load share (README)
+   * - 16
+     - Magic wrote the same capacitors in a different order on each extraction, so every rebuild re-extracted into new bytes, the cache missed, and starting voltages near 1e-14 V moved in their last digits.
+     - medium
+     - The extracted netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh, with the ports in the kit's order.
+     - tests/test_models.py: test_extraction_repeats_bytes; a second ``make library`` with nothing changed runs no ngspice (the count it prints)
+   * - 17
+     - Driver-waveform foot. A fast stage edge couples a 45 mV bump and then a dip to about -0.18 V onto the pin before it rises. Taking the first crossing of each level made clkinvkapwr_1's 13.19 ps rise row reach 1% at 21.6 ps, 3% at 64.7 ps and 5% at 65.3 ps, in 9 of 52 written rows. signoff's 50% delay check cannot see it.
+     - medium
+     - Each level below 50% is taken at its last crossing before the 50% crossing, and each level above at its first crossing after it. A waveform whose 0-100% span exceeds five times its own 20-80% slew is refused.
+     - tests/test_edges.py: test_bumped_waveform_on_final_rise (a recorded bumped edge, tests/cases/bumped_edge.txt), test_waveform_span_bound
+   * - 18
+     - The two capacitance methods were compared at matched slew only at the calibration load. At 0.5 fF the pin slews differed by up to 38% (119.86 ps by the resistor against 86.71 ps by the stage), while the text said matched and within 2%.
+     - medium
+     - Each resistor is calibrated at the load where it is compared, to the stage row's own pin slew at that load, and each row of the spread table shows both pin slews.
+     - the spread table of build/reports/CELL.CORNER.md and the figures in doc/method.rst
+   * - 19
+     - Figures that signoff does not re-simulate had no guard. max_capacitance from the faster edge, max_capacitance in fF in a pF library, rise and fall capacitance exchanged, and the drive fit's edge labels exchanged each passed all 146 tests.
+     - high
+     - One test per kind of figure through characterisation, the Liberty writer and liberty-parser, against a hand calculation or a second simulation, on switch-model cells with unequal pull-up and pull-down in both orders.
+     - tests/test_figures.py (the test that each change fails is named in the table below)
+   * - 20
+     - A ring that uses a cell missing from the Liberty. OpenSTA builds a black box, warns, finds no path and exits 0, so a check that reads its exit status passes a ring that was never timed.
+     - medium
+     - The ring check fails on a black box, on any warning and on a trip with no path.
+     - not built yet: the ring check (``upwave:review:20``)
+

@@ -27,12 +27,14 @@ The function is found by a DC operating point of the extracted netlist in every 
 Extraction
 ----------
 
-upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
+upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. Magic writes the same capacitors in a different order from run to run, so the netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh. Two extractions of a cell are byte-identical, and a rebuild with nothing changed hits the cache for every deck. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
 
 Decks
 -----
 
-Every deck is a Jinja2 template under upwave/decks. A transient deck holds one test circuit and a ``.control`` loop that alters the driver, the load and the source's PWL between analyses, so that one model load serves up to 60 measurement points. Alters were measured to be about four times cheaper than independent copies of the circuit in one netlist, whose union of time points grows with every copy.
+Every deck is a Jinja2 template under upwave/decks. The device models are loaded from build/models/KIT.SECTION.spice, which is generated at build time from the corner's section of the kit's model library (``upwave.kit.model_card``) and holds exactly that section's lines, with every included file by its full path. Named with ``.lib``, the same library makes ngspice parse all 19 of its sections to use one. The cache key follows the generated file to every model file that it reaches, and kits/sky130hd.toml names the library and section as signoff does. ``rusage netloadtime`` in every deck reports the load time, which ``make bench`` sums.
+
+A transient deck holds one test circuit and a ``.control`` loop that alters the driver, the load and the source's PWL between analyses, so that one model load serves up to 60 measurement points. Alters were measured to be about four times cheaper than independent copies of the circuit in one netlist, whose union of time points grows with every copy.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +77,34 @@ Two drivers feed the input pin through a 0 V source whose current is the pin's c
 
 The unshaped stage edge is the family's fastest edge at that pin and corner. Rows below it are driven through the resistor, and a resistor row is placed at 0.97 of the fastest edge, so that the step between the two edge shapes lies in one narrow slew interval. That interval is not split by refinement. Calibration first sweeps both drivers over a fixed set of values, which brackets every target slew. A target outside its driver's bracket is an error naming the pin, corner and slew. Two secant steps follow, each a deck of all targets of the pin, and each row ends within 5% of its target. A row's index value is its measured 20-80% slew at the calibration load, which is the middle load of the table's first grid.
 
-The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps of 10), 95, 97 and 99% of the swing, with 0 and 100% extrapolated from the nearest two, and is written as a normalized_driver_waveform group. Each input pin names its groups in driver_waveform_rise and driver_waveform_fall.
+The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps of 10), 95, 97 and 99% of the swing, with 0 and 100% extrapolated from the nearest two, and is written as a normalized_driver_waveform group. Each input pin names its groups in driver_waveform_rise and driver_waveform_fall. A fast stage edge first couples a bump of about 45 mV onto the pin and then a dip to about -0.18 V, so every level is taken on the final edge: a level below 50% at its last crossing before the 50% crossing, and a level above 50% at its first crossing after it. A waveform is refused when it reaches 50% more than twice its own 20-80% slew after its extrapolated 0%, or when its 0-100% span exceeds 25 times that slew.
+
+.. list-table:: waveform bounds, as multiples of the row's own 20-80% slew
+   :header-rows: 1
+
+   * - waveform
+     - 0 to 50%
+     - 0 to 100%
+   * - straight ramp
+     - 0.83
+     - 1.67
+   * - single RC edge
+     - 0.50
+     - 3.7
+   * - stage rows, both cells at tt
+     - 0.70 to 0.90
+     - 2.58 to 5.10
+   * - resistor rows, both cells at tt
+     - 0.43 to 0.62
+     - 3.50 to 20.5
+   * - clkinvkapwr_1 rise at 13.19 ps, taken at the first crossing of each level
+     - 4.06
+     - 8.78
+   * - bound
+     - 2
+     - 25
+
+Resistor rows into lpflow_clkinvkapwr_8 have the longest tails: the cell's output switches before the pin passes 97%, and its Miller charge pulls the high-impedance pin back, so the last few percent follow the resistor's recovery. The 0-50% bound is the one that catches a foot, which moves only the low levels.
 
 Every grid point is also run with a straight ramp of the same 20-80% slew, and the shift of delay and slew is reported per table.
 

@@ -2,14 +2,16 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from upwave import UpwaveError
-from upwave.bench import Bench
+from upwave.bench import Bench, crossing, levels
 from upwave.cells import Cell
-from upwave.edges import FRACTIONS, START, Calibration, interpolate, normalized_times, secant, shares
+from upwave.edges import (FOOT, FRACTIONS, SPAN, START, Calibration, edge_start, interpolate, normalized_times, secant,
+                          shares, wave_measures)
 from upwave.kit import Corner, Kit
-from upwave.ngspice import check_bounded, check_values
+from upwave.ngspice import Deck, check_bounded, check_values
 
 PS = 1e-12
 PORTS = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -208,3 +210,72 @@ def test_secant_on_target():
     item = {"target": 30 * PS, "value": 9.0, "points": [(1.0, 10 * PS), (2.0, 30 * PS), (3.0, 50 * PS)]}
 
     assert secant(item) == 2.0
+
+
+BUMPED = Path(__file__).resolve().parent / "cases" / "bumped_edge.txt"
+
+
+def bumped_deck(measures):
+    text = "\n".join([
+        "* recorded bumped edge",
+        "a1 %v([a]) wave",
+        f'.model wave filesource (file="{BUMPED}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 '
+        "timerelative=false amplstep=false)",
+        "r1 a 0 1meg",
+        ".control",
+        "set num_threads=1",
+        "stop after 5000",
+        "tran 0.1p 190p",
+        *[f'meas tran {name} {spec}\necho "@@ {name} $&{name}"' for name, spec in measures],
+        'echo "@@end"',
+        ".endc",
+        ".end", ""])
+    return Deck("recorded bumped edge", text, tuple(name for name, _ in measures), models=False)
+
+
+def test_bumped_waveform_on_final_rise(runner):
+    recorded = np.loadtxt(BUMPED, comments="*")
+    dip = recorded[np.argmin(recorded[:, 1]), 0]
+    first = [crossing(f"fw{k}", "a", volts, "rise", edge_start()) for k, volts in enumerate(levels(1.8, FRACTIONS, "rise"))]
+
+    values = runner.run([bumped_deck(wave_measures("c", "a", "rise", 1.8, edge_start()) + first)])[0]
+    times = normalized_times(values, "c")
+
+    assert values["cw0"] > dip
+    assert values["fw0"] < dip
+    assert times[FRACTIONS.index(0.5) + 1] < FOOT * (values["cw10"] - values["cw4"])
+    with pytest.raises(UpwaveError, match="reaches 50%"):
+        normalized_times(values, "f")
+
+
+def stretched(low, high, slew=60 * PS):
+    """Ramp crossings with the two lowest levels moved earlier by low and the two highest later by high."""
+    times = [80 * PS + fraction * slew / 0.6 for fraction in FRACTIONS]
+    for k in (0, 1):
+        times[k] -= low
+        times[-1 - k] += high
+    return {f"cw{k}": time for k, time in enumerate(times)}
+
+
+@pytest.mark.parametrize("span, refused", [(0.99 * SPAN, False), (1.01 * SPAN, True)])
+def test_waveform_span_bound(span, refused):
+    slew = 60 * PS
+    values = stretched(0.0, span * slew - slew / 0.6)
+
+    if refused:
+        with pytest.raises(UpwaveError, match="more than 25 times its 20-80% slew of 60 ps"):
+            normalized_times(values, "c")
+    else:
+        assert normalized_times(values, "c")[-1] / slew == pytest.approx(span)
+
+
+@pytest.mark.parametrize("foot, refused", [(0.99 * FOOT, False), (1.01 * FOOT, True)])
+def test_waveform_foot_bound(foot, refused):
+    slew = 60 * PS
+    values = stretched(foot * slew - 0.5 * slew / 0.6, 0.0)
+
+    if refused:
+        with pytest.raises(UpwaveError, match="reaches 50% .* more than 2 times its 20-80% slew of 60 ps"):
+            normalized_times(values, "c")
+    else:
+        assert normalized_times(values, "c")[FRACTIONS.index(0.5) + 1] / slew == pytest.approx(foot)

@@ -276,21 +276,27 @@ class Characterisation:
     def capacitance(self, grids, pin, calibration, settle, loads, edges_out):
         vdd = self.corner.vdd
         low, high = capacitance.CHARGE_TIMES
-        matched, targets = {}, {}
-        for edge, grid in grids.items():
-            chosen = [row for row in grid.rows if row.driver == "stage" and low <= row.slew <= 1.2 * high]
-            matched[edge], targets[edge] = list(chosen), [row.slew for row in chosen]
-            # below the fastest stage edge the resistor run is its own charge reference
-            if low < calibration.fastest[edge]:
-                matched[edge].insert(0, None)
-                targets[edge].insert(0, low)
-        resistors = calibration.run(targets, only="resistor")
-        for edge in EDGES:
-            capacitance.check_resistors([row.slew for row in resistors[edge]])
         passes, plan = [], []
-        for edge in EDGES:
-            for stage_row, resistor_row in zip(matched[edge], resistors[edge]):
-                for load in loads:
+        for load in loads:
+            # each resistor is calibrated at the load where it is compared, to the stage row's pin slew there
+            if load == calibration.load:
+                at_load = calibration
+            else:
+                at_load = Calibration(self.runner, self.bench, pin, load, settle(load), log=self.log)
+            matched, targets = {}, {}
+            for edge, grid in grids.items():
+                chosen = [index for index, row in enumerate(grid.rows)
+                          if row.driver == "stage" and low <= row.slew <= 1.2 * high]
+                matched[edge] = list(chosen)
+                targets[edge] = [grid.points[(index, load)]["in_slew"] for index in chosen]
+                # below the fastest stage edge the resistor run is its own charge reference
+                if low < calibration.fastest[edge]:
+                    matched[edge].insert(0, None)
+                    targets[edge].insert(0, low)
+            resistors = at_load.run(targets, only="resistor")
+            for edge in EDGES:
+                capacitance.check_resistors([row.slew for row in resistors[edge]])
+                for stage_row, resistor_row in zip(matched[edge], resistors[edge]):
                     tag = f"c{len(plan)}"
                     measures = resistor_measures(tag, vdd, edge) + point_measures(f"{tag}x", vdd, edge, edges_out[edge])
                     passes.append(edge_pass(self.bench, "resistor", edge, resistor_row.value, load, resistor_row.slew,
@@ -301,11 +307,10 @@ class Characterisation:
         comparison = []
         for edge, stage_row, resistor_row, load, tag in plan:
             series = resistor_result(values, tag, resistor_row.value)
-            grid = grids[edge]
             if stage_row is None:
                 charge, driver = point_result(values, f"{tag}x", vdd, edge), "resistor"
             else:
-                charge, driver = grid.points[(grid.row_index(stage_row), load)], "stage"
+                charge, driver = grids[edge].points[(stage_row, load)], "stage"
             for swing in tables.SWINGS:
                 comparison.append({"edge": edge, "swing": swing, "load": load, "ohms": resistor_row.value,
                                    "series_slew": series["slew"], "charge_slew": charge["in_slew"], "charge_driver": driver,

@@ -72,7 +72,9 @@ def characterise_all(arguments, data, runner):
 def run_characterise(arguments, data):
     runner = ngspice.Runner(arguments.build, log=log)
     characterise_all(arguments, data, runner)
-    log(f"ngspice: {runner.stats.processes} runs, {runner.stats.model_loads} model loads, {runner.stats.hits} cached")
+    stats = runner.stats
+    log(f"ngspice: {stats.processes} runs, {stats.model_loads} model loads, {stats.hits} cached, "
+        f"{stats.analyses} analyses run, the densest {stats.densest} accepted points")
 
 
 def run_liberty(arguments, data):
@@ -130,7 +132,8 @@ def run_bench(arguments, data):
     log("")
     log(f"bench on {runner.jobs} workers, models by {arguments.model_form}: wall {wall:.0f} s, "
         f"ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
-    log(f"ngspice runs {stats.processes}, model loads {stats.model_loads}, cache hits {stats.hits}")
+    log(f"ngspice runs {stats.processes}, model loads {stats.model_loads}, cache hits {stats.hits}, "
+        f"{stats.analyses} analyses, the densest {stats.densest} accepted points")
     log(f"model loading {stats.load_seconds:.0f} s of {stats.seconds:.0f} s of ngspice time "
         f"({share(stats.load_seconds, stats.seconds)}), {stats.load_seconds / max(stats.model_loads, 1):.2f} s a load")
     for name, seconds in timings.items():

@@ -11,6 +11,8 @@ SHAPING = (1e-18, 1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15,
 OHMS = (20.0, 50.0, 100.0, 200.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
 SECANT_STEPS = 2
 TOLERANCE = 0.05
+SPAN = 25.0
+FOOT = 2.0
 EDGES = ("rise", "fall")
 START = 50e-12
 LEAD = 5e-12
@@ -37,7 +39,18 @@ def slew_measure(name, node, edge, vdd, after):
 
 
 def wave_measures(tag, node, edge, vdd, after):
-    return [crossing(f"{tag}w{k}", node, volts, edge, after) for k, volts in enumerate(levels(vdd, FRACTIONS, edge))]
+    """Each level's crossing on the final edge: the last one before the 50% crossing, the first one after it.
+
+    A fast stage edge first couples a small bump and then a dip below the rail onto the pin, so the first
+    crossing of a low level can lie well before the edge itself."""
+    middle = f"{tag}w{FRACTIONS.index(0.5)}"
+    measures = [crossing(middle, node, vdd / 2, edge, after)]
+    for k, (fraction, volts) in enumerate(zip(FRACTIONS, levels(vdd, FRACTIONS, edge))):
+        if fraction < 0.5:
+            measures.append((f"{tag}w{k}", f"when v({node})={volts:.6g} {edge}=last td={after:.9g} to=$&{middle}"))
+        elif fraction > 0.5:
+            measures.append((f"{tag}w{k}", f"when v({node})={volts:.6g} {edge}=1 td=$&{middle}"))
+    return measures
 
 
 def normalized_times(values, tag):
@@ -45,8 +58,15 @@ def normalized_times(values, tag):
     times = [values[f"{tag}w{k}"] for k in range(len(FRACTIONS))]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise UpwaveError(f"pin waveform {tag} does not pass its levels in order")
+    slew = times[FRACTIONS.index(0.8)] - times[FRACTIONS.index(0.2)]
     first = times[0] - (times[1] - times[0]) * FRACTIONS[0] / (FRACTIONS[1] - FRACTIONS[0])
     last = times[-1] + (times[-1] - times[-2]) * (1 - FRACTIONS[-1]) / (FRACTIONS[-1] - FRACTIONS[-2])
+    if times[FRACTIONS.index(0.5)] - first > FOOT * slew:
+        raise UpwaveError(f"pin waveform {tag} reaches 50% {(times[FRACTIONS.index(0.5)] - first) * 1e12:.4g} ps after "
+                          f"its extrapolated 0%, more than {FOOT:g} times its 20-80% slew of {slew * 1e12:.4g} ps")
+    if last - first > SPAN * slew:
+        raise UpwaveError(f"pin waveform {tag} spans {(last - first) * 1e12:.4g} ps from 0 to 100%, more than "
+                          f"{SPAN:g} times its 20-80% slew of {slew * 1e12:.4g} ps")
     return [0.0] + [time - first for time in times] + [last - first]
 
 
@@ -90,6 +110,7 @@ class Calibration:
         self.log = log
         self.where = f"{bench.cell.short} pin {pin} at {bench.corner.name}"
         self.table = None
+        self.fastest = {}
 
     def _deck(self, kind, title, entries, waveform):
         vdd = self.bench.vdd
@@ -101,24 +122,23 @@ class Calibration:
             passes.append(edge_pass(self.bench, kind, edge, value, self.load, guess, self.settle, measures))
         return self.bench.deck(f"{title}, {self.where}", [self.bench.circuit(kind, self.pin)], passes)
 
-    def sweep(self):
-        """Slew against driver value for both drivers; the first stage entry is the unshaped, fastest edge."""
-        if self.table is not None:
-            return self.table
+    def sweep(self, kinds=("stage", "resistor")):
+        """Slew against driver value; the first stage entry is the unshaped, fastest edge."""
+        self.table = self.table or {}
         plans = {"stage": [(edge, value, 20e-12 + value * 900.0) for value in SHAPING for edge in EDGES],
                  "resistor": [(edge, value, 5e-12 + value * 50e-15) for value in OHMS for edge in EDGES]}
+        plans = {kind: plans[kind] for kind in kinds if (EDGES[0], kind) not in self.table}
         decks = [self._deck(kind, f"{kind} driver sweep", entries, False) for kind, entries in plans.items()]
-        results = self.runner.run(decks, step="calibrate")
-        self.table = {}
-        for (kind, entries), values in zip(plans.items(), results):
+        for (kind, entries), values in zip(plans.items(), self.runner.run(decks, step="calibrate")):
             for index, (edge, value, _) in enumerate(entries):
                 self.table.setdefault((edge, kind), []).append((value, values[f"sl{index}"]))
-        self.fastest = {edge: self.table[(edge, "stage")][0][1] for edge in EDGES}
+        if ("rise", "stage") in self.table:
+            self.fastest = {edge: self.table[(edge, "stage")][0][1] for edge in EDGES}
         return self.table
 
     def run(self, targets, only=None):
         """{edge: [target slews]} -> {edge: [Row]}, each row measured at the last step."""
-        table = self.sweep()
+        table = self.sweep((only,) if only else ("stage", "resistor"))
         plan = []
         for edge, wanted in targets.items():
             for target in wanted:

@@ -7,6 +7,18 @@ from pathlib import Path
 from . import UpwaveError, ngspice
 from .cells import supply_volts
 
+LOW = 0.1
+HIGH = 0.9
+
+
+def level(volts, vdd, node="a node"):
+    """0 at or below LOW of vdd, 1 at or above HIGH; a voltage between, or no number, is refused."""
+    if volts <= LOW * vdd:
+        return 0
+    if volts >= HIGH * vdd:
+        return 1
+    raise UpwaveError(f"{node} sits at {volts:.3f} V, neither level")
+
 
 def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
@@ -36,15 +48,8 @@ def spice_truth(runner, kit, corner, cell, models):
     table = {}
     for index, _ in enumerate(entries):
         for port in cell.outputs:
-            volts = values[f"o_{port.lower()}_{index}"]
-            if volts <= 0.1 * corner.vdd:
-                level = 0
-            elif volts >= 0.9 * corner.vdd:
-                level = 1
-            else:
-                raise UpwaveError(f"{cell.short} at {corner.name}: output {port} sits at {volts:.3f} V for "
-                                  f"{vectors(cell.inputs)[index]}, neither level")
-            table.setdefault(port, []).append(level)
+            node = f"{cell.short} at {corner.name}: output {port} for {vectors(cell.inputs)[index]}"
+            table.setdefault(port, []).append(level(values[f"o_{port.lower()}_{index}"], corner.vdd, node))
     return table
 
 

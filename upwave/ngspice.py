@@ -263,6 +263,8 @@ class Stats:
     hits: int = 0
     seconds: float = 0.0
     load_seconds: float = 0.0
+    analyses: int = 0
+    densest: int = 0
     by_step: dict = field(default_factory=dict)
     by_owner: dict = field(default_factory=dict)
 
@@ -331,6 +333,10 @@ class Runner:
             if done.returncode != 0:
                 raise DeckError(deck.name, f"ngspice exited {done.returncode}", output)
             values = parse_output(deck.name, output, deck.expects)
+            points = [int(value) for key, value in values.items() if re.fullmatch(r"n\d+", key)]
+            with self.lock:
+                self.stats.analyses += len(points)
+                self.stats.densest = max([self.stats.densest, *points])
             entry.parent.mkdir(parents=True, exist_ok=True)
             partial = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
             partial.write_text(json.dumps({"deck": deck.name, "values": values, "log": output}))

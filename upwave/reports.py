@@ -17,6 +17,27 @@ def ff(value):
     return f"{value * 1e15:.3f}"
 
 
+SWING_ORDER = ("20_80", "0_50", "50_80")
+
+
+def comparison_order(row):
+    return (row["edge"] != "rise", row["load"], row["charge_slew"], SWING_ORDER.index(row["swing"]))
+
+
+def spread_summary(comparison, band):
+    groups = {}
+    for row in sorted(comparison, key=lambda row: (row["edge"] != "rise", SWING_ORDER.index(row["swing"]), row["load"])):
+        groups.setdefault((row["edge"], row["swing"], row["load"]), []).append(row)
+    lines = []
+    for (edge, swing, load), rows in groups.items():
+        spreads = [row["spread"] * 100 for row in rows]
+        inside = [row["spread"] * 100 for row in rows if band[0] <= row["charge_slew"] <= band[1]]
+        mismatch = max(abs(row["series_slew"] / row["charge_slew"] - 1) * 100 for row in rows)
+        lines.append([edge, swing.replace("_", "-") + "%", ff(load), len(rows), f"{min(spreads):+.1f} to {max(spreads):+.1f}",
+                      f"{min(inside):+.1f} to {max(inside):+.1f}" if inside else "none", f"{mismatch:.2f}"])
+    return lines
+
+
 def text(record):
     short = record["cell"].split("__", 1)[-1]
     out = [f"# {short} at {record['corner']}", "",
@@ -36,13 +57,17 @@ def text(record):
                 table(["edge", "swing", "band mean (fF)"],
                       [[key.split("_", 1)[0], key.split("_", 1)[1].replace("_", "-") + "%", ff(value)]
                        for key, value in caps["band_values"].items()]), "",
-                "Series resistor against charge integration, at the same load and matched pin slew. Below the fastest "
-                "stage edge the charge is integrated on the resistor-driven edge itself:", "",
+                "Series resistor against charge integration. Each resistor is calibrated at the load of its row to the "
+                "pin slew of the stage-driven edge there, and both pin slews are given. Below the fastest stage edge the "
+                "charge is integrated on the resistor-driven edge itself. Spread by edge, swing and load, over every "
+                f"row and over the rows of the ring band ({ps(band['slews'][0])} to {ps(band['slews'][1])} ps):", "",
+                table(["edge", "swing", "load (fF)", "rows", "spread (%)", "in the band (%)", "worst slew mismatch (%)"],
+                      spread_summary(caps["comparison"], band["slews"])), "",
                 table(["edge", "swing", "load (fF)", "R (kOhm)", "slew R (ps)", "charge driver", "slew (ps)",
                        "C series (fF)", "C charge (fF)", "spread (%)"],
                       [[row["edge"], row["swing"].replace("_", "-") + "%", ff(row["load"]), f"{row['ohms'] / 1e3:.2f}",
                         ps(row["series_slew"]), row["charge_driver"], ps(row["charge_slew"]), ff(row["series"]), ff(row["charge"]),
-                        f"{row['spread'] * 100:+.1f}"] for row in caps["comparison"]]), ""]
+                        f"{row['spread'] * 100:+.1f}"] for row in sorted(caps["comparison"], key=comparison_order)]), ""]
     for arc in record["arcs"]:
         out += [f"## Arc {arc['pin']} to {arc['output']} ({arc['sense']})", "",
                 f"max_capacitance {ff(arc['max_capacitance'])} fF, where the output slew reaches "
