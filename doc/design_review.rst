@@ -33,9 +33,9 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Subtract the time integral of the table current along the same input waveform, and check one point against the extracted coupling.
      - not built yet: the current-source model (``upwave:review:4``)
    * - 5
-     - The two capacitance methods differ by 19 to 24% when one straight line is fitted over 10 to 500 ps, and agree within about 2% at matched slew.
+     - The two capacitance methods differ by 19 to 24% on clkinvkapwr_1 pin A (rising, 5 fF load) when one straight line is fitted over 10 to 500 ps.
      - high
-     - C is taken from each resistor separately, and each resistor is calibrated to the slew of a stage row, so that both methods are compared at the same pin slew and output load. The Liberty takes the charge-integration values of the band of slews and loads that the rings use.
+     - C is taken from each resistor separately, and each resistor is calibrated at the load where it is compared to the pin slew of a stage row at that load, so that both methods are compared at the same pin slew and output load. Compared so, they agree within 5.5% on the 0-50% swing and part by up to 33% on the 20-80% and 50-80% swings of the fall edge (doc/method.rst, Capacitance). The Liberty takes the charge-integration values of the band of slews and loads that the rings use.
      - the spread table of build/reports/CELL.CORNER.md; tests/test_methods.py: test_series_resistor_reads_capacitor, test_charge_integration_reads_capacitor, test_swapped_logarithm_misses
    * - 6
      - Interpolation on a 7x7 grid misses 5% or 2 ps at 105 interval midpoints, most in the last slew interval. signoff checks one interval a table.
@@ -113,3 +113,19 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The ring check fails on a black box, on any warning and on a trip with no path.
      - not built yet: the ring check (``upwave:review:20``)
 
+
+Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.
+
+.. list-table:: changes of row 19 and the tests that fail under each
+   :header-rows: 1
+
+   * - change
+     - failing tests, on both switch cells
+   * - max_capacitance from the faster edge (``np.maximum`` to ``np.minimum`` in the probe)
+     - test_max_capacitance_at_slower_edge
+   * - max_capacitance divided by 1e-15 in the Liberty writer, in a pF library
+     - test_max_capacitance_at_slower_edge, test_units_read_back
+   * - rise_capacitance and fall_capacitance exchanged in the record
+     - test_pin_capacitance_against_pin_charge
+   * - the drive fit keyed by the opposite output edge
+     - test_drive_fit_against_resistors

@@ -48,6 +48,9 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
    * - maximum step
      - a hundredth of the analysis
      - smaller steps were the main cost of an analysis
+   * - analysis length
+     - edge start, 60 ps of chain delay, four times the row's slew, and the load's settling time (three output slews and 100 ps from the probe)
+     - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
    * - ``stop after``
      - 5000 accepted points
      - the densest of 7241 analyses in the tt build took 343; an analysis that stops there is a failed run
@@ -118,7 +121,31 @@ Capacitance
 
 Charge integration integrates the current into the pin between two crossings of the stage-driven edge, with C = dQ/dV, for the 20-80%, 0-50% and 50-80% swings of both edges. The 0-50% swing starts at rest, before the edge begins.
 
-The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. One resistor is calibrated to 10 ps and one to the slew of each stage row up to 600 ps, so the two methods are compared at the same pin slew and output load (the first, middle and last load of the first grid). Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. The spread is reported per pin, edge, swing, slew and load.
+The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
+
+.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 1.5%)
+   :header-rows: 1
+
+   * - swing
+     - every row, both cells
+     - ring band (10 to 100 ps), both cells
+   * - 0-50%
+     - -5.5 to +4.9%
+     - -3.6 to +2.1%
+   * - 20-80%, rise
+     - -6.4 to +22.4%
+     - -5.8 to +22.4%
+   * - 20-80%, fall
+     - +2.5 to +33.0%
+     - +2.5 to +31.9%
+   * - 50-80%, rise
+     - -13.6 to +27.1%
+     - -3.4 to +27.1%
+   * - 50-80%, fall
+     - -5.5 to +33.4%
+     - -0.6 to +31.7%
+
+The methods agree within 5.5% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to a third more than charge integration on the fall edge, and up to 27% more on the rise edge. These large spreads lie at the lightest load (0.5 fF), and at the calibration load on edges slower than the ring band. At the heaviest load every spread is within 6%. At the calibration load the 20-80% spread in the ring band is -3.9 to +5.8% for lpflow_clkinvkapwr_1 and -1.7 to +12.9% for lpflow_clkinvkapwr_8.
 
 The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean.
 

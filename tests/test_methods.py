@@ -145,3 +145,12 @@ def test_drive_fit_refusals():
         drive.fit(loads, [1e-12 * k for k in range(1, 6)], "50_80", 1.8)
     with pytest.raises(UpwaveError, match="does not grow"):
         drive.fit(loads, [1e-12 * k for k in range(5, 0, -1)], "0_50", 1.8)
+
+
+def test_zero_charge_refused():
+    values = {"qd": 1e-11, "qo": 1e-11, "qi": 5e-11, "qv0": 0.0, "qq2080": -1e-14, "qq050": 0.0, "qq5080": -5e-15}
+
+    with pytest.raises(UpwaveError, match="drew no charge"):
+        tables.point_result(values, "q", VDD, "rise")
+    values["qq050"] = -8e-15
+    assert tables.point_result(values, "q", VDD, "rise")["charge_cap"]["0_50"] > 0

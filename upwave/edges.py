@@ -17,6 +17,7 @@ EDGES = ("rise", "fall")
 START = 50e-12
 LEAD = 5e-12
 CHAIN_DELAY = 60e-12
+TAIL = 4.0
 
 
 @dataclass
@@ -89,7 +90,7 @@ def edge_pass(bench, kind, edge, value, load, slew_guess, settle, measures):
     ramp = bench.ramp(kind) if kind != "ramp" else value
     element_value = value if kind != "ramp" else 1e-3
     element = bench.driver_element("stage" if kind == "stage" else "resistor")
-    stop = START + CHAIN_DELAY + 3.0 * slew_guess + settle + ramp
+    stop = START + CHAIN_DELAY + TAIL * slew_guess + settle + ramp
     return Pass(stop, alters=[(element, element_value), ("cl0", load)],
                 sources=[("vs0", edge_points(edge, START, ramp, bench.vdd))], measures=measures)
 

@@ -112,7 +112,7 @@ def check_values(name, text):
 
 
 def check_netlists(name, text, folder):
-    """The same for the netlists that a deck includes; device models come through .lib and are not read."""
+    """The same for the files that a deck includes, one level deep; the model files below the section include are not read."""
     for match in re.finditer(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?", text, re.I | re.M):
         path = Path(match.group(1))
         path = path if path.is_absolute() else Path(folder) / path

@@ -66,6 +66,8 @@ def point_result(values, tag, vdd, edge, charges=True):
         swing_volts = {"20_80": 0.6 * vdd, "0_50": abs(vdd / 2 - start), "50_80": 0.3 * vdd}
         result["charge_cap"] = {swing: abs(values[f"{tag}q{swing.replace('_', '')}"]) / volts
                                 for swing, volts in swing_volts.items()}
+        if min(result["charge_cap"].values()) <= 0:
+            raise UpwaveError(f"charge integration {tag}: a swing drew no charge: {result['charge_cap']}")
     return result
 
 

@@ -1,0 +1,1 @@
+// the switch cells use only Verilog's own gates

@@ -1,0 +1,13 @@
+* switch inverter that drives the pins of the other switch cells
+
+.subckt switch__inv_driver A KAPWR VGND VNB VPB VPWR Y
+.subckt pullup d g s b r=1k vt=0.9
+b0 s d i = v(s,d) / {r} / (1 + exp(-(v(s,g) - {vt}) / 0.02))
+.ends pullup
+.subckt pulldown d g s b r=1k vt=0.9
+b0 d s i = v(d,s) / {r} / (1 + exp(-(v(g,s) - {vt}) / 0.02))
+.ends pulldown
+X0 Y A KAPWR VPB pullup r=500
+X1 Y A VGND VNB pulldown r=500
+c0 A VGND 3f
+.ends switch__inv_driver
