@@ -75,6 +75,8 @@ def run_characterise(arguments, data):
     stats = runner.stats
     log(f"ngspice: {stats.processes} runs, {stats.model_loads} model loads, {stats.hits} cached, "
         f"{stats.analyses} analyses run, the densest {stats.densest} accepted points")
+    if getattr(arguments, "cached", False) and stats.processes:
+        raise UpwaveError(f"{stats.processes} decks ran, where every deck was expected in the cache")
 
 
 def run_liberty(arguments, data):
@@ -167,6 +169,8 @@ def main(argv=None):
         step = steps.add_parser(name, help=help_text)
         step.add_argument("cells", nargs="*", help="cells (default: those of the library description)")
         step.add_argument("--corner", action="append", help="corner (default: those of the library description)")
+        if name in ("characterise", "library"):
+            step.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
         if name == "bench":
             step.add_argument("--model-form", choices=("section", "lib"), default="section",
                               help="load the models from the section include (default) or by .lib, as before")
