@@ -18,6 +18,10 @@ LIBRARY = """* a model library
 .include "parts/res.spice"
 .endl tt
 
+.lib tt_mm
+.include parts/fet_mm.spice
+.endl tt_mm
+
 .lib ss
 .include parts/fet_ss.spice
 .endl ss
@@ -28,7 +32,7 @@ LIBRARY = """* a model library
 def small_kit(tmp_path):
     parts = tmp_path / "pdk" / "parts"
     parts.mkdir(parents=True)
-    for name in ("fet_tt.spice", "res.spice", "fet_ss.spice"):
+    for name in ("fet_tt.spice", "res.spice", "fet_mm.spice", "fet_ss.spice"):
         (parts / name).write_text(f"* {name}\n")
     (tmp_path / "pdk" / "models.lib").write_text(LIBRARY)
     kit = kits.Kit("sky130hd", "sky130A", "sky130_fd_sc_hd", tmp_path / "pdk" / "models.lib",
@@ -49,6 +53,7 @@ def test_section_include(small_kit, tmp_path):
     assert f'.include "{tmp_path / "pdk" / "parts" / "fet_tt.spice"}"' in text
     assert f'.include "{tmp_path / "pdk" / "parts" / "res.spice"}"' in text
     assert "fet_ss" not in text
+    assert "fet_mm" not in text
 
 
 def test_section_include_keys_every_file(small_kit, tmp_path):
@@ -64,7 +69,7 @@ def test_section_include_keys_every_file(small_kit, tmp_path):
 def test_missing_section_refused(small_kit, tmp_path):
     kit, corner = small_kit
 
-    with pytest.raises(UpwaveError, match=r"models.lib has no section 'nokit' \(its sections: tt, ss\)"):
+    with pytest.raises(UpwaveError, match=r"models.lib has no section 'nokit' \(its sections: tt, tt_mm, ss\)"):
         kits.model_card(kit, replace(corner, section="nokit"), tmp_path / "build")
 
 

@@ -91,7 +91,7 @@ def section_lines(kit, section):
     if not kit.models.is_file():
         raise UpwaveError(f"kit {kit.name}: model library {kit.models} is missing")
     text = kit.models.read_text(errors="replace")
-    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*\n(.*?)^\.endl\b[ \t]*{re.escape(section)}?\s*$",
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*\n(.*?)^\.endl(?:[ \t]+{re.escape(section)})?[ \t]*$",
                       text, re.M | re.S | re.I)
     if not match:
         known = re.findall(r"^\.lib\s+(\S+)\s*$", text, re.M | re.I)
