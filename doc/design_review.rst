@@ -95,7 +95,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 17
      - Driver-waveform foot. A fast stage edge couples a 45 mV bump and then a dip to about -0.18 V onto the pin before it rises. Taking the first crossing of each level made clkinvkapwr_1's 13.19 ps rise row reach 1% at 21.6 ps, 3% at 64.7 ps and 5% at 65.3 ps, in 9 of 52 written rows. signoff's 50% delay check cannot see it.
      - medium
-     - Each level below 50% is taken at its last crossing before the 50% crossing, and each level above at its first crossing after it. A waveform whose 0-100% span exceeds five times its own 20-80% slew is refused.
+     - Each level below 50% is taken at its last crossing before the 50% crossing, and each level above at its first crossing after it. A waveform that reaches 50% more than twice its own 20-80% slew after its extrapolated 0%, or whose 0-100% span exceeds 25 times that slew, is refused (doc/method.rst, Input edges, gives the spans measured on every row).
      - tests/test_edges.py: test_bumped_waveform_on_final_rise (a recorded bumped edge, tests/cases/bumped_edge.txt), test_waveform_span_bound
    * - 18
      - The two capacitance methods were compared at matched slew only at the calibration load. At 0.5 fF the pin slews differed by up to 38% (119.86 ps by the resistor against 86.71 ps by the stage), while the text said matched and within 2%.

@@ -53,7 +53,7 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
      - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
    * - ``stop after``
      - 5000 accepted points
-     - the densest of 7241 analyses in the tt build took 343; an analysis that stops there is a failed run
+     - the densest of the 4049 analyses of the tt build (``make bench`` at commit c4af6ab) took 343; an analysis that stops there is a failed run
    * - threads
      - one a run, one run a core
      - ``OMP_NUM_THREADS=1`` and ``set num_threads=1``

@@ -5,7 +5,7 @@ upwave characterises standard cells with ngspice and writes the models that Open
 | step | command | reads | writes |
 |---|---|---|---|
 | extract | `upwave extract` | the kit's .mag layouts | build/extracted/CELL.spice |
-| characterise | `upwave characterise` | extracted netlists, kits/sky130hd.toml, upwave/decks | build/char/CORNER/CELL.json |
+| characterise | `upwave characterise` | extracted netlists, kits/sky130hd.toml, upwave/decks | build/models/KIT.SECTION.spice, build/char/CORNER/CELL.json |
 | liberty | `upwave liberty` | characterisation records, the kit Liberty's header | build/lib/CORNER/sky130_ring__CORNER.lib |
 | reports | `upwave reports` | characterisation records | build/reports/CELL.CORNER.md |
 | sign-off | `signoff run signoff/sky130_ring.toml` | the written Liberty and the extracted netlists | build/signoff/sky130_ring/report.json |
@@ -19,11 +19,11 @@ make library    # makes .venv, installs the Python packages, builds the library 
 make test       # unit tests; they need no built library
 ```
 
-`make bench` builds the characterisation from an empty cache and prints wall time, ngspice CPU time, runs and model loads, for the build and for each cell and step. `make signoff` runs the sign-off, and `make pending` prints the open items and fails when an accuracy check stands among them.
+`make bench` builds the characterisation from an empty cache and prints wall time, CPU time, ngspice runs, model loads, the share of ngspice time spent loading models, and the analyses with the densest one's point count, for the build and for each cell and step. `make bench BENCH=--model-form=lib` loads the models by `.lib` instead, as every deck did before the section include. `make signoff` runs the sign-off, and `make pending` prints the open items and fails when an accuracy check stands among them.
 
 The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh, runs `signoff run` whole and prints signoff/pending.
 
-Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads.
+Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Every deck loads the device models from an include file generated from the corner's section of the kit's model library, which loads in about 0.2 s where the `.lib` form takes about 4 s. Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads, down to the model files. Extracted netlists are written in a canonical order, so a second `make library` with nothing changed runs no ngspice, and `upwave library --cached` fails if it would.
 
 ## Results at tt_025C_1v80
 
@@ -41,12 +41,13 @@ Per-cell figures of the lab method (capacitance by both methods, drive fits, int
 
 ## Build time
 
-From `make bench`'s command (two cells at tt, empty cache) at commit f970dd4, on two cores of an 8-core machine with `taskset -c 6,7` and `UPWAVE_JOBS=2`.
+From `make bench` (two cells at tt, empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
 
-| cell | wall | model loads | ngspice time |
-|---|---|---|---|
-| lpflow_clkinvkapwr_1 | 398 s | 41 | 348 s |
-| lpflow_clkinvkapwr_8 | 416 s | 46 | 450 s |
-| build | 419 s | 87 | 800 s CPU |
+| cores | models by | wall | CPU | model loading |
+|---|---|---|---|---|
+| 8 | `.lib` | 178 s | 743 s | 383 s of 741 s (52%), 3.8 s a load |
+| 8 | section include | 84 s | 396 s | 19 s of 394 s (5%), 0.19 s a load |
+| 2 | `.lib` | 364 s | 704 s | 362 s of 702 s (51%), 3.6 s a load |
+| 2 | section include | 185 s | 346 s | 15 s of 345 s (4%), 0.15 s a load |
 
-The table decks took 531 s of the ngspice time, calibration 162 s and the ramp comparison 63 s. Each model load costs about 5 s, so loading the models is about half of the ngspice time.
+Each build runs 101 ngspice processes with 4049 analyses, the densest of which took 343 accepted points. With the section include the timing tables take 81% of the ngspice time (319 s of 394 s on 8 cores).
