@@ -279,3 +279,20 @@ def test_waveform_foot_bound(foot, refused):
             normalized_times(values, "c")
     else:
         assert normalized_times(values, "c")[FRACTIONS.index(0.5) + 1] / slew == pytest.approx(foot)
+
+
+def test_refused_waveform_names_its_row(bench):
+    runner = FakeRunner()
+    original = runner.run
+
+    def stretched_run(decks, step="other"):
+        results = original(decks, step)
+        for values in results:
+            if "c0w0" in values:
+                values["c0w0"] -= 1e-9
+                values["c0w1"] -= 1e-9
+        return results
+
+    runner.run = stretched_run
+    with pytest.raises(UpwaveError, match=r"pin A at tt_025C_1v80: stage row for the rise slew 100 ps: pin waveform c0"):
+        calibration(bench, runner).run({"rise": [100 * PS]})

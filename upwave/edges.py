@@ -164,7 +164,11 @@ class Calibration:
             for group, values in zip(groups, self.runner.run(decks, step="calibrate")):
                 for index, item in enumerate(group):
                     item["slew"] = values[f"sl{index}"]
-                    item["times"] = normalized_times(values, f"c{index}")
+                    try:
+                        item["times"] = normalized_times(values, f"c{index}")
+                    except UpwaveError as error:
+                        raise UpwaveError(f"{self.where}: {item['kind']} row for the {item['edge']} slew "
+                                          f"{item['target'] * 1e12:.4g} ps: {error}") from None
                     item["points"].append((item["value"], item["slew"]))
                     if step + 1 < SECANT_STEPS:
                         item["value"] = secant(item)
