@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Edge shape moves delay at equal 20-80% slew: clkinvkapwr_1 at tt goes from 9.9% to 10.7% median against the kit with a same-family edge.
      - high
      - The driver is chosen for its likeness to a ring stage, and the shift against a straight ramp of the same slew is reported for every arc.
-     - build/reports/CELL.CORNER.md, section "Shift against a straight ramp"; signoff reference at tt (5.07% for both cells, 10.2% for clkinvkapwr_1 alone)
+     - build/reports/CELL.CORNER.md, section "Shift against a straight ramp"; signoff reference at tt (5.01% for both cells, 10.3% for clkinvkapwr_1 alone, from ``.ci/run`` at commit 53d1f41)
    * - 4
      - Miller capacitance from the held output's charge counts the channel current: 2.2 fF for 0.83 fF of coupling at 50 ps, growing with swing time.
      - high

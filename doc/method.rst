@@ -82,7 +82,7 @@ The unshaped stage edge is the family's fastest edge at that pin and corner. Row
 
 The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps of 10), 95, 97 and 99% of the swing, with 0 and 100% extrapolated from the nearest two, and is written as a normalized_driver_waveform group. Each input pin names its groups in driver_waveform_rise and driver_waveform_fall. A fast stage edge first couples a bump of about 45 mV onto the pin and then a dip to about -0.18 V, so every level is taken on the final edge: a level below 50% at its last crossing before the 50% crossing, and a level above 50% at its first crossing after it. A waveform is refused when it reaches 50% more than twice its own 20-80% slew after its extrapolated 0%, or when its 0-100% span exceeds 25 times that slew.
 
-.. list-table:: waveform bounds, as multiples of the row's own 20-80% slew
+.. list-table:: waveform bounds, as multiples of the row's own 20-80% slew; the cell rows from ``.ci/run`` at commit 53d1f41
    :header-rows: 1
 
    * - waveform
@@ -99,7 +99,7 @@ The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps o
      - 2.58 to 5.10
    * - resistor rows, both cells at tt
      - 0.43 to 0.62
-     - 3.50 to 20.5
+     - 3.49 to 20.5
    * - clkinvkapwr_1 rise at 13.19 ps, taken at the first crossing of each level
      - 4.06
      - 8.78
@@ -123,7 +123,7 @@ Charge integration integrates the current into the pin between two crossings of 
 
 The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
 
-.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 1.5%)
+.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 1.5%), from ``.ci/run`` at commit 53d1f41
    :header-rows: 1
 
    * - swing
@@ -133,19 +133,19 @@ The series-resistor method steps an ideal source through each resistor and takes
      - -5.5 to +4.9%
      - -3.6 to +2.1%
    * - 20-80%, rise
-     - -6.4 to +22.4%
+     - -6.5 to +22.4%
      - -5.8 to +22.4%
    * - 20-80%, fall
      - +2.5 to +33.0%
      - +2.5 to +31.9%
    * - 50-80%, rise
-     - -13.6 to +27.1%
+     - -13.7 to +27.1%
      - -3.4 to +27.1%
    * - 50-80%, fall
      - -5.5 to +33.4%
      - -0.6 to +31.7%
 
-The methods agree within 5.5% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to a third more than charge integration on the fall edge, and up to 27% more on the rise edge. These large spreads lie at the lightest load (0.5 fF), and at the calibration load on edges slower than the ring band. At the heaviest load every spread is within 6%. At the calibration load the 20-80% spread in the ring band is -3.9 to +5.8% for lpflow_clkinvkapwr_1 and -1.7 to +12.9% for lpflow_clkinvkapwr_8.
+The methods agree within 5.5% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to a third more than charge integration on the fall edge, and up to 27% more on the rise edge. These large spreads lie at the lightest load (0.5 fF), and at the calibration load on edges slower than the ring band. At the heaviest load every spread is within 6%. At the calibration load the 20-80% spread in the ring band is -4.0 to +5.8% for lpflow_clkinvkapwr_1 and -1.1 to +12.9% for lpflow_clkinvkapwr_8.
 
 The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean.
 
@@ -183,8 +183,8 @@ Results
      - 2.888 / 2.679
      - 20.13 / 18.45
    * - series resistor against charge, 20-80%, at the calibration load
-     - -4.2 to +9.6% (rise), +3.1 to +31.5% (fall)
-     - -2.1 to +14.7% (rise), +4.0 to +33.0% (fall)
+     - -4.2 to +9.6% (rise), +3.1 to +31.4% (fall)
+     - -2.1 to +14.8% (rise), +4.1 to +33.0% (fall)
    * - max_capacitance (fF)
      - 219.6
      - 1701
@@ -192,16 +192,16 @@ Results
      - 4.87 / 4.47
      - 0.609 / 0.629
    * - intercept, 20-80%, fall / rise (ps)
-     - 12.5 / 11.9
+     - 12.6 / 11.8
      - 11.4 / 11.7
    * - table grid after refinement, input rise / fall
-     - 12 x 11 / 14 x 10
-     - 13 x 13 / 13 x 13
+     - 12 x 11 / 14 x 11
+     - 14 x 13 / 13 x 13
    * - worst interpolation test point (share of the bound)
-     - 0.48
-     - 0.49
+     - 0.46
+     - 0.47
    * - median shift against a ramp, cell_rise / cell_fall
      - +2.5% / +2.4%
-     - +2.9% / +2.9%
+     - +2.9% / +2.8%
 
-These figures come from build/reports of `.ci/run` on a clean clone at commit f970dd4, on an 8-core machine. The spread of the two capacitance methods grows with slew, as the design review found, and the Liberty therefore takes its values from the ring band.
+These figures come from build/reports of ``.ci/run`` on a clean clone at commit 53d1f41, on an 8-core machine. At the calibration load the spread of the two capacitance methods on the 20-80% swing is largest on edges slower than the ring band, and the Liberty takes its values from that band.

@@ -27,13 +27,14 @@ Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the cou
 
 ## Results at tt_025C_1v80
 
-From `.ci/run` on a clean clone at commit f970dd4 (8 cores), which builds the library afresh and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open.
+From `.ci/run` on a clean clone at commit 53d1f41 (8 cores), which builds the library afresh, builds it again with nothing changed (0 ngspice runs, 101 decks from the cache), and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open.
 
 | figure | value |
 |---|---|
-| kit median error, both cells (signoff reference, 1030 entries) | 5.07% (bound 10%) |
-| kit median error, lpflow_clkinvkapwr_1 alone | 10.2% |
-| worst signoff arc point | 1.14 ps (8.6%) on lpflow_clkinvkapwr_8 rise slew at 18.2 ps and 0.5 fF, within the 2 ps floor |
+| kit median error, both cells (signoff reference, 1080 entries) | 5.01% (bound 10%) |
+| kit median error, lpflow_clkinvkapwr_1 alone | 10.3% |
+| worst signoff arc point, as a share of its bound | 1.24 ps (2.9%) on lpflow_clkinvkapwr_1 cell_rise between grid points, at 60.0 ps and 0.94 fF (0.59 of the 2.12 ps bound) |
+| worst signoff arc point, relative | 1.15 ps (8.6%) on lpflow_clkinvkapwr_8 rise_transition at 18.2 ps and 0.5 fF, within the 2 ps floor (0.57 of it) |
 | signoff arcs | 30 of 30 items pass |
 | planted NMOS length fault | caught: cell_fall 113.3 ps in the table against 133.6 ps |
 
