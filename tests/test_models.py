@@ -125,3 +125,18 @@ def test_section_include_gives_identical_values(extracted, tmp_path):
     assert len(by_lib) > 80
     assert by_section == by_lib
     assert runner.stats.load_seconds > 0
+
+
+@pytest.mark.parametrize("line", ["C3 A Y 0.1x5f", "C3 A Y"])
+def test_garbled_capacitor_refused(line):
+    text = f"* extracted\n.subckt {CELL} A Y\nC0 A Y 0.2f\n{line}\n.ends\n"
+
+    with pytest.raises(UpwaveError, match="unreadable capacitor"):
+        extract.canonical(text, CELL, ["A", "Y"])
+
+
+def test_canonical_order():
+    text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A 0.2f\nX0 Y A n1 n2 pfet w=1\nC1 A B 0.1f\n.ends\n"
+
+    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines()[1:] == [
+        f".subckt {CELL} A Y", "X0 Y A n1 n2 pfet w=1", "C0 A B 0.1f", "C1 A Y 0.2f", ".ends"]

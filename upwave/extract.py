@@ -4,7 +4,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import UpwaveError
+from . import UpwaveError, ngspice
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "extract.tcl"
 
@@ -36,20 +36,12 @@ def element_key(tokens):
     """Sort key of an element line without its name: devices by model and nodes, capacitors by node pair."""
     prefix = tokens[0][:1].upper()
     if prefix == "C":
-        return (1, prefix, *sorted(tokens[1:3]), spice_value(tokens[3]))
+        try:
+            return (1, prefix, *sorted(tokens[1:3]), ngspice.spice_number(tokens[3]))
+        except (IndexError, ValueError):
+            raise UpwaveError(f"unreadable capacitor in an extracted netlist: {' '.join(tokens)}") from None
     nodes = [token for token in tokens[1:] if "=" not in token]
     return (int(prefix != "X"), prefix, nodes[-1], *nodes[:-1], *[token for token in tokens[1:] if "=" in token])
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text, re.I)
-    if not match:
-        raise UpwaveError(f"unreadable value {text} in an extracted netlist")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    suffix = match.group(2).lower()
-    if suffix not in scale:
-        raise UpwaveError(f"unreadable value {text} in an extracted netlist")
-    return float(match.group(1)) * scale[suffix]
 
 
 def canonical(text, cell, order):
