@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, and rows 21 to 25 from the first tt builds of the four other ring cells. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,31 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - The ring check fails on a black box, on any warning and on a trip with no path.
      - not built yet: the ring check (``upwave:review:20``)
+   * - 21
+     - Magic writes a coupling below its last printed digit as ``C5 A X 0`` (three such lines in lpflow_inputiso1p_1). The deck check refuses a zero capacitor, so the cell's truth-table deck never ran.
+     - medium
+     - Extraction leaves out a capacitor written as 0 and counts those left out in a comment of the netlist. A zero or negative value anywhere else is still refused before a deck runs.
+     - tests/test_models.py: test_capacitor_written_as_zero_left_out, test_negative_capacitor_kept_for_the_deck_check
+   * - 22
+     - Leakage at ngspice's default gmin. Each junction's 1e-12 S passes 1.8 pA at 1.8 V, while the cells leak 0.03 to 5 pW in all. With gmin 1e-18 and abstol 1e-18 the operating point of four copies of lpflow_isobufsrc_2 did not converge and fell back to a transient start with 49 nA from VGND.
+     - high
+     - The leakage deck runs at gmin 1e-16 S, abstol 1e-17 A and reltol 1e-4, which converges directly. A fallback to gmin or source stepping fails the run.
+     - tests/test_power.py: test_leakage_against_operating_point (a separate operating point at gmin 1e-15, within 2%); signoff arcs leakage
+   * - 23
+     - The nwell carries most of the leakage and part of the energy. On lpflow_isobufsrc_2 with A high VPB gives 4.05 pW and VPWR 0.82 pW, and the SLEEP arc moves 4 to 5 fJ through VPB on each edge. Written for VPWR alone, the Liberty would give a sixth of the leakage that the supplies draw.
+     - high
+     - Leakage and internal_power groups are written for every power and nwell port that reaches a device, each with its related_pg_pin.
+     - tests/test_power.py: test_internal_energy_against_separate_transient (VPWR and VPB each within 2% of the supply's energy); signoff arcs leakage and energy sum every port
+   * - 24
+     - A two-stage cell's output comes up to 200 ps after a fast input edge, and its first stage kicks the input pin. With the analysis ended three output slews after the edge, a resistor-driven pin of lpflow_inputiso1p_1 at 0.5 fF was still 37 mV from its rail at the end, so its 99% crossing failed.
+     - medium
+     - Every analysis runs three output slews, the probe's delay and 100 ps past the input edge.
+     - tests/test_tables.py: test_settling_time_counts_delay_and_slew; the tt build of all six cells
+   * - 25
+     - A slow resistor edge into lpflow_clkbufkapwr_4 jumps in slew where the first stage kicks the pin back: 493 ps at 146 kOhm and 659 ps at 155 kOhm at 0.5 fF, falling. A stage row whose pin slew lies in the gap can never be matched, and the calibration failed the build.
+     - medium
+     - The capacitance comparison calibrates its resistors without the strict bound. A row that no resistor reaches within 5% has no series-resistor value and is listed in the report with the slew reached. Timing rows keep the strict bound.
+     - tests/test_edges.py: test_unmatched_target_listed; the unmatched rows of build/reports
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.

@@ -11,23 +11,50 @@ Cells
 
    * - cell
      - function
-     - supplies in the Liberty
-     - related_power_pin
+     - stages
+     - devices powered from
+     - isolation
    * - sky130_fd_sc_hd__lpflow_clkinvkapwr_1
      - Y = !A
-     - KAPWR backup_power, VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell
-     - KAPWR
+     - 1
+     - KAPWR, VGND
+     -
    * - sky130_fd_sc_hd__lpflow_clkinvkapwr_8
      - Y = !A
-     - as above
-     - KAPWR
+     - 1
+     - KAPWR, VGND
+     -
+   * - sky130_fd_sc_hd__lpflow_clkbufkapwr_4
+     - X = A
+     - 2
+     - KAPWR, VGND
+     -
+   * - sky130_fd_sc_hd__lpflow_isobufsrc_2
+     - X = A & !SLEEP
+     - 2
+     - VPWR, VGND
+     - SLEEP = 1 holds X at 0
+   * - sky130_fd_sc_hd__lpflow_inputiso1p_1
+     - X = A | SLEEP
+     - 2
+     - VPWR, VGND
+     - SLEEP = 1 holds X at 1
+   * - sky130_fd_sc_hd__lpflow_inputiso0n_1
+     - X = A & SLEEP_B
+     - 2
+     - VPWR, VGND
+     - SLEEP_B = 0 holds X at 0
 
-The function is found by a DC operating point of the extracted netlist in every input state, and is compared with the kit's Verilog model run in Icarus Verilog. related_power_pin is the power port that reaches a transistor terminal in the extracted netlist; VPWR of these cells is a rail only.
+Every cell has the ports KAPWR (backup_power, the kapwr cells only), VPWR (primary_power), VGND (primary_ground), VPB (nwell) and VNB (pwell), and each is driven from its own source in every deck. The function of each output is found by a DC operating point of the extracted netlist in every input state, and is compared with the kit's Verilog model run in Icarus Verilog. The kind of a cell is decided once, from the netlist and the truth table:
+
+* stages are counted along channel-connected groups from an input to the output, the longest way;
+* related_power_pin and related_ground_pin are the one power and one ground port that reach a transistor's drain or source (VPWR of the kapwr cells reaches only the rail's coupling capacitors);
+* a cell is an isolation cell when it has an input that kits/sky130hd.toml names in ``isolation_enable`` and one level of that input holds the output at one value whatever the data input does.
 
 Extraction
 ----------
 
-upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. Magic writes the same capacitors in a different order from run to run, so the netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh. Two extractions of a cell are byte-identical, and a rebuild with nothing changed hits the cache for every deck. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
+upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. Magic writes the same capacitors in a different order from run to run, so the netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh. Two extractions of a cell are byte-identical, and a rebuild with nothing changed hits the cache for every deck. Magic prints a coupling smaller than its last digit as 0 (three in lpflow_inputiso1p_1, for example A to X). Such a line is no element, so it is left out and counted in a comment at the top of the netlist, and the deck check that refuses a zero capacitor still holds for everything else. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
 
 Decks
 -----
@@ -111,17 +138,22 @@ Resistor rows into lpflow_clkinvkapwr_8 have the longest tails: the cell's outpu
 
 Every grid point is also run with a straight ramp of the same 20-80% slew, and the shift of delay and slew is reported per table.
 
+Arcs and side states
+--------------------
+
+The arcs of an output are found from its truth table by Boolean difference: a pin has an arc in every state of the other inputs in which toggling it toggles the output, and its timing_sense follows from the direction. Where the cell has other inputs, the timing group and the internal_power groups carry a ``when`` string, the sum of those side states (``!SLEEP`` for A to X of lpflow_isobufsrc_2, ``A`` for SLEEP to X). Where several side states sensitise an arc, each is probed over the 15 probe loads, and each input edge takes its tables, calibration and capacitance from the state with the greatest mean delay, so that a table is that of the slowest state its ``when`` allows. The means are given in the report. The six ring cells have one sensitising state for each arc. The choice is tested on a switch-model and-or-invert cell of tests/cases/switch_cells, whose states differ by a factor of three in pull-down resistance, listed in both orders.
+
 Timing tables
 -------------
 
-A probe drives the pin with the unshaped stage into 15 loads from 0.5 fF to 5 pF. max_capacitance is the load at which the slower output edge reaches the kit header's default_max_transition, interpolated log-log between probe loads. The first grid has seven slews from 5 ps to default_max_transition and seven loads from 0.5 fF to max_capacitance, both geometric, plus the two boundary rows. Delay (50% to 50%) and output slew (20% to 80%) are measured directly at every grid point and at every interval midpoint. An interval whose bilinear value misses a midpoint by more than half the specification's bound (5% or 2 ps, whichever is larger) is halved, and the new midpoints are run, for up to three rounds. The worst test point of each table after refinement is reported. A table or waveform whose index does not strictly rise is refused before it is written.
+A probe drives the pin with the unshaped stage into 15 loads from 0.5 fF to 5 pF. max_capacitance is the load at which the slower output edge reaches the kit header's default_max_transition, interpolated log-log between probe loads. For a two-stage cell that edge is the output stage's. Every later analysis runs until three output slews, the delay and 100 ps after the input edge, all read from the probe at that load: a two-stage cell's output can come 200 ps after a fast input edge (lpflow_inputiso1p_1 at 0.5 fF), and its first stage then kicks the input pin by 20 mV, which holds a resistor-driven pin above 1% of its swing until after the output has switched. The first grid has seven slews from 5 ps to default_max_transition and seven loads from 0.5 fF to max_capacitance, both geometric, plus the two boundary rows. Delay (50% to 50%) and output slew (20% to 80%) are measured directly at every grid point and at every interval midpoint. An interval whose bilinear value misses a midpoint by more than half the specification's bound (5% or 2 ps, whichever is larger) is halved, and the new midpoints are run, for up to three rounds. The worst test point of each table after refinement is reported. A table or waveform whose index does not strictly rise is refused before it is written.
 
 Capacitance
 -----------
 
 Charge integration integrates the current into the pin between two crossings of the stage-driven edge, with C = dQ/dV, for the 20-80%, 0-50% and 50-80% swings of both edges. The 0-50% swing starts at rest, before the edge begins.
 
-The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
+The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. A slow resistor edge into a two-stage cell does not reach every slew: where the first stage switches, it kicks the pin back, and the 20-80% slew jumps (lpflow_clkbufkapwr_4 pin A at 0.5 fF, falling: 493 ps at 146 kOhm, 659 ps at 155 kOhm). A stage row whose pin slew lies in such a gap has no series-resistor value, and the report lists it with the slew that the last resistor reached. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
 
 .. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 1.5%), from ``.ci/run`` at commit 53d1f41
    :header-rows: 1
@@ -147,17 +179,38 @@ The series-resistor method steps an ideal source through each resistor and takes
 
 The methods agree within 5.5% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to a third more than charge integration on the fall edge, and up to 27% more on the rise edge. These large spreads lie at the lightest load (0.5 fF), and at the calibration load on edges slower than the ring band. At the heaviest load every spread is within 6%. At the calibration load the 20-80% spread in the ring band is -4.0 to +5.8% for lpflow_clkinvkapwr_1 and -1.1 to +12.9% for lpflow_clkinvkapwr_8.
 
-The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean.
+The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean. The data pin of an isolation cell is measured again with isolation asserted (its driver's domain off), on the same stage rows, and the Liberty carries the larger of the two values of each figure. The report gives both.
 
 Drive
 -----
 
 The output is loaded with six capacitors from twice the pin capacitance to max_capacitance and driven through the stage at 50 ps, the lab's input edge. A least-squares line of swing time against load gives, for each output edge, the slope, the swing-averaged current (swing voltage over slope), the effective resistance (slope over the swing's logarithm), the intercept and the residual. The 20-80% time is the output slew, and the 0-50% time is taken from the input's 50% crossing.
 
+Power
+-----
+
+Every supply port is driven from its own source, so KAPWR, VPWR, VGND, VPB and VNB each carry their own current. Leakage is a DC operating point of every input state in one deck, with a copy of the cell and its own sources for each state. The leakage of these cells is 0.03 to 5 pW, less than what the default gmin of 1e-12 S alone would pass, so the leakage deck runs at gmin 1e-16 S and abstol 1e-17 A. Most of it is the nwell's junction current: on lpflow_isobufsrc_2 with A high, VPB gives 4.05 pW and VPWR 0.82 pW.
+
+Internal energy comes from the timing decks: every grid point also integrates each supply source's current from the input edge's start to the end of the analysis. From each port's energy the leakage of the initial state is taken off up to the output's 50% crossing and that of the final state after it, and on the output's rising edge the load's CV\ :sup:`2` is taken off the port that powers the output. The tables share the timing grid of their edge. A kapwr cell switches with VPWR at 0 V. VPWR then passes only the charge of its extracted coupling to A and Y (9 aC on an edge of lpflow_clkinvkapwr_1, returned on the next), and no device reaches it.
+
 Liberty
 -------
 
-build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Liberty of that corner with liberty-parser (units, thresholds, slew derate, nominal conditions, operating conditions, voltage_map), the waveform groups, and one cell group a cell with its area from the kit's LEF, pg_pin groups by supply role, pin capacitances, function, max_capacitance and timing groups with related_pin, timing_sense and timing_type. Power groups are not written yet.
+build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Liberty of that corner with liberty-parser (units, thresholds, slew derate, nominal conditions, operating conditions, voltage_map), the waveform groups, and one cell group a cell with its area from the kit's LEF and these groups and attributes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - written
+   * - cell
+     - pg_pin groups by supply role; ``always_on`` where the devices are powered from a backup_power port; ``is_isolation_cell``; cell_leakage_power (the mean over the input states); a leakage_power group for each input state and each power or nwell port that reaches a device, with ``when`` and related_pg_pin
+   * - input pin
+     - related_power_pin, related_ground_pin, capacitance, rise_capacitance, fall_capacitance, driver_waveform_rise and driver_waveform_fall, ``isolation_cell_data_pin`` or ``isolation_cell_enable_pin``
+   * - output pin
+     - function, power_down_function (``(!KAPWR+VGND)`` or ``(!VPWR+VGND)``), max_capacitance, a timing group for each arc with related_pin, timing_sense, timing_type, ``when`` and the four NLDM tables, and an internal_power group for each arc and each power or nwell port with related_pin, related_pg_pin, ``when``, rise_power and fall_power over input_transition_time and total_output_net_capacitance
+
+Energies are in the unit of the capacitive load unit times the voltage unit squared (pJ in the kit's header), and leakage in its leakage_power_unit. VPB's groups carry the nwell's share; signoff sums every port of a state or arc.
 
 Parts not built yet
 -------------------

@@ -296,3 +296,23 @@ def test_refused_waveform_names_its_row(bench):
     runner.run = stretched_run
     with pytest.raises(UpwaveError, match=r"pin A at tt_025C_1v80: stage row for the rise slew 100 ps: pin waveform c0"):
         calibration(bench, runner).run({"rise": [100 * PS]})
+
+
+def jumping_slew(value):
+    """A resistor edge whose slew jumps from 100 to 150 ps, as where a first stage kicks the pin back."""
+    slew = resistor_slew(value)
+    return slew if slew < 100 * PS else slew + 50 * PS
+
+
+def test_unmatched_target_listed(bench):
+    found = calibration(bench, FakeRunner(resistor=jumping_slew))
+
+    rows = found.run({"rise": [50 * PS, 120 * PS]}, only="resistor", strict=False)
+
+    assert [round(row.target / PS) for row in rows["rise"]] == [50]
+    assert len(found.misses) == 1
+    miss = found.misses[0]
+    assert (miss["edge"], miss["driver"], round(miss["target"] / PS), miss["load"]) == ("rise", "resistor", 120, 2e-15)
+    assert abs(miss["reached"] / miss["target"] - 1) > 0.05
+    with pytest.raises(UpwaveError, match=r"rise slew 120 ps reached only"):
+        calibration(bench, FakeRunner(resistor=jumping_slew)).run({"rise": [50 * PS, 120 * PS]}, only="resistor")

@@ -154,3 +154,18 @@ def test_zero_charge_refused():
         tables.point_result(values, "q", VDD, "rise")
     values["qq050"] = -8e-15
     assert tables.point_result(values, "q", VDD, "rise")["charge_cap"]["0_50"] > 0
+
+
+@pytest.mark.parametrize("off, asserted, expected", [
+    ({"rise_capacitance": 1.0, "fall_capacitance": 2.0}, {"rise_capacitance": 1.5, "fall_capacitance": 1.8},
+     {"rise_capacitance": 1.5, "fall_capacitance": 2.0}),
+    ({"rise_capacitance": 1.5, "fall_capacitance": 1.8}, {"rise_capacitance": 1.0, "fall_capacitance": 2.0},
+     {"rise_capacitance": 1.5, "fall_capacitance": 2.0}),
+])
+def test_isolation_capacitance_takes_the_larger(off, asserted, expected):
+    assert capacitance.larger(off, asserted) == expected
+
+
+def test_isolation_capacitance_figures_must_match():
+    with pytest.raises(UpwaveError, match="isolation off gives"):
+        capacitance.larger({"rise_capacitance": 1.0}, {"fall_capacitance": 1.0})

@@ -140,3 +140,17 @@ def test_canonical_order():
 
     assert extract.canonical(text, CELL, ["A", "Y"]).splitlines()[1:] == [
         f".subckt {CELL} A Y", "X0 Y A n1 n2 pfet w=1", "C0 A B 0.1f", "C1 A Y 0.2f", ".ends"]
+
+
+def test_capacitor_written_as_zero_left_out():
+    text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A 0.2f\nC1 A B 0\nC2 B Y 0.00001f\n.ends\n"
+
+    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines() == [
+        "* extracted", "* 1 capacitors that Magic wrote as 0 are left out", f".subckt {CELL} A Y",
+        "C0 A Y 0.2f", "C1 B Y 0.00001f", ".ends"]
+
+
+def test_negative_capacitor_kept_for_the_deck_check():
+    text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A -0.2f\n.ends\n"
+
+    assert "C0 A Y -0.2f" in extract.canonical(text, CELL, ["A", "Y"])

@@ -220,3 +220,13 @@ def miss_record(score):
 def test_interpolation_miss_leaves_cell_out():
     assert interpolation_misses(miss_record(1.01))
     assert not interpolation_misses(miss_record(0.99))
+
+
+def test_settling_time_counts_delay_and_slew():
+    settle = tables.Settle([1e-15, 10e-15], [10e-12, 30e-12], [200e-12, 250e-12])
+    assert settle(1e-15) == pytest.approx(3 * 10e-12 + 200e-12 + 100e-12)
+    assert settle(10e-15) == pytest.approx(3 * 30e-12 + 250e-12 + 100e-12)
+    assert settle(20e-15) == pytest.approx(2 * (3 * 30e-12 + 250e-12) + 100e-12)
+    assert tables.Settle([1e-15, 10e-15], [10e-12, 30e-12])(1e-15) == pytest.approx(130e-12)
+    with pytest.raises(UpwaveError, match="differ in length"):
+        tables.Settle([1e-15, 10e-15], [10e-12, 30e-12], [1e-12])

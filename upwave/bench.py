@@ -32,6 +32,14 @@ class Pass:
     measures: list = field(default_factory=list)
 
 
+def supply_node(port):
+    return f"sup_{port.lower()}"
+
+
+def supply_source(port):
+    return f"v{supply_node(port)}"
+
+
 def edge_points(edge, start, ramp, vdd):
     """A single input edge starting at start."""
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
@@ -42,19 +50,25 @@ def edge_points(edge, start, ramp, vdd):
 class Bench:
     """Test circuits around one cell at one corner."""
 
-    def __init__(self, kit, corner, cell, driver, models):
+    def __init__(self, kit, corner, cell, driver, models, side=None, volts=None):
         self.kit = kit
         self.models = models
         self.corner = corner
         self.cell = cell
         self.driver = driver
         self.vdd = corner.vdd
+        self.side = dict(side or {})
+        self.volts = dict(volts or {})
+
+    def with_side(self, side):
+        return Bench(self.kit, self.corner, self.cell, self.driver, self.models, side, self.volts)
 
     def supplies(self):
-        return [{"node": f"sup_{port.lower()}", "volts": supply_volts(self.kit, port, self.vdd)} for port in self.cell.supplies]
+        return [{"node": supply_node(port), "port": port, "volts": self.volts.get(port, supply_volts(self.kit, port, self.vdd))}
+                for port in self.cell.supplies]
 
     def dut_nodes(self, index, pin, side=None):
-        side = side or {}
+        side = self.side if side is None else side
         nodes = []
         for port in self.cell.ports:
             if port == pin:

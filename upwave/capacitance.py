@@ -52,3 +52,10 @@ def band_mean(points, low, high):
     if not chosen:
         raise UpwaveError(f"no capacitance point inside the band {low * 1e12:.3g} to {high * 1e12:.3g} ps")
     return float(np.mean(chosen))
+
+
+def larger(off, asserted):
+    """Each figure's larger value, isolation off or asserted; both must give the same figures."""
+    if set(off) != set(asserted):
+        raise UpwaveError(f"isolation off gives {sorted(off)} and asserted {sorted(asserted)}")
+    return {key: max(off[key], asserted[key]) for key in off}

@@ -50,6 +50,10 @@ def load(kit, name, folder="build/extracted"):
     ports = netlist_ports(netlist, name)
     directions = verilog_directions(kit, name)
     absent = [port for port in directions if port not in ports]
+    supplies_absent = [port for port in absent if port in kit.supplies]
+    if supplies_absent:
+        raise UpwaveError(f"{name}: {netlist} lacks supply port {', '.join(supplies_absent)} of the kit's Verilog model, "
+                          "so it cannot be driven from its own source")
     if absent:
         raise UpwaveError(f"{name}: {netlist} lacks port {', '.join(absent)} of the kit's Verilog model")
     supplies = [port for port in ports if port in kit.supplies]
@@ -66,3 +70,39 @@ def load(kit, name, folder="build/extracted"):
 
 def supply_volts(kit, port, vdd):
     return vdd if kit.role(port) in POWER_ROLES else 0.0
+
+
+def stages(cell, netlist_text):
+    """The number of channel-connected stages from an input to the output, the longest way."""
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    devices = [line.split()[1:4] for line in netlist_text.splitlines() if line[:1].upper() == "X" and len(line.split()) > 4]
+    for drain, _, source in devices:
+        if drain not in cell.supplies and source not in cell.supplies:
+            parent[root(drain)] = root(source)
+    gates = {}
+    for drain, gate, source in devices:
+        for node in (drain, source):
+            if node not in cell.supplies:
+                gates.setdefault(root(node), set()).add(gate)
+    depth = {}
+
+    def stage_depth(node, seen=()):
+        group = root(node)
+        if group in seen:
+            raise UpwaveError(f"{cell.name}: stage of node {node} feeds back on itself")
+        if group not in depth:
+            inner = [gate for gate in gates.get(group, ()) if gate not in cell.ports]
+            depth[group] = 1 + max((stage_depth(gate, seen + (group,)) for gate in inner), default=0)
+        return depth[group]
+
+    if len(cell.outputs) != 1:
+        raise UpwaveError(f"{cell.name}: stages are counted for one output, it has {len(cell.outputs)}")
+    if root(cell.outputs[0]) not in gates:
+        raise UpwaveError(f"{cell.name}: no device drives output {cell.outputs[0]}")
+    return stage_depth(cell.outputs[0])

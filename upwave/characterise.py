@@ -3,11 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UpwaveError, capacitance, cells, drive, header, kit as kits, logic, tables
+from . import UpwaveError, capacitance, cells, drive, header, kit as kits, logic, power, tables
 from .bench import UNSHAPED, Bench, opposite
 from .capacitance import resistor_measures, resistor_result
-from .edges import EDGES, Calibration, edge_pass, shares
-from .tables import Grid, geometric, midpoints, point_measures, point_result
+from .edges import EDGES, Calibration, edge_pass, edge_start, shares
+from .tables import Grid, geometric, midpoints, point_measures, point_result, slowest
 
 DRIVER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_16"
 FIRST_SLEW = 5e-12
@@ -16,6 +16,8 @@ FIRST_LOAD = 0.5e-15
 LOAD_POINTS = 7
 PROBE_LOADS = geometric(0.5e-15, 5e-12, 15)
 TYPICAL_SLEW = 50e-12
+# a two-stage cell's output can come 200 ps after the probe's edge at the lightest load
+PROBE_SETTLE = 500e-12
 BOUNDARY = 0.97
 DRIVE_LOADS = 6
 RING_BAND = (10e-12, 100e-12)
@@ -23,6 +25,18 @@ RING_BAND = (10e-12, 100e-12)
 
 def output_edge(edge, sense):
     return edge if sense == "positive_unate" else opposite(edge)
+
+
+def side_key(side):
+    return tuple(sorted(side.items()))
+
+
+def initial(pin, edge, side):
+    return {**side, pin: 0 if edge == "rise" else 1}
+
+
+def final(pin, edge, side):
+    return {**side, pin: 1 if edge == "rise" else 0}
 
 
 class Characterisation:
@@ -64,23 +78,45 @@ class Characterisation:
         if len(self.cell.outputs) != 1:
             raise UpwaveError(f"{self.where}: cells with {len(self.cell.outputs)} outputs are not handled")
         output = self.cell.outputs[0]
-        arcs = logic.arcs(self.cell.inputs, spice[output])
-        for pin, sense, sides in arcs:
-            if len(sides) != 1 or sides[0]:
-                raise UpwaveError(f"{self.where}: pin {pin} needs side states {sides}, which this step does not handle yet")
-            record["pins"][pin], arc = self.pin(pin, output, sense)
+        netlist_text = self.cell.netlist.read_text()
+        record["stages"] = cells.stages(self.cell, netlist_text)
+        record["rails"] = dict(zip(("power", "ground"), power.rails(self.kit, self.cell, netlist_text)))
+        record["supplied"] = power.supplied(self.kit, self.cell, netlist_text)
+        record["isolation"] = logic.isolation(self.cell.inputs, spice[output], self.kit.isolation_enable)
+
+        self.say("leakage by supply")
+        record["leakage"] = power.leakage(self.runner, self.kit, self.corner, self.cell, self.models)
+        for state in record["leakage"]:
+            expected = {port: spice[port][logic.vectors(self.cell.inputs).index(state["vector"])] for port in self.cell.outputs}
+            if state["outputs"] != expected:
+                raise UpwaveError(f"{self.where}: state {state['when']} settles to {state['outputs']} in the leakage deck, "
+                                  f"not {expected}")
+
+        for pin, sense, sides in logic.arcs(self.cell.inputs, spice[output]):
+            record["pins"][pin], arc = self.pin(pin, output, sense, sides, record)
             record["arcs"].append(arc)
+        isolation = record["isolation"]
+        if isolation:
+            for pin in isolation["data"]:
+                self.say(f"capacitance of pin {pin} with isolation asserted")
+                self.isolated_capacitance(pin, record["pins"][pin], {isolation["enable"]: isolation["asserted"]})
         return record
 
-    def pin(self, pin, output, sense):
+    def pin(self, pin, output, sense, sides, record):
         edges_out = {edge: output_edge(edge, sense) for edge in EDGES}
-        pin_record, arc = {}, {"pin": pin, "output": output, "sense": sense, "timing_type": "combinational", "tables": {}}
+        pin_record = {}
+        arc = {"pin": pin, "output": output, "sense": sense, "timing_type": "combinational", "tables": {},
+               "when": logic.when(sides)}
 
-        self.say(f"probe pin {pin}")
-        probe = self.probe(pin, edges_out)
+        self.say(f"probe pin {pin}" + (f" in {len(sides)} side states" if len(sides) > 1 else ""))
+        arc["sides"], probe, side_delays = self.choose_sides(pin, edges_out, sides)
+        if len(sides) > 1:
+            arc["side_delays"] = side_delays
+        benches = {edge: self.bench.with_side(arc["sides"][edge]) for edge in EDGES}
         out_slews = np.maximum([point["out_slew"] for point in probe["rise"]], [point["out_slew"] for point in probe["fall"]])
         max_cap = tables.max_capacitance(PROBE_LOADS, out_slews, self.max_transition)
-        settle = tables.Settle(PROBE_LOADS, out_slews)
+        delays = np.maximum([point["delay"] for point in probe["rise"]], [point["delay"] for point in probe["fall"]])
+        settle = tables.Settle(PROBE_LOADS, out_slews, delays)
         arc["max_capacitance"] = max_cap
         arc["probe"] = {"loads": PROBE_LOADS, **{f"{edges_out[edge]}_transition": [point["out_slew"] for point in probe[edge]]
                                                  for edge in EDGES}}
@@ -88,11 +124,17 @@ class Characterisation:
 
         loads = geometric(FIRST_LOAD, max_cap, LOAD_POINTS)
         reference = loads[LOAD_POINTS // 2]
-        calibration = Calibration(self.runner, self.bench, pin, reference, settle(reference), log=self.log)
-        calibration.sweep()
+        calibrations = {}
+        for edge in EDGES:
+            key = side_key(arc["sides"][edge])
+            if key not in calibrations:
+                calibrations[key] = Calibration(self.runner, benches[edge], pin, reference, settle(reference), log=self.log)
+        calibration_of = {edge: calibrations[side_key(arc["sides"][edge])] for edge in EDGES}
+        for calibration in calibrations.values():
+            calibration.sweep()
         targets, wanted = {}, {}
         for edge in EDGES:
-            fastest = calibration.fastest[edge]
+            fastest = calibration_of[edge].fastest[edge]
             plain = geometric(FIRST_SLEW, self.max_transition, SLEW_POINTS)
             below = [slew for slew in plain if slew < BOUNDARY * fastest]
             above = [slew for slew in plain if slew > fastest / BOUNDARY]
@@ -100,13 +142,18 @@ class Characterisation:
             wanted[edge] = sorted(targets[edge] + midpoints(below + [BOUNDARY * fastest]) + midpoints([fastest] + above)
                                   + [TYPICAL_SLEW])
         self.say(f"calibrate {len(wanted['rise'])} edges a direction at {reference * 1e15:.2f} fF")
-        rows = calibration.run(wanted)
-        pin_record["fastest_stage_edge"] = calibration.fastest
+        rows = {}
+        for key, calibration in calibrations.items():
+            mine = {edge: wanted[edge] for edge in EDGES if side_key(arc["sides"][edge]) == key}
+            rows.update(calibration.run(mine))
+        pin_record["fastest_stage_edge"] = {edge: calibration_of[edge].fastest[edge] for edge in EDGES}
         pin_record["calibration_load"] = reference
 
         grids = {}
         for edge in EDGES:
             grid = Grid(edge)
+            grid.bench = benches[edge]
+            grid.calibration = calibration_of[edge]
             by_target = {row.target: row for row in rows[edge]}
             for row in rows[edge]:
                 grid.row_index(row)
@@ -130,7 +177,7 @@ class Characterisation:
                 break
             self.say(f"refinement round {round_number}: " + ", ".join(
                 f"{edge} splits {len(a)} slew and {len(b)} load intervals" for edge, (a, b) in pending.items()))
-            self.refine(grids, pending, calibration, pin, edges_out, settle)
+            self.refine(grids, pending, pin, edges_out, settle)
         for edge, grid in grids.items():
             found = grid.check(fraction=1.0)
             worst = {}
@@ -155,32 +202,51 @@ class Characterisation:
                 "values": [grid.rows[index].times for index in waveform_rows],
                 "drivers": [grid.rows[index].driver for index in waveform_rows]}
 
+        self.say("internal energy by supply")
+        arc["internal_power"] = self.internal_power(grids, pin, edges_out, record)
         self.say("straight-ramp comparison")
         arc["ramp_shift"] = self.ramp_shift(grids, pin, edges_out, settle)
         self.say("capacitance by both methods")
-        pin_record["capacitance"] = self.capacitance(grids, pin, calibration, settle, [loads[0], reference, loads[-1]],
-                                                     edges_out)
+        pin_record["capacitance"] = self.capacitance(grids, pin, settle, [loads[0], reference, loads[-1]], edges_out)
         self.say("drive fit")
         arc["drive"] = self.drive(grids, pin, edges_out, settle, pin_record["capacitance"]["liberty"]["capacitance"], max_cap)
         return pin_record, arc
 
-    def probe(self, pin, edges_out):
+    def choose_sides(self, pin, edges_out, sides):
+        """For each edge, the side state with the greatest mean delay over the probe loads, its probe and every mean."""
+        probes = self.probe(pin, edges_out, sides)
+        chosen, probe, means = {}, {}, {}
+        for edge in EDGES:
+            delays = {index: [point["delay"] for point in probes[index][edge]] for index in range(len(sides))}
+            best = slowest(delays)
+            chosen[edge], probe[edge] = sides[best], probes[best][edge]
+            means[edge] = [{"side": side, "mean_delay": float(np.mean(delays[index]))} for index, side in enumerate(sides)]
+        return chosen, probe, means
+
+    def probe(self, pin, edges_out, sides):
+        """{side index: {edge: [point]}} over the probe loads, one deck a side state."""
         vdd = self.corner.vdd
-        passes = []
-        for index, load in enumerate(PROBE_LOADS):
-            for edge in EDGES:
-                settle = 100e-12 + 60e3 * load
-                passes.append(edge_pass(self.bench, "stage", edge, UNSHAPED, load, 20e-12, settle,
-                                        point_measures(f"p{index}{edge[0]}", vdd, edge, edges_out[edge], charges=False)))
-        deck = self.bench.deck(f"probe of {self.where} pin {pin}", [self.bench.circuit("stage", pin)], passes)
-        values = self.runner.run([deck], step="probe")[0]
-        return {edge: [point_result(values, f"p{index}{edge[0]}", vdd, edge, charges=False)
-                       for index, _ in enumerate(PROBE_LOADS)] for edge in EDGES}
+        decks = []
+        for side in sides:
+            passes = []
+            for index, load in enumerate(PROBE_LOADS):
+                for edge in EDGES:
+                    settle = PROBE_SETTLE + 60e3 * load
+                    passes.append(edge_pass(self.bench, "stage", edge, UNSHAPED, load, 20e-12, settle,
+                                            point_measures(f"p{index}{edge[0]}", vdd, edge, edges_out[edge], charges=False)))
+            bench = self.bench.with_side(side)
+            state = f" with {logic.condition(side)}" if side else ""
+            decks.append(bench.deck(f"probe of {self.where} pin {pin}{state}", [bench.circuit("stage", pin)], passes))
+        found = {}
+        for number, values in enumerate(self.runner.run(decks, step="probe")):
+            found[number] = {edge: [point_result(values, f"p{index}{edge[0]}", vdd, edge, charges=False)
+                                    for index, _ in enumerate(PROBE_LOADS)] for edge in EDGES}
+        return found
 
     def simulate(self, grids, pin, edges_out, row_sets, loads_by, settle):
-        """Every (row, load) pair asked for, in decks of passes, grouped by driver."""
+        """Every (row, load) pair asked for, in decks of passes, grouped by driver and side state."""
         vdd = self.corner.vdd
-        jobs = {"stage": [], "resistor": []}
+        jobs = {}
         for edge, grid in grids.items():
             row_list = row_sets[edge]
             load_list = loads_by if isinstance(loads_by, list) else loads_by[edge]
@@ -189,23 +255,30 @@ class Characterisation:
                 for load in load_list:
                     if (row_number, load) in grid.points:
                         continue
-                    jobs[row.driver].append((edge, row_number, row, load))
+                    jobs.setdefault((row.driver, side_key(grid.bench.side)), []).append((edge, row_number, row, load))
         decks, plans = [], []
-        for kind, entries in jobs.items():
+        for (kind, _), entries in jobs.items():
+            bench = grids[entries[0][0]].bench
             for start in range(0, len(entries), tables.PASSES_PER_DECK):
                 chunk = entries[start:start + tables.PASSES_PER_DECK]
                 passes = []
                 for index, (edge, _, row, load) in enumerate(chunk):
                     measures = point_measures(f"g{index}", vdd, edge, edges_out[edge], charges=(kind == "stage"))
-                    passes.append(edge_pass(self.bench, kind, edge, row.value, load, row.slew, settle(load), measures))
-                decks.append(self.bench.deck(f"timing of {self.where} pin {pin}, {kind} rows, part {start // tables.PASSES_PER_DECK + 1}",
-                                             [self.bench.circuit(kind, pin)], passes))
-                plans.append((kind, chunk))
-        for (kind, chunk), values in zip(plans, self.runner.run(decks, step="tables")):
-            for index, (edge, row_number, _, load) in enumerate(chunk):
-                grids[edge].points[(row_number, load)] = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
+                    one = edge_pass(bench, kind, edge, row.value, load, row.slew, settle(load), measures)
+                    one.measures += power.energy_measures(f"g{index}", bench, edge_start(), one.stop, edges_out[edge])
+                    passes.append(one)
+                    chunk[index] = (edge, chunk[index][1], row, load, one.stop)
+                state = f" with {logic.condition(bench.side)}" if bench.side else ""
+                decks.append(bench.deck(f"timing of {self.where} pin {pin}{state}, {kind} rows, "
+                                        f"part {start // tables.PASSES_PER_DECK + 1}", [bench.circuit(kind, pin)], passes))
+                plans.append((kind, bench, chunk))
+        for (kind, bench, chunk), values in zip(plans, self.runner.run(decks, step="tables")):
+            for index, (edge, row_number, _, load, stop) in enumerate(chunk):
+                result = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
+                result["energy"] = power.energy_result(values, f"g{index}", bench, edge_start(), stop)
+                grids[edge].points[(row_number, load)] = result
 
-    def refine(self, grids, pending, calibration, pin, edges_out, settle):
+    def refine(self, grids, pending, pin, edges_out, settle):
         new_targets = {}
         load_plan = {}
         for edge, (slew_split, load_split) in pending.items():
@@ -229,7 +302,9 @@ class Characterisation:
                 middle = (low + high) / 2
                 grid.grid_loads.append(middle)
                 load_plan.setdefault(edge, []).extend([(low + middle) / 2, (middle + high) / 2])
-        rows = calibration.run(new_targets) if new_targets else {}
+        rows = {}
+        for edge, wanted in new_targets.items():
+            rows.update(grids[edge].calibration.run({edge: wanted}))
         row_sets, loads_by = {}, {}
         for edge, grid in grids.items():
             for row in rows.get(edge, []):
@@ -251,10 +326,14 @@ class Characterisation:
                                             point_measures(tag, vdd, edge, edges_out[edge], charges=False)))
                     plan.append((edge, row_number, load, tag))
         decks, chunks = [], []
-        for start in range(0, len(passes), tables.PASSES_PER_DECK):
-            decks.append(self.bench.deck(f"straight ramps into {self.where} pin {pin}, part {start // tables.PASSES_PER_DECK + 1}",
-                                         [self.bench.circuit("resistor", pin)], passes[start:start + tables.PASSES_PER_DECK]))
-            chunks.append(plan[start:start + tables.PASSES_PER_DECK])
+        for edge, grid in grids.items():
+            mine = [number for number, item in enumerate(plan) if item[0] == edge]
+            for start in range(0, len(mine), tables.PASSES_PER_DECK):
+                part = mine[start:start + tables.PASSES_PER_DECK]
+                decks.append(grid.bench.deck(f"straight ramps into {self.where} pin {pin}, {edge}, part "
+                                             f"{start // tables.PASSES_PER_DECK + 1}", [grid.bench.circuit("resistor", pin)],
+                                             [passes[number] for number in part]))
+                chunks.append([plan[number] for number in part])
         shifts = {}
         for chunk, values in zip(chunks, self.runner.run(decks, step="ramp")):
             for edge, row_number, load, tag in chunk:
@@ -273,37 +352,45 @@ class Characterisation:
                              "worst_slew": points[worst]["slew"], "worst_load": points[worst]["load"], "points": len(points)}
         return summary
 
-    def capacitance(self, grids, pin, calibration, settle, loads, edges_out):
+    def capacitance(self, grids, pin, settle, loads, edges_out):
         vdd = self.corner.vdd
         low, high = capacitance.CHARGE_TIMES
-        passes, plan = [], []
+        passes, plan, unmatched = {}, [], []
         for load in loads:
-            # each resistor is calibrated at the load where it is compared, to the stage row's pin slew there
-            if load == calibration.load:
-                at_load = calibration
-            else:
-                at_load = Calibration(self.runner, self.bench, pin, load, settle(load), log=self.log)
-            matched, targets = {}, {}
             for edge, grid in grids.items():
-                chosen = [index for index, row in enumerate(grid.rows)
-                          if row.driver == "stage" and low <= row.slew <= 1.2 * high]
-                matched[edge] = list(chosen)
-                targets[edge] = [grid.points[(index, load)]["in_slew"] for index in chosen]
+                # each resistor is calibrated at the load where it is compared, to the stage row's pin slew there
+                if load == grid.calibration.load:
+                    at_load = grid.calibration
+                else:
+                    at_load = Calibration(self.runner, grid.bench, pin, load, settle(load), log=self.log)
+                chosen = [index for index, row in enumerate(grid.rows) if row.driver == "stage" and low <= row.slew <= 1.2 * high]
+                matched = list(chosen)
+                targets = [grid.points[(index, load)]["in_slew"] for index in chosen]
                 # below the fastest stage edge the resistor run is its own charge reference
-                if low < calibration.fastest[edge]:
-                    matched[edge].insert(0, None)
-                    targets[edge].insert(0, low)
-            resistors = at_load.run(targets, only="resistor")
-            for edge in EDGES:
-                capacitance.check_resistors([row.slew for row in resistors[edge]])
-                for stage_row, resistor_row in zip(matched[edge], resistors[edge]):
+                if low < grid.calibration.fastest[edge]:
+                    matched.insert(0, None)
+                    targets.insert(0, low)
+                # a slow resistor edge into a two-stage cell jumps where the first stage kicks the pin back,
+                # so a stage row's slew can lie in a gap that no resistor reaches: that row stays unmatched
+                resistors = at_load.run({edge: targets}, only="resistor", strict=False)[edge]
+                unmatched.extend(at_load.misses)
+                capacitance.check_resistors([row.slew for row in resistors])
+                reached = {row.target: row for row in resistors}
+                for stage_row, target in zip(matched, targets):
+                    if target not in reached:
+                        continue
+                    resistor_row = reached[target]
                     tag = f"c{len(plan)}"
                     measures = resistor_measures(tag, vdd, edge) + point_measures(f"{tag}x", vdd, edge, edges_out[edge])
-                    passes.append(edge_pass(self.bench, "resistor", edge, resistor_row.value, load, resistor_row.slew,
-                                            settle(load), measures))
+                    passes.setdefault(edge, []).append(edge_pass(grid.bench, "resistor", edge, resistor_row.value, load,
+                                                                 resistor_row.slew, settle(load), measures))
                     plan.append((edge, stage_row, resistor_row, load, tag))
-        deck = self.bench.deck(f"series-resistor capacitance of {self.where} pin {pin}", [self.bench.circuit("resistor", pin)], passes)
-        values = self.runner.run([deck], step="capacitance")[0]
+        decks = [grids[edge].bench.deck(f"series-resistor capacitance of {self.where} pin {pin}, {edge}",
+                                        [grids[edge].bench.circuit("resistor", pin)], edge_passes)
+                 for edge, edge_passes in passes.items()]
+        values = {}
+        for found in self.runner.run(decks, step="capacitance"):
+            values.update(found)
         comparison = []
         for edge, stage_row, resistor_row, load, tag in plan:
             series = resistor_result(values, tag, resistor_row.value)
@@ -325,8 +412,53 @@ class Characterisation:
                 band[(edge, swing)] = capacitance.band_mean(points, *RING_BAND)
         liberty = {"rise_capacitance": band[("rise", "20_80")], "fall_capacitance": band[("fall", "20_80")]}
         liberty["capacitance"] = (liberty["rise_capacitance"] + liberty["fall_capacitance"]) / 2
-        return {"comparison": comparison, "band": {"slews": list(RING_BAND), "load": reference},
-                "band_values": {f"{edge}_{swing}": value for (edge, swing), value in band.items()}, "liberty": liberty}
+        return {"comparison": comparison, "unmatched": unmatched, "band": {"slews": list(RING_BAND), "load": reference},
+                "band_values": {f"{edge}_{swing}": value for (edge, swing), value in band.items()}, "liberty": liberty,
+                "rows": {edge: [grid.rows[row].asdict() for row in grid.grid_rows if grid.rows[row].driver == "stage"
+                                and RING_BAND[0] <= grid.rows[row].slew <= RING_BAND[1]] for edge, grid in grids.items()}}
+
+    def isolated_capacitance(self, pin, pin_record, asserted):
+        """The data pin's charge over swing with isolation asserted, at the ring-band stage rows, and the larger kept."""
+        vdd = self.corner.vdd
+        bench = self.bench.with_side(asserted)
+        load = pin_record["capacitance"]["band"]["load"]
+        passes, plan = [], []
+        for edge, rows in pin_record["capacitance"]["rows"].items():
+            for row in rows:
+                tag = f"s{len(plan)}"
+                passes.append(edge_pass(bench, "stage", edge, row["value"], load, row["slew"], 100e-12,
+                                        point_measures(tag, vdd, edge, None)))
+                plan.append((edge, tag))
+        if not plan:
+            raise UpwaveError(f"{self.where}: pin {pin} has no stage row in the ring band to measure with isolation asserted")
+        deck = bench.deck(f"capacitance of {self.where} pin {pin} with {logic.condition(asserted)}",
+                          [bench.circuit("stage", pin)], passes)
+        values = self.runner.run([deck], step="capacitance")[0]
+        points = {edge: [] for edge in EDGES}
+        for edge, tag in plan:
+            result = point_result(values, tag, vdd, edge, outputs=False)
+            points[edge].append((result["in_slew"], result["charge_cap"]["20_80"]))
+        isolated = {f"{edge}_capacitance": capacitance.band_mean(points[edge], *RING_BAND) for edge in EDGES}
+        isolated["capacitance"] = (isolated["rise_capacitance"] + isolated["fall_capacitance"]) / 2
+        sensitised = dict(pin_record["capacitance"]["liberty"])
+        pin_record["capacitance"]["isolation"] = {"when": logic.condition(asserted), "asserted": isolated,
+                                                  "off": sensitised}
+        pin_record["capacitance"]["liberty"] = capacitance.larger(sensitised, isolated)
+
+    def internal_power(self, grids, pin, edges_out, record):
+        """{port: {rise_power, fall_power}} of internal energy over each edge's grid, by output edge."""
+        power_ports = [port for port, role in record["supplied"].items() if role in cells.POWER_ROLES]
+        charger = record["rails"]["power"]
+        found = {port: {} for port in power_ports}
+        for edge, grid in grids.items():
+            side = grid.bench.side
+            before = power.state_power(record["leakage"], initial(pin, edge, side))
+            after = power.state_power(record["leakage"], final(pin, edge, side))
+            volts = {supply["port"]: supply["volts"] for supply in grid.bench.supplies()}
+            by_port = power.power_tables(grid, power_ports, volts, edges_out[edge], charger, before, after)
+            for port, table in by_port.items():
+                found[port][f"{edges_out[edge]}_power"] = table
+        return found
 
     def drive(self, grids, pin, edges_out, settle, pin_cap, max_cap):
         vdd = self.corner.vdd

@@ -112,6 +112,7 @@ class Calibration:
         self.where = f"{bench.cell.short} pin {pin} at {bench.corner.name}"
         self.table = None
         self.fastest = {}
+        self.misses = []
 
     def _deck(self, kind, title, entries, waveform):
         vdd = self.bench.vdd
@@ -137,8 +138,10 @@ class Calibration:
             self.fastest = {edge: self.table[(edge, "stage")][0][1] for edge in EDGES}
         return self.table
 
-    def run(self, targets, only=None):
-        """{edge: [target slews]} -> {edge: [Row]}, each row measured at the last step."""
+    def run(self, targets, only=None, strict=True):
+        """{edge: [target slews]} -> {edge: [Row]}, each row measured at the last step.
+
+        Without strict, a target missed after the last step is left out of the rows and kept in self.misses."""
         table = self.sweep((only,) if only else ("stage", "resistor"))
         plan = []
         for edge, wanted in targets.items():
@@ -173,10 +176,16 @@ class Calibration:
                     if step + 1 < SECANT_STEPS:
                         item["value"] = secant(item)
         rows = {edge: [] for edge in targets}
+        self.misses = []
         for item in plan:
             if abs(item["slew"] - item["target"]) > TOLERANCE * item["target"]:
-                raise UpwaveError(f"{self.where}: {item['edge']} slew {item['target'] * 1e12:.4g} ps reached only "
-                                  f"{item['slew'] * 1e12:.4g} ps after {SECANT_STEPS} steps")
+                text = (f"{self.where}: {item['edge']} slew {item['target'] * 1e12:.4g} ps reached only "
+                        f"{item['slew'] * 1e12:.4g} ps after {SECANT_STEPS} steps")
+                if strict:
+                    raise UpwaveError(text)
+                self.misses.append({"edge": item["edge"], "driver": item["kind"], "target": item["target"],
+                                    "reached": item["slew"], "value": item["value"], "load": self.load})
+                continue
             rows[item["edge"]].append(Row(item["edge"], item["kind"], item["value"], item["target"],
                                           item["slew"], item["times"]))
         return rows

@@ -50,7 +50,7 @@ def canonical(text, cell, order):
     Magic writes the same capacitors in a different order from run to run, which would change every deck's
     cache key."""
     lines = text.replace("\n+", " ").splitlines()
-    head, elements, tail, subckt = [], [], [], None
+    head, elements, tail, subckt, zeros = [], [], [], None, 0
     for line in lines:
         stripped = line.strip()
         if re.match(rf"\.subckt\s+{re.escape(cell)}\s", stripped, re.I):
@@ -63,6 +63,9 @@ def canonical(text, cell, order):
             tokens = stripped.split()
             if tokens[0][:1].upper() == "C":
                 tokens = [tokens[0], *sorted(tokens[1:3]), *tokens[3:]]
+                if element_key(tokens)[-1] == 0:
+                    zeros += 1
+                    continue
             elements.append(tokens)
         elif stripped:
             raise UpwaveError(f"{cell}: unexpected line inside the extracted .subckt: {stripped}")
@@ -74,6 +77,9 @@ def canonical(text, cell, order):
         prefix = tokens[0][:1].upper()
         body.append(" ".join([f"{prefix}{counts.get(prefix, 0)}", *tokens[1:]]))
         counts[prefix] = counts.get(prefix, 0) + 1
+    if zeros:
+        # magic prints a coupling below its last digit as 0, which is no element at all
+        head.append(f"* {zeros} capacitors that Magic wrote as 0 are left out")
     text = "\n".join(head + [subckt] + body + tail) + "\n"
     return reorder(text, cell, order)
 

@@ -6,6 +6,8 @@ from . import UpwaveError
 
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+POWER_UNITS = {"1pW": 1e-12, "10pW": 1e-11, "100pW": 1e-10, "1nW": 1e-9, "1uW": 1e-6}
+VOLTAGE_UNITS = {"1V": 1.0, "1mV": 1e-3}
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
@@ -60,6 +62,9 @@ def check(header, corner):
     time_unit = str(header["attributes"]["time_unit"])
     if time_unit not in TIME_UNITS:
         raise UpwaveError(f"unknown time_unit {time_unit}")
+    for name, known in (("leakage_power_unit", POWER_UNITS), ("voltage_unit", VOLTAGE_UNITS)):
+        if str(header["attributes"][name]) not in known:
+            raise UpwaveError(f"unknown {name} {header['attributes'][name]}")
     if header["capacitive_load_unit"][1].lower() not in CAP_UNITS:
         raise UpwaveError(f"unknown capacitive_load_unit {header['capacitive_load_unit']}")
 
@@ -75,3 +80,12 @@ def farads(header):
 
 def threshold(header, name):
     return float(header["attributes"][name]) / 100.0
+
+
+def watts(header):
+    return POWER_UNITS[str(header["attributes"]["leakage_power_unit"])]
+
+
+def joules(header):
+    """Liberty's internal energy unit, the capacitive load unit times the voltage unit squared."""
+    return farads(header) * VOLTAGE_UNITS[str(header["attributes"]["voltage_unit"])] ** 2

@@ -35,6 +35,7 @@ class Kit:
     lef: Path
     supplies: dict
     corners: dict = field(default_factory=dict)
+    isolation_enable: tuple = ()
 
     def corner(self, name):
         if name not in self.corners:
@@ -72,8 +73,11 @@ def load(name, folder=KITS):
     for port, role in supplies.items():
         if role not in ROLES:
             raise UpwaveError(f"kit {name}: supply {port} has unknown role '{role}' (known: {', '.join(sorted(ROLES))})")
+    enable = data.get("isolation_enable", [])
+    if not isinstance(enable, list) or not all(isinstance(pin, str) for pin in enable):
+        raise UpwaveError(f"kit {name}: isolation_enable is not a list of pin names")
     kit = Kit(name=name, pdk=data["pdk"], library=data["library"], supplies=dict(supplies),
-              **{key: expand(data[key], name) for key in keys[2:]})
+              isolation_enable=tuple(enable), **{key: expand(data[key], name) for key in keys[2:]})
     for corner, entry in data.get("corners", {}).items():
         try:
             kit.corners[corner] = Corner(corner, entry["section"], float(entry["vdd"]), float(entry["temp"]),

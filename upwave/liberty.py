@@ -4,10 +4,13 @@ from pathlib import Path
 import jinja2
 
 from . import UpwaveError, header
+from .cells import POWER_ROLES
+from .power import cell_leakage, power_down_function
 from .tables import strictly_rising
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_ORDER = ("rise_power", "fall_power")
 PG_TYPES = {"primary_power", "primary_ground", "backup_power", "backup_ground", "nwell", "pwell"}
 
 
@@ -27,17 +30,6 @@ def area(kit, cell):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def powered_by(record, netlist_text):
-    """The power and ground ports that reach a device terminal, not only a rail or a well."""
-    devices = [line.split() for line in netlist_text.splitlines() if line[:1].upper() == "X"]
-    terminals = {node for tokens in devices for node in tokens[1:4:2]}
-    power = [port for port, role in record["supplies"].items() if role in ("primary_power", "backup_power") and port in terminals]
-    ground = [port for port, role in record["supplies"].items() if role in ("primary_ground", "backup_ground") and port in terminals]
-    if len(power) != 1 or len(ground) != 1:
-        raise UpwaveError(f"{record['cell']}: devices reach power {power} and ground {ground}; one of each is handled")
-    return power[0], ground[0]
-
-
 def interpolation_misses(record):
     """Arcs whose worst test point between grid points lies past the specification's bound."""
     found = []
@@ -51,21 +43,47 @@ def interpolation_misses(record):
     return found
 
 
+def lookup(table, table_name, what, kind, templates, seconds, farads, unit):
+    """A table group over input slew and output load, with its template added to templates."""
+    strictly_rising(table["index_1"], f"{what} index_1")
+    strictly_rising(table["index_2"], f"{what} index_2")
+    shape = f"{len(table['index_1'])}x{len(table['index_2'])}"
+    name = f"{kind}_template_{shape}"
+    templates[name] = {"name": name, "group": "power_lut_template" if kind == "power" else "lu_table_template",
+                       "variable_1": "input_transition_time" if kind == "power" else "input_net_transition",
+                       "variable_2": "total_output_net_capacitance",
+                       "index_1": ", ".join(str(k + 1) for k in range(len(table["index_1"]))),
+                       "index_2": ", ".join(str(k + 1) for k in range(len(table["index_2"])))}
+    return {"name": table_name, "template": name,
+            "index_1": numbers(table["index_1"], seconds), "index_2": numbers(table["index_2"], farads),
+            "data": matrix(table["values"], unit)}
+
+
 def library(name, kit, corner, records):
     kit_header = header.read(corner)
     seconds = header.seconds(kit_header)
     farads = header.farads(kit_header)
+    watts = header.watts(kit_header)
+    joules = header.joules(kit_header)
     templates, waveforms, cells = {}, [], []
-    waveform_template = {"name": "driver_waveform_template", "variable_1": "input_net_transition",
+    waveform_template = {"name": "driver_waveform_template", "group": "lu_table_template", "variable_1": "input_net_transition",
                          "variable_2": "normalized_voltage", "index_1": "1, 2", "index_2": "1, 2"}
     for record in records:
         if record["corner"] != corner.name:
             raise UpwaveError(f"{record['cell']}: record is for {record['corner']}, not {corner.name}")
-        netlist_text = Path(record.get("netlist", "")).read_text() if record.get("netlist") else ""
-        power, ground = powered_by(record, netlist_text)
+        for key in ("rails", "supplied", "leakage"):
+            if key not in record:
+                raise UpwaveError(f"{record['cell']}: record lacks {key}; characterise it again")
+        power, ground = record["rails"]["power"], record["rails"]["ground"]
+        power_ports = [port for port, role in record["supplied"].items() if role in POWER_ROLES]
         short = record["cell"].split("__", 1)[-1]
+        isolation = record.get("isolation")
         cell = {"name": record["cell"], "area": area(kit, record["cell"]), "pins": [],
-                "pg_pins": [{"name": port, "type": role} for port, role in record["supplies"].items()]}
+                "always_on": record["supplies"].get(power) == "backup_power", "isolation": bool(isolation),
+                "pg_pins": [{"name": port, "type": role} for port, role in record["supplies"].items()],
+                "cell_leakage": f"{cell_leakage(record['leakage'], power_ports) / watts:.7g}",
+                "leakage": [{"when": state["when"], "pg_pin": port, "value": f"{state['power'][port] / watts:.7g}"}
+                            for state in record["leakage"] for port in power_ports]}
         for pg in cell["pg_pins"]:
             if pg["type"] not in PG_TYPES:
                 raise UpwaveError(f"{record['cell']}: supply {pg['name']} has unknown role {pg['type']}")
@@ -74,8 +92,10 @@ def library(name, kit, corner, records):
             if pin is None:
                 raise UpwaveError(f"{record['cell']}: input {pin_name} was not characterised")
             caps = pin["capacitance"]["liberty"]
-            entry = {"name": pin_name, "direction": "input", "power": power, "ground": ground,
+            entry = {"name": pin_name, "direction": "input", "power": power, "ground": ground, "isolation": "",
                      **{key: f"{caps[key] / farads:.7g}" for key in ("capacitance", "rise_capacitance", "fall_capacitance")}}
+            if isolation:
+                entry["isolation"] = "isolation_cell_enable_pin" if pin_name == isolation["enable"] else "isolation_cell_data_pin"
             for edge in ("rise", "fall"):
                 wave = pin["waveforms"][edge]
                 strictly_rising(wave["index_1"], f"{record['cell']} {pin_name} {edge} waveform index_1")
@@ -90,8 +110,9 @@ def library(name, kit, corner, records):
             if not arcs:
                 raise UpwaveError(f"{record['cell']}: output {output} has no characterised arc")
             entry = {"name": output, "direction": "output", "power": power, "ground": ground,
-                     "function": record["function"][output],
-                     "max_capacitance": f"{min(arc['max_capacitance'] for arc in arcs) / farads:.7g}", "timings": []}
+                     "function": record["function"][output], "power_down": power_down_function(power, ground),
+                     "max_capacitance": f"{min(arc['max_capacitance'] for arc in arcs) / farads:.7g}", "timings": [],
+                     "powers": []}
             for arc in arcs:
                 timing = {"related_pin": arc["pin"], "sense": arc["sense"], "type": arc["timing_type"],
                           "when": arc.get("when", ""), "tables": []}
@@ -100,19 +121,19 @@ def library(name, kit, corner, records):
                     if table is None:
                         raise UpwaveError(f"{record['cell']}: arc {arc['pin']} to {output} lacks {table_name}")
                     what = f"{record['cell']} {arc['pin']}->{output} {table_name}"
-                    strictly_rising(table["index_1"], f"{what} index_1")
-                    strictly_rising(table["index_2"], f"{what} index_2")
-                    shape = f"{len(table['index_1'])}x{len(table['index_2'])}"
-                    template_name = f"delay_template_{shape}"
-                    templates[template_name] = {"name": template_name, "variable_1": "input_net_transition",
-                                                "variable_2": "total_output_net_capacitance",
-                                                "index_1": ", ".join(str(k + 1) for k in range(len(table["index_1"]))),
-                                                "index_2": ", ".join(str(k + 1) for k in range(len(table["index_2"])))}
-                    timing["tables"].append({"name": table_name, "template": template_name,
-                                             "index_1": numbers(table["index_1"], seconds),
-                                             "index_2": numbers(table["index_2"], farads),
-                                             "data": matrix(table["values"], seconds)})
+                    timing["tables"].append(lookup(table, table_name, what, "delay", templates, seconds, farads, seconds))
                 entry["timings"].append(timing)
+                for port in power_ports:
+                    by_edge = arc.get("internal_power", {}).get(port)
+                    if by_edge is None:
+                        raise UpwaveError(f"{record['cell']}: arc {arc['pin']} to {output} has no internal energy from {port}")
+                    group = {"related_pin": arc["pin"], "pg_pin": port, "when": arc.get("when", ""), "tables": []}
+                    for table_name in POWER_ORDER:
+                        what = f"{record['cell']} {arc['pin']}->{output} {table_name} from {port}"
+                        if table_name not in by_edge:
+                            raise UpwaveError(f"{what} is missing")
+                        group["tables"].append(lookup(by_edge[table_name], table_name, what, "power", templates, seconds, farads, joules))
+                    entry["powers"].append(group)
             cell["pins"].append(entry)
         cells.append(cell)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,

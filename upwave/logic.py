@@ -126,3 +126,34 @@ def compare(cell, spice, verilog):
         if spice.get(output) != verilog.get(output):
             raise UpwaveError(f"{cell.name}: output {output} is {spice.get(output)} in ngspice and "
                               f"{verilog.get(output)} in the kit's Verilog model over {cell.inputs}")
+
+
+def condition(vector):
+    """A product term such as A&!SLEEP."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in vector.items())
+
+
+def when(states):
+    """The when string of an arc's side states; empty where the cell has no side input."""
+    if not states or not states[0]:
+        return ""
+    terms = [condition(state) for state in states]
+    return terms[0] if len(terms) == 1 else "(" + ") | (".join(terms) + ")"
+
+
+def isolation(inputs, levels, enable_names):
+    """{enable, asserted, clamp, data} of an isolation cell, or None.
+
+    The enable is the input named as such in the kit description whose asserted level holds the output
+    at one value whatever the other inputs do."""
+    table = {tuple(vector[pin] for pin in inputs): level for vector, level in zip(vectors(inputs), levels)}
+    for index, pin in enumerate(inputs):
+        if pin not in enable_names:
+            continue
+        for asserted in (0, 1):
+            held = {level for key, level in table.items() if key[index] == asserted}
+            if len(held) == 1:
+                return {"enable": pin, "asserted": asserted, "clamp": held.pop(),
+                        "data": [other for other in inputs if other != pin]}
+        raise UpwaveError(f"enable pin {pin} holds the output at no level")
+    return None

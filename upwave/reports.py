@@ -44,6 +44,17 @@ def text(record):
            f"Made by `upwave characterise` from build/char/{record['corner']}/{record['cell']}.json "
            f"({record['vdd']} V, {record['temp']} C). Function: "
            + ", ".join(f"{pin} = {function}" for pin, function in record["function"].items()) + ".", ""]
+    rails = record["rails"]
+    out += [f"Stages: {record['stages']}. Devices are powered from {rails['power']} and {rails['ground']}; "
+            "every supply port is driven from its own source.", ""]
+    isolation = record.get("isolation")
+    if isolation:
+        out += [f"Isolation cell: {isolation['enable']} at {isolation['asserted']} holds the output at "
+                f"{isolation['clamp']}; data pins {', '.join(isolation['data'])}.", ""]
+    ports = sorted({port for state in record["leakage"] for port in state["power"]})
+    out += ["Leakage by supply port, each from its own source at DC (pW):", "",
+            table(["state", *ports], [[state["when"], *[f"{state['power'][port] * 1e12:.4f}" for port in ports]]
+                                      for state in record["leakage"]]), ""]
     for pin_name, pin in record["pins"].items():
         caps = pin["capacitance"]
         band = caps["band"]
@@ -68,8 +79,34 @@ def text(record):
                       [[row["edge"], row["swing"].replace("_", "-") + "%", ff(row["load"]), f"{row['ohms'] / 1e3:.2f}",
                         ps(row["series_slew"]), row["charge_driver"], ps(row["charge_slew"]), ff(row["series"]), ff(row["charge"]),
                         f"{row['spread'] * 100:+.1f}"] for row in sorted(caps["comparison"], key=comparison_order)]), ""]
+        if caps.get("unmatched"):
+            out += ["Stage rows that no series resistor reached within the calibration tolerance, so they have no "
+                    "series-resistor value:", "",
+                    table(["edge", "load (fF)", "target slew (ps)", "reached (ps)", "R (kOhm)"],
+                          [[miss["edge"], ff(miss["load"]), ps(miss["target"]), ps(miss["reached"]),
+                            f"{miss['value'] / 1e3:.2f}"] for miss in caps["unmatched"]]), ""]
+        if caps.get("isolation"):
+            isolated = caps["isolation"]
+            out += [f"With isolation asserted ({isolated['when']}) against isolation off, by charge integration over "
+                    "the ring band; the Liberty carries the larger:", "",
+                    table(["figure", "off (fF)", "asserted (fF)"],
+                          [[key, ff(isolated["off"][key]), ff(isolated["asserted"][key])]
+                           for key in ("rise_capacitance", "fall_capacitance", "capacitance")]), ""]
     for arc in record["arcs"]:
-        out += [f"## Arc {arc['pin']} to {arc['output']} ({arc['sense']})", "",
+        when = f", when {arc['when']}" if arc.get("when") else ""
+        out += [f"## Arc {arc['pin']} to {arc['output']} ({arc['sense']}{when})", ""]
+        if arc.get("side_delays"):
+            out += ["Side states, mean delay over the probe loads; the tables use the slowest of each edge:", "",
+                    table(["input edge", "side state", "mean delay (ps)", "used"],
+                          [[edge, ", ".join(f"{pin}={level}" for pin, level in entry["side"].items()),
+                            ps(entry["mean_delay"]), "yes" if entry["side"] == arc["sides"][edge] else ""]
+                           for edge, entries in arc["side_delays"].items() for entry in entries]), ""]
+        out += ["Internal energy by supply port over the grid, less leakage and, on the supply that charges it, "
+                "the load's CV2 (fJ):", "",
+                table(["supply", "table", "grid", "least", "greatest"],
+                      [[port, name, f"{len(values['index_1'])} x {len(values['index_2'])}",
+                        f"{min(map(min, values['values'])) * 1e15:.3f}", f"{max(map(max, values['values'])) * 1e15:.3f}"]
+                       for port, tables_by in arc["internal_power"].items() for name, values in sorted(tables_by.items())]), "",
                 f"max_capacitance {ff(arc['max_capacitance'])} fF, where the output slew reaches "
                 f"{ps(record['max_transition'])} ps.", "", "Drive, fitted over "
                 f"{len(next(iter(arc['drive'].values()))['loads'])} loads:", "",

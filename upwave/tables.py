@@ -42,11 +42,13 @@ def miss(simulated, interpolated, fraction=0.5):
 
 
 def point_measures(tag, vdd, edge, out_edge, charges=True):
+    """Pin slew, delay and output slew, and the pin's charge over each swing; no output measures without out_edge."""
     after = edge_start()
     half = vdd / 2
-    measures = [slew_measure(f"{tag}i", "a0", edge, vdd, after),
-                interval(f"{tag}d", "a0", half, edge, "y0", half, out_edge, after),
-                slew_measure(f"{tag}o", "y0", out_edge, vdd, after)]
+    measures = [slew_measure(f"{tag}i", "a0", edge, vdd, after)]
+    if out_edge:
+        measures += [interval(f"{tag}d", "a0", half, edge, "y0", half, out_edge, after),
+                     slew_measure(f"{tag}o", "y0", out_edge, vdd, after)]
     if charges:
         marks = {share: volts for share, volts in zip((0.2, 0.5, 0.8), levels(vdd, (0.2, 0.5, 0.8), edge))}
         for share, volts in marks.items():
@@ -59,8 +61,10 @@ def point_measures(tag, vdd, edge, out_edge, charges=True):
     return measures
 
 
-def point_result(values, tag, vdd, edge, charges=True):
-    result = {"in_slew": values[f"{tag}i"], "delay": values[f"{tag}d"], "out_slew": values[f"{tag}o"]}
+def point_result(values, tag, vdd, edge, charges=True, outputs=True):
+    result = {"in_slew": values[f"{tag}i"]}
+    if outputs:
+        result.update(delay=values[f"{tag}d"], out_slew=values[f"{tag}o"])
     if charges:
         start = values[f"{tag}v0"]
         swing_volts = {"20_80": 0.6 * vdd, "0_50": abs(vdd / 2 - start), "50_80": 0.3 * vdd}
@@ -71,18 +75,42 @@ def point_result(values, tag, vdd, edge, charges=True):
     return result
 
 
-class Settle:
-    """How long an output takes to finish its edge, from the probe's output slew against load."""
+def slowest(candidates):
+    """The key of the greatest mean delay in {key: [delays]}; the first listed wins a tie."""
+    if not candidates:
+        raise UpwaveError("no side state to choose from")
+    best, best_mean = None, None
+    for key, delays in candidates.items():
+        if not len(delays):
+            raise UpwaveError(f"side state {key} has no delay")
+        mean = float(np.mean(delays))
+        if not math.isfinite(mean):
+            raise UpwaveError(f"side state {key} has a delay that is not a number")
+        if best_mean is None or mean > best_mean:
+            best, best_mean = key, mean
+    return best
 
-    def __init__(self, loads, slews):
+
+class Settle:
+    """How long an output takes to finish its edge after the input's, from the probe's delay and output slew.
+
+    The delay counts because a two-stage cell's output, and the kick it gives the input pin through the first
+    stage, can come 200 ps after a fast input edge."""
+
+    def __init__(self, loads, slews, delays=None):
         self.loads = np.asarray(loads, float)
         self.slews = np.asarray(slews, float)
+        self.delays = np.zeros(len(self.loads)) if delays is None else np.maximum(np.asarray(delays, float), 0.0)
+        if not (len(self.loads) == len(self.slews) == len(self.delays)):
+            raise UpwaveError("settling time: loads, slews and delays differ in length")
 
     def __call__(self, load):
         slew = float(np.interp(math.log(load), np.log(self.loads), self.slews))
+        delay = float(np.interp(math.log(load), np.log(self.loads), self.delays))
         if load > self.loads[-1]:
             slew *= load / self.loads[-1]
-        return 3.0 * slew + 100e-12
+            delay *= load / self.loads[-1]
+        return 3.0 * slew + delay + 100e-12
 
 
 def max_capacitance(loads, slews, limit):

@@ -31,7 +31,7 @@ library ("{{ name }}") {
     voltage_map ("{{ supply }}", {{ volts }});
 {% endfor %}
 {% for template in templates %}
-    lu_table_template ("{{ template.name }}") {
+    {{ template.group }} ("{{ template.name }}") {
         variable_1 : {{ template.variable_1 }};
         variable_2 : {{ template.variable_2 }};
         index_1 ("{{ template.index_1 }}");
@@ -50,6 +50,20 @@ library ("{{ name }}") {
 
     cell ("{{ cell.name }}") {
         area : {{ cell.area }};
+{% if cell.always_on %}
+        always_on : true;
+{% endif %}
+{% if cell.isolation %}
+        is_isolation_cell : true;
+{% endif %}
+        cell_leakage_power : {{ cell.cell_leakage }};
+{% for leakage in cell.leakage %}
+        leakage_power () {
+            related_pg_pin : "{{ leakage.pg_pin }}";
+            when : "{{ leakage.when }}";
+            value : {{ leakage.value }};
+        }
+{% endfor %}
 {% for pg in cell.pg_pins %}
         pg_pin ("{{ pg.name }}") {
             pg_type : "{{ pg.type }}";
@@ -67,8 +81,12 @@ library ("{{ name }}") {
             fall_capacitance : {{ pin.fall_capacitance }};
             driver_waveform_rise : "{{ pin.waveform_rise }}";
             driver_waveform_fall : "{{ pin.waveform_fall }}";
+{% if pin.isolation %}
+            {{ pin.isolation }} : true;
+{% endif %}
 {% else %}
             function : "{{ pin.function }}";
+            power_down_function : "{{ pin.power_down }}";
             max_capacitance : {{ pin.max_capacitance }};
 {% for timing in pin.timings %}
             timing () {
@@ -79,6 +97,22 @@ library ("{{ name }}") {
                 when : "{{ timing.when }}";
 {% endif %}
 {% for table in timing.tables %}
+                {{ table.name }} ("{{ table.template }}") {
+                    index_1 ("{{ table.index_1 }}");
+                    index_2 ("{{ table.index_2 }}");
+                    values ({{ table.data }});
+                }
+{% endfor %}
+            }
+{% endfor %}
+{% for group in pin.powers %}
+            internal_power () {
+                related_pin : "{{ group.related_pin }}";
+                related_pg_pin : "{{ group.pg_pin }}";
+{% if group.when %}
+                when : "{{ group.when }}";
+{% endif %}
+{% for table in group.tables %}
                 {{ table.name }} ("{{ table.template }}") {
                     index_1 ("{{ table.index_1 }}");
                     index_2 ("{{ table.index_2 }}");

@@ -1,4 +1,4 @@
-// switch cells for tests/test_figures.py
+// switch cells for the figure and side-state tests
 
 module switch__inv_strong_pulldown (Y, A, KAPWR, VGND, VNB, VPB, VPWR);
     output Y;
@@ -34,4 +34,20 @@ module switch__inv_driver (Y, A, KAPWR, VGND, VNB, VPB, VPWR);
     input VPWR;
 
     not not0 (Y, A);
+endmodule
+
+module switch__aoi_weak_c (Y, A, B, C, KAPWR, VGND, VNB, VPB, VPWR);
+    output Y;
+    input A;
+    input B;
+    input C;
+    input KAPWR;
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+
+    wire or0_out;
+    or or0 (or0_out, B, C);
+    nand nand0 (Y, A, or0_out);
 endmodule
