@@ -76,11 +76,11 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
      - a hundredth of the analysis
      - smaller steps were the main cost of an analysis
    * - analysis length
-     - edge start, 60 ps of chain delay, four times the row's slew, and the load's settling time (three output slews and 100 ps from the probe)
+     - edge start, 60 ps of chain delay, four times the row's slew, and the load's settling time (three output slews, the delay and 100 ps, from the probe)
      - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
    * - ``stop after``
      - 5000 accepted points
-     - the densest of the 4049 analyses of the tt build (``make bench`` at commit c4af6ab) took 343; an analysis that stops there is a failed run
+     - the densest of the 11895 analyses of the six-cell tt build (``.ci/run`` at commit COMMIT) took 384; an analysis that stops there is a failed run
    * - threads
      - one a run, one run a core
      - ``OMP_NUM_THREADS=1`` and ``set num_threads=1``
@@ -155,29 +155,32 @@ Charge integration integrates the current into the pin between two crossings of 
 
 The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. A slow resistor edge into a two-stage cell does not reach every slew: where the first stage switches, it kicks the pin back, and the 20-80% slew jumps (lpflow_clkbufkapwr_4 pin A at 0.5 fF, falling: 493 ps at 146 kOhm, 659 ps at 155 kOhm). A stage row whose pin slew lies in such a gap has no series-resistor value, and the report lists it with the slew that the last resistor reached. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
 
-.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 1.5%), from ``.ci/run`` at commit 53d1f41
+.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 3.7%), all nine pins, from ``.ci/run`` at commit COMMIT
    :header-rows: 1
 
    * - swing
-     - every row, both cells
-     - ring band (10 to 100 ps), both cells
-   * - 0-50%
-     - -5.5 to +4.9%
-     - -3.6 to +2.1%
+     - every row
+     - ring band (10 to 100 ps)
+   * - 0-50%, rise
+     - -5.8 to +4.9%
+     - -5.8 to +1.7%
+   * - 0-50%, fall
+     - -5.7 to +2.3%
+     - -5.7 to +2.0%
    * - 20-80%, rise
-     - -6.5 to +22.4%
+     - -6.5 to +24.5%
      - -5.8 to +22.4%
    * - 20-80%, fall
-     - +2.5 to +33.0%
-     - +2.5 to +31.9%
+     - -1.3 to +41.3%
+     - -1.3 to +31.9%
    * - 50-80%, rise
-     - -13.7 to +27.1%
+     - -13.7 to +27.6%
      - -3.4 to +27.1%
    * - 50-80%, fall
-     - -5.5 to +33.4%
-     - -0.6 to +31.7%
+     - -5.5 to +44.9%
+     - -1.0 to +31.7%
 
-The methods agree within 5.5% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to a third more than charge integration on the fall edge, and up to 27% more on the rise edge. These large spreads lie at the lightest load (0.5 fF), and at the calibration load on edges slower than the ring band. At the heaviest load every spread is within 6%. At the calibration load the 20-80% spread in the ring band is -4.0 to +5.8% for lpflow_clkinvkapwr_1 and -1.1 to +12.9% for lpflow_clkinvkapwr_8.
+The methods agree within 5.8% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to 45% more than charge integration on the fall edge and up to 28% more on the rise edge. The largest spreads of the inverters lie at the lightest load (0.5 fF) and on edges slower than the ring band. The two-stage cells add large spreads at their heaviest load on the slowest rows (lpflow_clkbufkapwr_4 pin A, falling at 580 ps and 565 fF), where the first stage switches inside the pin's swing.
 
 The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean. The data pin of an isolation cell is measured again with isolation asserted (its driver's domain off), on the same stage rows, and the Liberty carries the larger of the two values of each figure. The report gives both.
 
@@ -223,38 +226,199 @@ The current-source model, the ring check and the parts listed in signoff/pending
 Results
 -------
 
-.. list-table:: tt_025C_1v80
+The figures below come from build/reports and build/signoff of ``.ci/run`` on a clean clone at commit COMMIT, on an 8-core machine. Capacitances are rise / fall, effective resistances and intercepts are for the 20-80% swing with the output falling / rising, and grids are those of the input's rise / fall after refinement.
+
+.. list-table:: timing arcs at tt_025C_1v80
    :header-rows: 1
 
-   * - figure
-     - lpflow_clkinvkapwr_1
-     - lpflow_clkinvkapwr_8
-   * - fastest stage edge, rise / fall (ps)
+   * - cell
+     - pin
+     - fastest stage edge (ps)
+     - capacitance (fF)
+     - max_capacitance (fF)
+     - R eff (kOhm)
+     - intercept (ps)
+     - grid
+     - worst interpolation (of the bound)
+     - ramp shift, cell_rise / cell_fall
+   * - lpflow_clkinvkapwr_1
+     - A
      - 13.2 / 12.2
-     - 19.9 / 18.8
-   * - rise / fall capacitance (fF)
      - 2.888 / 2.679
-     - 20.13 / 18.45
-   * - series resistor against charge, 20-80%, at the calibration load
-     - -4.2 to +9.6% (rise), +3.1 to +31.4% (fall)
-     - -2.1 to +14.8% (rise), +4.1 to +33.0% (fall)
-   * - max_capacitance (fF)
-     - 219.6
-     - 1701
-   * - effective resistance, 20-80%, fall / rise (kOhm)
-     - 4.87 / 4.47
-     - 0.609 / 0.629
-   * - intercept, 20-80%, fall / rise (ps)
-     - 12.6 / 11.8
-     - 11.4 / 11.7
-   * - table grid after refinement, input rise / fall
-     - 12 x 11 / 14 x 11
-     - 14 x 13 / 13 x 13
-   * - worst interpolation test point (share of the bound)
+     - 219.5
+     - 4.87 / 4.48
+     - 12.6 / 11.9
+     - 12 x 11 / 13 x 11
      - 0.46
+     - +2.6% / +2.4%
+   * - lpflow_clkinvkapwr_8
+     - A
+     - 19.9 / 18.8
+     - 20.13 / 18.45
+     - 1701
+     - 0.609 / 0.630
+     - 11.4 / 11.7
+     - 14 x 13 / 13 x 13
      - 0.47
-   * - median shift against a ramp, cell_rise / cell_fall
-     - +2.5% / +2.4%
-     - +2.9% / +2.8%
+     - +2.8% / +2.8%
+   * - lpflow_clkbufkapwr_4
+     - A
+     - 12.8 / 11.8
+     - 2.012 / 1.875
+     - 565.4
+     - 1.21 / 1.89
+     - 20.9 / 17.6
+     - 10 x 7 / 10 x 8
+     - 0.42
+     - +1.3% / +1.6%
+   * - lpflow_isobufsrc_2
+     - A
+     - 12.7 / 11.6
+     - 1.487 / 1.414
+     - 140.5
+     - 1.44 / 7.50
+     - 33.1 / 36.6
+     - 10 x 7 / 9 x 7
+     - 0.47
+     - +0.4% / +2.1%
+   * - lpflow_isobufsrc_2
+     - SLEEP
+     - 13.8 / 12.7
+     - 4.274 / 4.022
+     - 140.5
+     - 1.49 / 7.50
+     - 17.4 / 37.1
+     - 15 x 11 / 9 x 8
+     - 0.45
+     - +1.7% / +3.3%
+   * - lpflow_inputiso1p_1
+     - A
+     - 12.7 / 11.5
+     - 1.474 / 1.302
+     - 141.1
+     - 2.92 / 7.57
+     - 43.2 / 18.1
+     - 10 x 7 / 9 x 7
+     - 0.43
+     - +0.6% / +1.4%
+   * - lpflow_inputiso1p_1
+     - SLEEP
+     - 12.7 / 11.6
+     - 1.434 / 1.321
+     - 141.1
+     - 2.92 / 7.57
+     - 43.2 / 18.3
+     - 10 x 7 / 9 x 7
+     - 0.38
+     - +0.6% / +1.2%
+   * - lpflow_inputiso0n_1
+     - A
+     - 12.6 / 11.6
+     - 1.389 / 1.395
+     - 140.9
+     - 2.99 / 7.56
+     - 21.9 / 21.4
+     - 10 x 7 / 9 x 7
+     - 0.48
+     - +0.6% / +1.9%
+   * - lpflow_inputiso0n_1
+     - SLEEP_B
+     - 12.7 / 11.6
+     - 1.464 / 1.340
+     - 140.9
+     - 2.99 / 7.56
+     - 22.8 / 21.3
+     - 9 x 7 / 9 x 7
+     - 0.48
+     - +0.6% / +2.1%
 
-These figures come from build/reports of ``.ci/run`` on a clean clone at commit 53d1f41, on an 8-core machine. At the calibration load the spread of the two capacitance methods on the 20-80% swing is largest on edges slower than the ring band, and the Liberty takes its values from that band.
+.. list-table:: data pins of the isolation cells, rise / fall capacitance by charge integration over the ring band (fF)
+   :header-rows: 1
+
+   * - cell
+     - isolation off
+     - isolation asserted
+   * - lpflow_isobufsrc_2 A
+     - 1.487 / 1.414
+     - 1.487 / 1.412 (SLEEP)
+   * - lpflow_inputiso1p_1 A
+     - 1.474 / 1.302
+     - 1.164 / 1.246 (SLEEP)
+   * - lpflow_inputiso0n_1 A
+     - 1.389 / 1.395
+     - 1.229 / 1.169 (!SLEEP_B)
+
+.. list-table:: leakage at tt_025C_1v80 by supply port (pW); VGND and VNB draw below 0.001 pW
+   :header-rows: 1
+
+   * - cell
+     - state
+     - KAPWR
+     - VPWR
+     - VPB
+   * - lpflow_clkinvkapwr_1
+     - !A / A
+     - 0.056 / 0.019
+     - 0 / 0
+     - 0.000 / 5.279
+   * - lpflow_clkinvkapwr_8
+     - !A / A
+     - 0.440 / 0.099
+     - 0 / 0
+     - 0.000 / 32.39
+   * - lpflow_clkbufkapwr_4
+     - !A / A
+     - 0.088 / 0.228
+     - 0 / 0
+     - 10.80 / 2.700
+   * - lpflow_isobufsrc_2
+     - !A&!SLEEP / !A&SLEEP / A&!SLEEP / A&SLEEP
+     -
+     - 0.072 / 0.057 / 0.822 / 0.016
+     - 5.398 / 5.400 / 4.049 / 4.289
+   * - lpflow_inputiso1p_1
+     - !A&!SLEEP / !A&SLEEP / A&!SLEEP / A&SLEEP
+     -
+     - 0.118 / 0.208 / 0.209 / 0.206
+     - 2.700 / 0.146 / 4.049 / 4.049
+   * - lpflow_inputiso0n_1
+     - !A&!SLEEP_B / !A&SLEEP_B / A&!SLEEP_B / A&SLEEP_B
+     -
+     - 0.014 / 0.064 / 0.051 / 0.214
+     - 2.700 / 2.700 / 2.700 / 8.096
+
+The VPWR of the kapwr cells reaches no device and draws no current at DC. signoff's own leakage of each state that it runs, summed over its sources at gmin 1e-15, lies within 5.2% of these sums (the largest part on the smallest leakage, 0.056 pW of lpflow_clkinvkapwr_1 with A low, which moves most with gmin), and its rise-plus-fall energy of each cell within 1.0%.
+
+.. list-table:: median error against the kit's tables at tt_025C_1v80 (signoff reference, 2906 entries, 6.31% for the corner)
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - median
+     - largest table median
+   * - lpflow_clkinvkapwr_1
+     - 460
+     - 10.25%
+     - cell_rise 19.0%
+   * - lpflow_clkinvkapwr_8
+     - 600
+     - 3.02%
+     - rise_transition 3.8%
+   * - lpflow_clkbufkapwr_4
+     - 234
+     - 5.51%
+     - cell_fall 8.8%
+   * - lpflow_isobufsrc_2
+     - 674
+     - 5.95%
+     - A cell_fall 19.7%
+   * - lpflow_inputiso1p_1
+     - 476
+     - 11.18%
+     - SLEEP rise_transition 16.6%
+   * - lpflow_inputiso0n_1
+     - 462
+     - 6.40%
+     - SLEEP_B rise_transition 11.3%
+
+Where a cell's tables part from the kit's, ours are the slower, and the shift against a straight ramp explains at most 3.3% of it. signoff judges the median of the corner, which is 6.31% (bound 10%), and the tables agree with its direct runs at every point it simulates.

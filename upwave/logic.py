@@ -24,19 +24,25 @@ def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def state_nodes(cell, vector, index, supply_node):
+    """The cell's ports in one input state: inputs tied to hi or 0, outputs named by state, supplies by supply_node."""
+    nodes = []
+    for port in cell.ports:
+        if port in cell.inputs:
+            nodes.append("hi" if vector[port] else "0")
+        elif port in cell.outputs:
+            nodes.append(f"o_{port.lower()}_{index}")
+        else:
+            nodes.append(supply_node(port))
+    return " ".join(nodes)
+
+
 def spice_truth(runner, kit, corner, cell, models):
     """{output: [level for each input vector]} from a DC operating point of the extracted netlist."""
     entries = []
     for index, vector in enumerate(vectors(cell.inputs)):
-        nodes = []
-        for port in cell.ports:
-            if port in cell.inputs:
-                nodes.append("hi" if vector[port] else "0")
-            elif port in cell.outputs:
-                nodes.append(f"o_{port.lower()}_{index}")
-            else:
-                nodes.append(f"sup_{port.lower()}")
-        entries.append({"id": index, "nodes": " ".join(nodes),
+        nodes = state_nodes(cell, vector, index, lambda port: f"sup_{port.lower()}")
+        entries.append({"id": index, "nodes": nodes,
                         "outputs": [f"o_{port.lower()}_{index}" for port in cell.outputs]})
     supplies = [{"node": f"sup_{port.lower()}", "volts": supply_volts(kit, port, corner.vdd)} for port in cell.supplies]
     text = ngspice.render("truth.sp.j2", title=f"truth table of {cell.short} at {corner.name}", models=models,

@@ -3,7 +3,7 @@ import numpy as np
 from . import UpwaveError, ngspice
 from .bench import crossing, supply_source
 from .cells import supply_volts
-from .logic import condition, level, vectors
+from .logic import condition, level, state_nodes, vectors
 
 LEAKAGE_OPTIONS = "gmin=1e-16 abstol=1e-17 reltol=1e-4"
 END_SHARE = 0.999
@@ -30,17 +30,10 @@ def leakage(runner, kit, corner, cell, models, volts=None):
     volts = dict(volts or {})
     states = []
     for index, vector in enumerate(vectors(cell.inputs)):
-        nodes, supplies = [], []
-        for port in cell.ports:
-            if port in cell.inputs:
-                nodes.append("hi" if vector[port] else "0")
-            elif port in cell.outputs:
-                nodes.append(f"o_{port.lower()}_{index}")
-            else:
-                nodes.append(f"s_{port.lower()}_{index}")
-                supplies.append({"port": port, "node": f"s_{port.lower()}_{index}", "source": f"v_{port.lower()}_{index}",
-                                 "volts": volts.get(port, supply_volts(kit, port, corner.vdd))})
-        states.append({"id": index, "vector": vector, "when": condition(vector), "nodes": " ".join(nodes),
+        supplies = [{"port": port, "node": f"s_{port.lower()}_{index}", "source": f"v_{port.lower()}_{index}",
+                     "volts": volts.get(port, supply_volts(kit, port, corner.vdd))} for port in cell.supplies]
+        nodes = state_nodes(cell, vector, index, lambda port, index=index: f"s_{port.lower()}_{index}")
+        states.append({"id": index, "vector": vector, "when": condition(vector), "nodes": nodes,
                        "supplies": supplies, "outputs": [f"o_{port.lower()}_{index}" for port in cell.outputs]})
     text = ngspice.render("leakage.sp.j2", title=f"leakage of {cell.short} at {corner.name}", models=models,
                           netlist=str(cell.netlist.resolve()), temp=corner.temp, options=LEAKAGE_OPTIONS,

@@ -27,22 +27,23 @@ Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the cou
 
 ## Results at tt_025C_1v80
 
-From `.ci/run` on a clean clone at commit 53d1f41 (8 cores), which builds the library afresh, builds it again with nothing changed (0 ngspice runs, 101 decks from the cache), and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open.
+The library holds the six ring cells: lpflow_clkinvkapwr_1 and _8, lpflow_clkbufkapwr_4, lpflow_isobufsrc_2, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, with timing, leakage and internal energy by supply port. From `.ci/run` on a clean clone at commit COMMIT (8 cores), which builds the library afresh, builds it again with nothing changed (no ngspice run), and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open (the ss and ff corners and the parts not built yet).
 
 | figure | value |
 |---|---|
-| kit median error, both cells (signoff reference, 1080 entries) | 5.01% (bound 10%) |
-| kit median error, lpflow_clkinvkapwr_1 alone | 10.3% |
-| worst signoff arc point, as a share of its bound | 1.24 ps (2.9%) on lpflow_clkinvkapwr_1 cell_rise between grid points, at 60.0 ps and 0.94 fF (0.59 of the 2.12 ps bound) |
-| worst signoff arc point, relative | 1.15 ps (8.6%) on lpflow_clkinvkapwr_8 rise_transition at 18.2 ps and 0.5 fF, within the 2 ps floor (0.57 of it) |
-| signoff arcs | 30 of 30 items pass |
-| planted NMOS length fault | caught: cell_fall 113.3 ps in the table against 133.6 ps |
+| kit median error, six cells (signoff reference, 2906 entries) | 6.31% (bound 10%) |
+| kit median error of single cells, the largest two | lpflow_inputiso1p_1 11.2%, lpflow_clkinvkapwr_1 10.25% |
+| worst signoff arc point, as a share of its bound | 1.24 ps (2.9%) on lpflow_clkinvkapwr_1 cell_rise between grid points, at 60.0 ps and 0.94 fF (0.58 of the 2.12 ps bound) |
+| worst signoff arc point, relative | 1.16 ps (8.7%) on lpflow_clkinvkapwr_8 rise_transition at 18.2 ps and 0.5 fF, within the 2 ps floor (0.58 of it) |
+| signoff arcs | 117 of 117 items pass: delays and slews, pin capacitance, leakage states and energy of every cell |
+| signoff logic | 6 of 6 cells |
+| planted NMOS length fault | caught: cell_fall 113.4 ps in the table against 133.6 ps |
 
-Per-cell figures of the lab method (capacitance by both methods, drive fits, interpolation error, shift against a ramp) are in doc/method.rst.
+Per-cell figures (capacitance by both methods and with isolation asserted, drive fits, interpolation error, shift against a ramp, leakage by supply port, kit median by cell) are in doc/method.rst.
 
 ## Build time
 
-From `make bench` (two cells at tt, empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
+BUILDTIME The figures below are the two-inverter build from `make bench` (empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
 
 | cores | models by | wall | CPU | model loading |
 |---|---|---|---|---|
