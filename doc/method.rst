@@ -80,7 +80,7 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
      - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
    * - ``stop after``
      - 5000 accepted points
-     - the densest of the 11895 analyses of the six-cell tt build (``.ci/run`` at commit COMMIT) took 384; an analysis that stops there is a failed run
+     - the densest of the 11979 analyses of the six-cell tt build (``.ci/run`` at commit a711009) took 384; an analysis that stops there is a failed run
    * - threads
      - one a run, one run a core
      - ``OMP_NUM_THREADS=1`` and ``set num_threads=1``
@@ -155,7 +155,7 @@ Charge integration integrates the current into the pin between two crossings of 
 
 The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. A slow resistor edge into a two-stage cell does not reach every slew: where the first stage switches, it kicks the pin back, and the 20-80% slew jumps (lpflow_clkbufkapwr_4 pin A at 0.5 fF, falling: 493 ps at 146 kOhm, 659 ps at 155 kOhm). A stage row whose pin slew lies in such a gap has no series-resistor value, and the report lists it with the slew that the last resistor reached. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
 
-.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 3.7%), all nine pins, from ``.ci/run`` at commit COMMIT
+.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 3.7%), all nine pins, from ``.ci/run`` at commit a711009
    :header-rows: 1
 
    * - swing
@@ -226,7 +226,7 @@ The current-source model, the ring check and the parts listed in signoff/pending
 Results
 -------
 
-The figures below come from build/reports and build/signoff of ``.ci/run`` on a clean clone at commit COMMIT, on an 8-core machine. Capacitances are rise / fall, effective resistances and intercepts are for the 20-80% swing with the output falling / rising, and grids are those of the input's rise / fall after refinement.
+The figures below come from build/reports and build/signoff of ``.ci/run`` on a clean clone at commit a711009, on an 8-core machine. Capacitances are rise / fall, effective resistances and intercepts are for the 20-80% swing with the output falling / rising, and grids are those of the input's rise / fall after refinement.
 
 .. list-table:: timing arcs at tt_025C_1v80
    :header-rows: 1

@@ -346,6 +346,17 @@ def test_liberty_power_groups_of_kapwr_cell_name_kapwr(sky130, tmp_path):
     pin = group.get_group("pin", "Y")
     named += [str(item["related_pg_pin"]).strip('"') for item in pin.get_groups("internal_power")]
     assert "KAPWR" in named and "VPWR" not in named
+    # each group holds the figures of the port it names
+    joules, watts = 1e-12, 1e-9
+    for item in pin.get_groups("internal_power"):
+        port = str(item["related_pg_pin"]).strip('"')
+        written = float(str(item.get_group("rise_power")["values"][0]).strip('"').split(",")[0])
+        assert written * joules == pytest.approx(arc["internal_power"][port]["rise_power"]["values"][0][0], rel=1e-5)
+    for item in group.get_groups("leakage_power"):
+        port, when = str(item["related_pg_pin"]).strip('"'), str(item["when"]).strip('"')
+        state = next(state for state in states if state["when"] == when)
+        assert float(item["value"]) * watts == pytest.approx(state["power"][port], rel=1e-5)
+    assert len({str(item["related_pg_pin"]) for item in pin.get_groups("internal_power")}) == len(ports) == 2
     assert str(pin["power_down_function"]).strip('"') == "(!KAPWR+VGND)"
     assert str(group["always_on"]) == "true"
     assert "is_isolation_cell" not in str(group)

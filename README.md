@@ -27,7 +27,7 @@ Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the cou
 
 ## Results at tt_025C_1v80
 
-The library holds the six ring cells: lpflow_clkinvkapwr_1 and _8, lpflow_clkbufkapwr_4, lpflow_isobufsrc_2, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, with timing, leakage and internal energy by supply port. From `.ci/run` on a clean clone at commit COMMIT (8 cores), which builds the library afresh, builds it again with nothing changed (no ngspice run), and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open (the ss and ff corners and the parts not built yet).
+The library holds the six ring cells: lpflow_clkinvkapwr_1 and _8, lpflow_clkbufkapwr_4, lpflow_isobufsrc_2, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, with timing, leakage and internal energy by supply port. From `.ci/run` on a clean clone at commit a711009 (8 cores), which builds the library afresh, builds it again with nothing changed (no ngspice run), and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open (the ss and ff corners and the parts not built yet).
 
 | figure | value |
 |---|---|
@@ -43,7 +43,7 @@ Per-cell figures (capacitance by both methods and with isolation asserted, drive
 
 ## Build time
 
-BUILDTIME The figures below are the two-inverter build from `make bench` (empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
+`.ci/run` on a clean clone at commit a711009 took 5 min 35 s of wall time on 8 cores, with another job on two of them. Its fresh build ran 432 ngspice processes (11979 analyses, the densest 384 accepted points) and took 18 more decks from the cache, and its rebuild with nothing changed ran none. The figures below are the two-inverter build from `make bench` (empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
 
 | cores | models by | wall | CPU | model loading |
 |---|---|---|---|---|
