@@ -154,3 +154,33 @@ Each change of row 19 was applied to a copy of the tree at this state and tests/
      - test_pin_capacitance_against_pin_charge
    * - the drive fit keyed by the opposite output edge
      - test_drive_fit_against_resistors
+
+
+Each change below was applied to a copy of the tree at commit 94fcc3e, and tests/test_power.py, tests/test_sides.py, tests/test_methods.py and tests/test_figures.py were run on it. The unchanged copy passed all 59 of their tests. In an earlier run, before the Liberty test of the power groups read each group's figures back by port, the change that names every group after the power rail failed no test.
+
+.. list-table:: changes to the power, side-state and isolation code and the tests that fail under each
+   :header-rows: 1
+
+   * - change
+     - failing tests
+   * - supply charge taken with the wrong sign (``energy_result``)
+     - test_internal_energy_against_separate_transient, test_kapwr_cell_switches_with_vpwr_at_zero
+   * - the load's CV\ :sup:`2` taken off on the output's falling edge
+     - test_internal_energy_against_separate_transient
+   * - the load's CV\ :sup:`2` taken off twice
+     - test_internal_energy_against_separate_transient
+   * - each port's table filled from the other port's energy
+     - test_internal_energy_against_separate_transient
+   * - leakage power doubled
+     - test_leakage_against_operating_point
+   * - leakage currents attached to the wrong ports
+     - test_leakage_against_operating_point, test_kapwr_cell_switches_with_vpwr_at_zero
+   * - the fastest side state chosen instead of the slowest
+     - test_slowest_side_state (two cases), test_slower_side_state_chosen_in_either_order (both orders)
+   * - the smaller capacitance kept, isolation off or asserted
+     - test_isolation_capacitance_takes_the_larger (both orders)
+   * - every internal_power group named after the power rail
+     - test_liberty_power_groups_of_kapwr_cell_name_kapwr
+   * - the opposite enable level reported as asserted
+     - test_isolation_from_truth_table (all three isolation cells)
+
