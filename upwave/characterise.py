@@ -267,13 +267,12 @@ class Characterisation:
                     one = edge_pass(bench, kind, edge, row.value, load, row.slew, settle(load), measures)
                     one.measures += power.energy_measures(f"g{index}", bench, edge_start(), one.stop, edges_out[edge])
                     passes.append(one)
-                    chunk[index] = (edge, chunk[index][1], row, load, one.stop)
                 state = f" with {logic.condition(bench.side)}" if bench.side else ""
                 decks.append(bench.deck(f"timing of {self.where} pin {pin}{state}, {kind} rows, "
                                         f"part {start // tables.PASSES_PER_DECK + 1}", [bench.circuit(kind, pin)], passes))
-                plans.append((kind, bench, chunk))
-        for (kind, bench, chunk), values in zip(plans, self.runner.run(decks, step="tables")):
-            for index, (edge, row_number, _, load, stop) in enumerate(chunk):
+                plans.append((kind, bench, chunk, [one.stop for one in passes]))
+        for (kind, bench, chunk, stops), values in zip(plans, self.runner.run(decks, step="tables")):
+            for index, ((edge, row_number, _, load), stop) in enumerate(zip(chunk, stops)):
                 result = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
                 result["energy"] = power.energy_result(values, f"g{index}", bench, edge_start(), stop)
                 grids[edge].points[(row_number, load)] = result
