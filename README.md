@@ -43,7 +43,7 @@ Per-cell figures (capacitance by both methods and with isolation asserted, drive
 
 ## Build time
 
-`.ci/run` on a clean clone at commit a711009 took 5 min 35 s of wall time on 8 cores, with another job on two of them. Its fresh build ran 432 ngspice processes (11979 analyses, the densest 384 accepted points) and took 18 more decks from the cache, and its rebuild with nothing changed ran none. On two of the cores (`taskset -c 0,1` and `UPWAVE_JOBS=2`) `.ci/run` took 11 min 26 s at commit e76e175, of which the fresh build took 9 min 26 s and the rebuild 43 s. The figures below are the two-inverter build from `make bench` (empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
+`.ci/run` on a clean clone at commit a711009 took 5 min 35 s of wall time on 8 cores, with another job on two of them. Its fresh build ran 432 ngspice processes (11979 analyses, the densest 384 accepted points) and took 18 more decks from the cache, and its rebuild with nothing changed ran none. On two of the cores (`taskset -c 0,1` and `UPWAVE_JOBS=2`) `.ci/run` took 11 min 26 s at commit e76e175, of which the characterise step took 9 min 26 s on the fresh build and 43 s on the rebuild. The figures below are the two-inverter build from `make bench` (empty cache) at commit c4af6ab, on this 8-core machine with nothing else running, and on two of its cores with `taskset` and `UPWAVE_JOBS=2` (the two 2-core runs at once, on cores 4-5 and 6-7). The `.lib` rows load the models as every deck did before the section include (`BENCH=--model-form=lib`). Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
 
 | cores | models by | wall | CPU | model loading |
 |---|---|---|---|---|
