@@ -72,6 +72,16 @@ def supply_volts(kit, port, vdd):
     return vdd if kit.role(port) in POWER_ROLES else 0.0
 
 
+def devices(netlist_text):
+    """(drain, gate, source, body) of every device line of a netlist."""
+    found = []
+    for line in netlist_text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 6 and tokens[0][:1].upper() == "X":
+            found.append(tuple(tokens[1:5]))
+    return found
+
+
 def stages(cell, netlist_text):
     """The number of channel-connected stages from an input to the output, the longest way."""
     parent = {}
@@ -81,12 +91,12 @@ def stages(cell, netlist_text):
             node = parent[node]
         return node
 
-    devices = [line.split()[1:4] for line in netlist_text.splitlines() if line[:1].upper() == "X" and len(line.split()) > 4]
-    for drain, _, source in devices:
+    found = devices(netlist_text)
+    for drain, _, source, _ in found:
         if drain not in cell.supplies and source not in cell.supplies:
             parent[root(drain)] = root(source)
     gates = {}
-    for drain, gate, source in devices:
+    for drain, gate, source, _ in found:
         for node in (drain, source):
             if node not in cell.supplies:
                 gates.setdefault(root(node), set()).add(gate)

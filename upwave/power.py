@@ -2,21 +2,11 @@ import numpy as np
 
 from . import UpwaveError, ngspice
 from .bench import crossing, supply_source
-from .cells import supply_volts
+from .cells import devices, supply_volts
 from .logic import condition, level, state_nodes, vectors
 
 LEAKAGE_OPTIONS = "gmin=1e-16 abstol=1e-17 reltol=1e-4"
 END_SHARE = 0.999
-
-
-def devices(netlist_text):
-    """(drain, gate, source, body) of every device line of a netlist."""
-    found = []
-    for line in netlist_text.splitlines():
-        tokens = line.split()
-        if len(tokens) >= 6 and tokens[0][:1].upper() == "X":
-            found.append(tuple(tokens[1:5]))
-    return found
 
 
 def supplied(kit, cell, netlist_text):
