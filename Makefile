@@ -3,7 +3,7 @@ VENV = .venv
 RUN = $(VENV)/bin/python
 UPWAVE = $(RUN) -m upwave.cli
 
-.PHONY: library test bench extract signoff pending clean
+.PHONY: library test bench extract signoff study pending clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,14 @@ bench: $(VENV)/installed
 
 signoff:
 	signoff run signoff/sky130_ring.toml
+
+# the kit median of every corner on both model sets; the reference check fails where a corner misses,
+# which the study reports rather than stops on
+study: library
+	$(UPWAVE) --models discrete library
+	-signoff run signoff/sky130_ring_study.toml --only reference -D models=combined
+	-signoff run signoff/sky130_ring_study.toml --only reference -D models=discrete
+	$(UPWAVE) corners
 
 pending: $(VENV)/installed
 	$(UPWAVE) pending

@@ -21,6 +21,7 @@ def block_ngspice(monkeypatch):
     def block():
         ngspice.version_line()
         monkeypatch.setattr(ngspice.subprocess, "run", refuse)
+        monkeypatch.setattr(ngspice.subprocess, "Popen", refuse)
         monkeypatch.setenv("PATH", "")
 
     return block

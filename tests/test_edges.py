@@ -87,7 +87,7 @@ def test_sweep_brackets(bench):
 
 
 @pytest.mark.parametrize("edge, target, shown, kind", [
-    ("rise", 9000 * PS, "rise slew 9000 ps", "stage"),
+    ("rise", 12000 * PS, "rise slew 1.2e+04 ps", "stage"),
     ("fall", 0.5 * PS, "fall slew 0.5 ps", "resistor"),
 ])
 def test_target_outside_bracket(bench, edge, target, shown, kind):

@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -106,25 +107,53 @@ def test_extraction_repeats_bytes(extracted, tmp_path):
     assert again.read_bytes() == (folder / f"{CELL}.spice").read_bytes()
 
 
-def test_section_include_gives_identical_values(extracted, tmp_path):
+@pytest.mark.parametrize("corner_name, model_set", [("tt_025C_1v80", "combined"), ("ss_100C_1v60", "discrete")])
+def test_model_forms_give_identical_values(extracted, tmp_path, corner_name, model_set):
     kit, folder = extracted
-    corner = kit.corner("tt_025C_1v80")
+    corner = kit.corner(corner_name)
     cell, driver = cells.load(kit, CELL, folder), cells.load(kit, DRIVER, folder)
-    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
+    used = sorted(cells.device_models(cell.netlist.read_text()) | cells.device_models(driver.netlist.read_text()))
+    runner = Runner(tmp_path / "build", jobs=3, log=lambda text: None)
     decks = []
-    for form in ("lib", "section"):
-        bench = Bench(kit, corner, cell, driver, kits.model_card(kit, corner, tmp_path / "build" / "models", form))
-        passes = [edge_pass(bench, "stage", edge, UNSHAPED, load, 20e-12, 200e-12,
+    for form in ("lib", "section", "devices"):
+        card = kits.model_card(kit, corner, tmp_path / "build" / "models", form, model_set, used)
+        bench = Bench(kit, corner, cell, driver, card)
+        passes = [edge_pass(bench, "stage", edge, UNSHAPED, load, 20e-12, 500e-12,
                             point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise")
                             + wave_measures(f"c{index}", "a0", edge, corner.vdd, edge_start()))
                   for index, (edge, load) in enumerate((edge, load) for edge in EDGES for load in (1e-15, 20e-15))]
         decks.append(bench.deck(f"timing of {cell.short}, models by {form}", [bench.circuit("stage", "A")], passes))
 
-    by_lib, by_section = runner.run(decks)
+    by_lib, by_section, by_devices = runner.run(decks)
 
     assert len(by_lib) > 80
     assert by_section == by_lib
-    assert runner.stats.load_seconds > 0
+    assert by_devices == by_lib
+    assert runner.stats.by_step["other"].load_seconds > 0
+
+
+def test_device_models_keep_what_the_devices_reach(tmp_path):
+    parts = tmp_path / "pdk"
+    parts.mkdir()
+    (parts / "fets.spice").write_text(
+        ".param shared=1\n.option scale=1.0u\n.subckt nfet d g s b\nX1 d g s b inner\n.model nmodel.1 nmos\n+ level=54\n.ends\n"
+        ".subckt inner d g s b\nM1 d g s b nmodel_out\n.ends\n.subckt pfet d g s b\nM1 d g s b pmodel\n.ends\n"
+        ".model nmodel_out nmos level=54\n.model pmodel pmos level=54\n")
+    (parts / "models.lib").write_text('.lib tt\n.include "fets.spice"\n.param after=2\n.endl tt\n')
+    kit = kits.Kit("sky130hd", "sky130A", "sky130_fd_sc_hd", parts / "models.lib",
+                   *[tmp_path / name for name in ("magicrc", "mag", "c.spice", "c.v", "p.v", "c.lef")], {})
+    corner = kits.Corner("tt_025C_1v80", "tt", 1.8, 25.0, tmp_path / "tt.lib")
+
+    lines = kits.device_models(kit, "tt", ["nfet"])
+
+    assert lines == [".param shared=1", ".option scale=1.0u", ".subckt nfet d g s b", "X1 d g s b inner",
+                     ".model nmodel.1 nmos", "+ level=54", ".ends", ".subckt inner d g s b", "M1 d g s b nmodel_out",
+                     ".ends", ".model nmodel_out nmos level=54", ".param after=2"]
+    with pytest.raises(UpwaveError, match="defines no subcircuit nokit"):
+        kits.device_models(kit, "tt", ["nokit"])
+    assert kits.device_models(kit, "tt", []) == [".param shared=1", ".option scale=1.0u", ".param after=2"]
+    card = kits.model_card(kit, corner, tmp_path / "models", "devices")
+    assert card.endswith('sky130hd.combined.tt.no_devices.spice"')
 
 
 @pytest.mark.parametrize("line", ["C3 A Y 0.1x5f", "C3 A Y"])
@@ -154,3 +183,108 @@ def test_negative_capacitor_kept_for_the_deck_check():
     text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A -0.2f\n.ends\n"
 
     assert "C0 A Y -0.2f" in extract.canonical(text, CELL, ["A", "Y"])
+
+
+def unmerged(text):
+    """The netlist with every m=N device line written out N times."""
+    lines = []
+    for line in text.splitlines():
+        tokens = line.split()
+        count = [int(token[2:]) for token in tokens if token.startswith("m=")]
+        if not count:
+            lines.append(line)
+            continue
+        rest = [token for token in tokens if not token.startswith("m=")]
+        lines += [" ".join([f"{rest[0]}_{copy}", *rest[1:]]) for copy in range(count[0])]
+    return "\n".join(lines) + "\n"
+
+
+def test_parallel_fingers_merged():
+    text = (f"* extracted\n.subckt {CELL} A Y\nX5 Y A VGND VNB nfet w=0.42 l=0.15\nX2 Y A VGND VNB nfet w=0.42 l=0.15\n"
+            "X3 Y A VGND VNB nfet w=0.42 l=0.15 m=2\nX4 VGND A Y VNB nfet w=0.42 l=0.15\n.ends\n")
+
+    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines() == [
+        "* extracted", "* 5 devices written as 2 lines: parallel fingers with the same nodes and sizes share one line with m",
+        f".subckt {CELL} A Y", "X0 VGND A Y VNB nfet w=0.42 l=0.15", "X1 Y A VGND VNB nfet w=0.42 l=0.15 m=4", ".ends"]
+
+
+def test_garbled_multiplier_refused():
+    text = f"* extracted\n.subckt {CELL} A Y\nX0 Y A VGND VNB nfet w=0.42 m=two\n.ends\n"
+
+    with pytest.raises(UpwaveError, match="unreadable multiplier"):
+        extract.canonical(text, CELL, ["A", "Y"])
+
+
+def test_merged_driver_gives_identical_values(extracted, tmp_path):
+    kit, folder = extracted
+    corner = kit.corner("tt_025C_1v80")
+    merged_text = (folder / f"{DRIVER}.spice").read_text()
+    assert re.search(r"\bm=\d+", merged_text)
+    (tmp_path / "unmerged").mkdir()
+    (tmp_path / "unmerged" / f"{DRIVER}.spice").write_text(unmerged(merged_text))
+    cell = cells.load(kit, CELL, folder)
+    models = kits.model_card(kit, corner, tmp_path / "build" / "models")
+    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
+    decks = []
+    for driver_folder in (folder, tmp_path / "unmerged"):
+        bench = Bench(kit, corner, cell, cells.load(kit, DRIVER, driver_folder), models)
+        passes = [edge_pass(bench, "stage", edge, shaping, 5e-15, 20e-12, 200e-12,
+                            point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise"))
+                  for index, (edge, shaping) in enumerate((edge, shaping) for edge in EDGES for shaping in (UNSHAPED, 50e-15))]
+        decks.append(bench.deck(f"timing of {cell.short} from {driver_folder.name}", [bench.circuit("stage", "A")], passes))
+
+    merged_values, unmerged_values = runner.run(decks)
+
+    assert merged_values == unmerged_values
+
+
+def test_driver_fingers_summed():
+    text = (f".subckt {DRIVER} A Y\nX0 Y A VGND VNB nfet ad=0.1 pd=1 as=0.2 ps=2 w=0.42 l=0.15\n"
+            "X1 VGND A Y VNB nfet ad=0.4 pd=4 as=0.3 ps=3 w=0.42 l=0.15 m=2\n"
+            "X2 Y A VGND VNB nfet ad=0.1 pd=1 as=0.2 ps=2 w=0.65 l=0.15\nX3 Y A VGND VNB switch r=1k\nC0 A Y 1f\n.ends\n")
+
+    lines = extract.summed(text).splitlines()
+
+    assert lines[:3] == [f".subckt {DRIVER} A Y", "X3 Y A VGND VNB switch r=1k", "C0 A Y 1f"]
+    # drain and source sorted, so X0's as=0.2 is a drain area: (0.2 + 2 * 0.4) / 3
+    first = dict(token.split("=") for token in lines[3].split()[6:])
+    assert lines[3].split()[:6] == ["XS0", "VGND", "A", "Y", "VNB", "nfet"]
+    assert float(first["ad"]) == pytest.approx(1.0 / 3) and float(first["as"]) == pytest.approx(0.7 / 3)
+    assert float(first["pd"]) == pytest.approx(10 / 3) and float(first["ps"]) == pytest.approx(7 / 3)
+    assert (first["w"], first["m"]) == ("0.42", "3")
+    assert lines[4].split()[-3:] == ["l=0.15", "w=0.65", "m=1"]
+    assert lines[5:] == [".ends"]
+
+
+def test_garbled_finger_refused():
+    text = f".subckt {DRIVER} A Y\nX0 Y A VGND VNB nfet ad=0.1 pd=1 as=two ps=2 w=0.42 l=0.15\n.ends\n"
+
+    with pytest.raises(UpwaveError, match="unreadable size"):
+        extract.summed(text)
+
+
+def test_summed_driver_gives_the_same_edges(extracted, tmp_path, monkeypatch):
+    # at tight tolerances, so that what is left is the model and not the step control
+    monkeypatch.setattr("upwave.bench.OPTIONS", "klu method=gear reltol=1e-5 chgtol=1e-17 trtol=0.15")
+    kit, folder = extracted
+    corner = kit.corner("tt_025C_1v80")
+    summed_folder = tmp_path / "drivers"
+    extract.driver_form(folder / f"{DRIVER}.spice", summed_folder)
+    assert len(re.findall(r"^X", (summed_folder / f"{DRIVER}.spice").read_text(), re.M)) == 2
+    cell = cells.load(kit, CELL, folder)
+    models = kits.model_card(kit, corner, tmp_path / "build" / "models")
+    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
+    decks = []
+    for driver_folder in (folder, summed_folder):
+        bench = Bench(kit, corner, cell, cells.load(kit, DRIVER, driver_folder), models)
+        passes = [edge_pass(bench, "stage", edge, shaping, 5e-15, 20e-12, 200e-12,
+                            point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise"))
+                  for index, (edge, shaping) in enumerate((edge, shaping) for edge in EDGES for shaping in (UNSHAPED, 50e-15))]
+        decks.append(bench.deck(f"timing of {cell.short} from {driver_folder.name}", [bench.circuit("stage", "A")], passes))
+
+    fingers, summed = runner.run(decks)
+
+    measured = [key for key in fingers if not key.startswith("n")]
+    assert len(measured) == 4 * 10
+    for key in measured:
+        assert summed[key] == pytest.approx(fingers[key], rel=2e-4, abs=1e-18), key

@@ -64,7 +64,8 @@ def test_changed_deck_misses(runner):
 def chain(tmp_path):
     models = tmp_path / "models"
     models.mkdir()
-    (models / "outer.inc").write_text('.include "inner.inc"\n')
+    (models / "outer.inc").write_text('.include "middle.inc"\n')
+    (models / "middle.inc").write_text('.include "inner.inc"\n')
     (models / "inner.inc").write_text("r1 s a 5k\n")
     wave = tmp_path / "wave.txt"
     wave.write_text("0 0\n50e-12 0\n51e-12 1.8\n1e-9 1.8\n")

@@ -82,6 +82,13 @@ def devices(netlist_text):
     return found
 
 
+def device_models(netlist_text):
+    """The model or subcircuit name of every device line of a netlist that the netlist does not define itself."""
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    return {line.split()[5] for line in netlist_text.splitlines()
+            if line[:1].upper() == "X" and len(line.split()) >= 6 and line.split()[5].lower() not in defined}
+
+
 def stages(cell, netlist_text):
     """The number of channel-connected stages from an input to the output, the longest way."""
     parent = {}

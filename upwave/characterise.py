@@ -1,15 +1,18 @@
 import json
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
-from . import UpwaveError, capacitance, cells, drive, header, kit as kits, logic, power, tables
+from . import UpwaveError, capacitance, cells, drive, extract, header, kit as kits, logic, ngspice, power, store, tables
 from .bench import UNSHAPED, Bench, opposite
 from .capacitance import resistor_measures, resistor_result
 from .edges import EDGES, Calibration, edge_pass, edge_start, shares
+from .store import write_atomic
 from .tables import Grid, geometric, midpoints, point_measures, point_result, slowest
 
 DRIVER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_16"
+PACKAGE = Path(__file__).resolve().parent
 FIRST_SLEW = 5e-12
 SLEW_POINTS = 7
 FIRST_LOAD = 0.5e-15
@@ -43,14 +46,19 @@ class Characterisation:
     """One cell at one corner."""
 
     def __init__(self, runner, kit, corner, cell_name, extracted="build/extracted", log=print, driver=DRIVER,
-                 model_form="section"):
+                 model_form="devices", model_set="combined"):
         self.runner = runner
         self.kit = kit
         self.corner = corner
         self.log = log
         self.cell = cells.load(kit, cell_name, extracted)
-        self.driver = cells.load(kit, driver, extracted)
-        self.models = kits.model_card(kit, corner, Path(runner.build) / "models", model_form)
+        # the driver is run with its fingers summed, which halves the cost of a stage-driven run or better
+        drivers = Path(runner.build) / "drivers"
+        extract.driver_form(Path(extracted) / f"{driver}.spice", drivers)
+        self.driver = cells.load(kit, driver, drivers)
+        self.model_set = model_set
+        used = cells.device_models(self.cell.netlist.read_text()) | cells.device_models(self.driver.netlist.read_text())
+        self.models = kits.model_card(kit, corner, Path(runner.build) / "models", model_form, model_set, sorted(used))
         self.bench = Bench(kit, corner, self.cell, self.driver, self.models)
         self.header = header.read(corner)
         for name in header.THRESHOLDS:
@@ -59,19 +67,33 @@ class Characterisation:
                 raise UpwaveError(f"{corner.liberty.name}: {name} is not {expected * 100:.0f}%, "
                                   "which is the only threshold set these decks measure")
         self.max_transition = float(self.header["attributes"]["default_max_transition"]) * header.seconds(self.header)
-        self.where = f"{self.cell.short} at {corner.name}"
+        self.where = f"{self.cell.short} at {corner.name}" + (f" on the {model_set} models" if model_set != "combined" else "")
+
+    def key(self):
+        """A digest of everything that the record is made from: this package, the kit description, both
+        netlists, every model file, the kit's Liberty and Verilog, and the tools' versions."""
+        sources = sorted(path for path in PACKAGE.rglob("*") if path.is_file() and path.suffix in (".py", ".j2", ".tcl"))
+        files = [self.cell.netlist, self.driver.netlist, self.corner.liberty, self.kit.verilog, self.kit.primitives]
+        models = ngspice.referenced_files(self.models, Path(self.runner.build))
+        parts = [repr(self.kit), repr(self.corner), self.cell.name, self.driver.name, self.model_set, self.models,
+                 ngspice.version_line(), store.tool_version(["iverilog", "-V"]), store.tool_version(["vvp", "-V"]),
+                 np.__version__, jinja2.__version__]
+        parts += [f"{path.relative_to(PACKAGE)} {ngspice.file_digest(path)}" for path in sources]
+        parts += [f"{path.name} {ngspice.file_digest(path.resolve())}" for path in files]
+        parts += [f"{path.name} {digest}" for path, digest in sorted(models.items())]
+        return store.digest(*parts)
 
     def say(self, text):
         self.log(f"{self.where}: {text}")
 
     def run(self):
-        record = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.corner.vdd,
+        record = {"cell": self.cell.name, "corner": self.corner.name, "models": self.model_set, "vdd": self.corner.vdd,
                   "temp": self.corner.temp, "netlist": str(self.cell.netlist), "ports": self.cell.ports, "inputs": self.cell.inputs,
                   "outputs": self.cell.outputs, "supplies": {port: self.kit.role(port) for port in self.cell.supplies},
                   "max_transition": self.max_transition, "pins": {}, "arcs": []}
         self.say("truth table")
         spice = logic.spice_truth(self.runner, self.kit, self.corner, self.cell, self.models)
-        verilog = logic.verilog_truth(self.kit, self.cell)
+        verilog = logic.verilog_truth(self.kit, self.cell, Path(self.runner.build) / "cache" / "verilog")
         logic.compare(self.cell, spice, verilog)
         record["truth"] = spice
         record["function"] = {output: logic.function_string(self.cell.inputs, spice[output]) for output in self.cell.outputs}
@@ -476,6 +498,4 @@ class Characterisation:
 
 
 def save(record, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
+    write_atomic(path, json.dumps(record, indent=1))

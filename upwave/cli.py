@@ -9,8 +9,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import UpwaveError, extract, kit as kits, liberty, ngspice, pending, reports
+from . import UpwaveError, extract, kit as kits, liberty, ngspice, pending, reports, store
 from .characterise import DRIVER, Characterisation, save
+from .store import write_atomic
 
 CONFIG = "library.toml"
 
@@ -30,11 +31,30 @@ def config(path):
     for key in ("name", "kit", "corners", "cells"):
         if key not in data:
             raise UpwaveError(f"{path} lacks {key}")
-    for key in ("corners", "cells", "extracted"):
+    for key in ("corners", "cells", "extracted", "study"):
         if key in data and (not isinstance(data[key], list) or not all(isinstance(item, str) for item in data[key])):
             raise UpwaveError(f"{path}: {key} is not a list of names")
+    left_out = data.setdefault("left_out", {})
+    if not isinstance(left_out, dict) or not all(isinstance(reason, str) and reason for reason in left_out.values()):
+        raise UpwaveError(f"{path}: left_out is not a table of corners, each with its reason")
+    stray = [corner for corner in [*left_out, *data.get("study", [])] if corner not in data["corners"]]
+    if stray:
+        raise UpwaveError(f"{path}: {', '.join(stray)} is not among the corners")
     data.setdefault("extracted", data["cells"])
+    data.setdefault("study", data["corners"])
     return data
+
+
+def records_folder(arguments, corner_name):
+    if arguments.models == "combined":
+        return Path(arguments.build) / "char" / corner_name
+    return Path(arguments.build) / "study" / arguments.models / "char" / corner_name
+
+
+def corners_of(arguments, data):
+    if arguments.corner:
+        return arguments.corner
+    return data["corners"] if arguments.models == "combined" else data["study"]
 
 
 def chosen(arguments, data, key="cells"):
@@ -45,27 +65,37 @@ def run_extract(arguments, data):
     kit = kits.load(data["kit"])
     names = list(dict.fromkeys(chosen(arguments, data, "extracted") + [DRIVER]))
     for name in names:
-        extract.extract(kit, name, Path(arguments.build) / "extracted", log=log)
+        extract.extract(kit, name, Path(arguments.build) / "extracted", log=log, cache=Path(arguments.build) / "cache" / "extract")
 
 
 def characterise_all(arguments, data, runner):
     kit = kits.load(data["kit"])
-    corners = [kit.corner(name) for name in (arguments.corner or data["corners"])]
+    corners = [kit.corner(name) for name in corners_of(arguments, data)]
     jobs = [(corner, name) for corner in corners for name in chosen(arguments, data)]
-    timings = {}
+    timings, records_cached = {}, []
 
     def one(job):
         corner, name = job
         start = time.monotonic()
-        record = Characterisation(runner, kit, corner, name, extracted=Path(arguments.build) / "extracted", log=log,
-                                  model_form=getattr(arguments, "model_form", "section")).run()
-        save(record, Path(arguments.build) / "char" / corner.name / f"{name}.json")
+        character = Characterisation(runner, kit, corner, name, extracted=Path(arguments.build) / "extracted", log=log,
+                                     model_form=getattr(arguments, "model_form", "devices"), model_set=arguments.models)
+        # a record made from identical inputs is taken whole; its decks would all hit the deck cache
+        stored = store.entry(Path(arguments.build) / "cache" / "records", character.key(), ".json")
+        if stored.is_file():
+            record = json.loads(stored.read_text())
+            records_cached.append(name)
+        else:
+            record = character.run()
+            write_atomic(stored, json.dumps(record))
+        save(record, records_folder(arguments, corner.name) / f"{name}.json")
         timings[f"{name} {corner.name}"] = time.monotonic() - start
         log(f"characterise {name} at {corner.name}: done in {timings[f'{name} {corner.name}']:.0f} s")
 
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
         for future in [pool.submit(one, job) for job in jobs]:
             future.result()
+    if records_cached:
+        log(f"characterise: {len(records_cached)} of {len(jobs)} records made from unchanged inputs, taken from the cache")
     return timings
 
 
@@ -80,12 +110,13 @@ def run_characterise(arguments, data):
 
 
 def run_liberty(arguments, data):
+    """Signed corners of the combined models go to build/lib; every corner goes to build/study/MODELS for the study."""
     kit = kits.load(data["kit"])
-    for corner_name in arguments.corner or data["corners"]:
+    for corner_name in corners_of(arguments, data):
         corner = kit.corner(corner_name)
         records = []
         for name in chosen(arguments, data):
-            path = Path(arguments.build) / "char" / corner.name / f"{name}.json"
+            path = records_folder(arguments, corner.name) / f"{name}.json"
             if not path.is_file():
                 raise UpwaveError(f"{name} at {corner.name} has no characterisation record {path}")
             record = json.loads(path.read_text())
@@ -96,20 +127,27 @@ def run_liberty(arguments, data):
             records.append(record)
         if not records:
             raise UpwaveError(f"no cell at {corner.name} passes its own interpolation check")
-        text = liberty.library(f"{data['name']}__{corner.name}", kit, corner, records)
-        target = Path(arguments.build) / "lib" / corner.name / f"{data['name']}__{corner.name}.lib"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
-        log(f"liberty {corner.name}: {len(records)} cells -> {target}")
+        library_name = f"{data['name']}__{corner.name}"
+        text = liberty.library(library_name, kit, corner, records)
+        targets = [Path(arguments.build) / "study" / arguments.models / corner.name / f"{library_name}.lib"]
+        if arguments.models == "combined" and corner.name not in data["left_out"]:
+            targets.insert(0, Path(arguments.build) / "lib" / corner.name / f"{library_name}.lib")
+        for target in targets:
+            write_atomic(target, text)
+        if arguments.models == "combined" and corner.name in data["left_out"]:
+            shutil.rmtree(Path(arguments.build) / "lib" / corner.name, ignore_errors=True)
+            log(f"liberty {corner.name}: left out of build/lib, {data['left_out'][corner.name]}")
+        log(f"liberty {corner.name}: {len(records)} cells -> {', '.join(str(target) for target in targets)}")
 
 
 def run_reports(arguments, data):
-    for corner_name in arguments.corner or data["corners"]:
+    for corner_name in corners_of(arguments, data):
         for name in chosen(arguments, data):
-            path = Path(arguments.build) / "char" / corner_name / f"{name}.json"
+            path = records_folder(arguments, corner_name) / f"{name}.json"
             if not path.is_file():
                 raise UpwaveError(f"{name} at {corner_name} has no characterisation record {path}")
-            target = reports.write(json.loads(path.read_text()), Path(arguments.build) / "reports")
+            folder = Path(arguments.build) / ("reports" if arguments.models == "combined" else f"study/{arguments.models}/reports")
+            target = reports.write(json.loads(path.read_text()), folder)
             log(f"report {name} at {corner_name} -> {target}")
 
 
@@ -120,33 +158,63 @@ def run_library(arguments, data):
     run_reports(arguments, data)
 
 
+def cpu_seconds():
+    mine, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return mine.ru_utime + mine.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_bench(arguments, data):
+    """The build from an empty cache, with wall and CPU time, ngspice runs, model loads and points a second."""
     cache = Path(arguments.build) / "cache"
     if cache.exists():
         shutil.rmtree(cache)
-    start = time.monotonic()
-    run_extract(arguments, data)
     runner = ngspice.Runner(arguments.build, log=lambda text: None)
-    timings = characterise_all(arguments, data, runner)
-    wall = time.monotonic() - start
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    steps = []
+    start, start_cpu = time.monotonic(), cpu_seconds()
+    for name, action in (("extract", lambda: run_extract(arguments, data)),
+                         ("characterise", lambda: characterise_all(arguments, data, runner)),
+                         ("liberty", lambda: run_liberty(arguments, data)),
+                         ("reports", lambda: run_reports(arguments, data))):
+        step_start, step_cpu = time.monotonic(), cpu_seconds()
+        action()
+        steps.append((name, time.monotonic() - step_start, cpu_seconds() - step_cpu))
+    wall, cpu = time.monotonic() - start, cpu_seconds() - start_cpu
     stats = runner.stats
+    corners = corners_of(arguments, data)
     log("")
-    log(f"bench on {runner.jobs} workers, models by {arguments.model_form}: wall {wall:.0f} s, "
-        f"ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
-    log(f"ngspice runs {stats.processes}, model loads {stats.model_loads}, cache hits {stats.hits}, "
-        f"{stats.analyses} analyses, the densest {stats.densest} accepted points")
-    log(f"model loading {stats.load_seconds:.0f} s of {stats.seconds:.0f} s of ngspice time "
+    log(f"bench: {len(chosen(arguments, data))} cells at {len(corners)} corners ({', '.join(corners)}), "
+        f"{arguments.models} models by {arguments.model_form}, {runner.jobs} workers")
+    log(f"build: wall {wall:.0f} s, CPU {cpu:.0f} s, {stats.processes} ngspice runs, {stats.model_loads} model loads, "
+        f"{stats.analyses} measured points ({stats.analyses / wall:.1f} a second), the densest analysis "
+        f"{stats.densest} accepted points")
+    log(f"model loading: {stats.load_seconds:.0f} s of {stats.seconds:.0f} s of ngspice run time "
         f"({share(stats.load_seconds, stats.seconds)}), {stats.load_seconds / max(stats.model_loads, 1):.2f} s a load")
-    for name, seconds in timings.items():
-        _, loads, busy = stats.by_owner.get(name, (0, 0, 0.0))
-        log(f"  {name}: {seconds:.0f} s wall, {loads} model loads, {busy:.0f} s of ngspice time")
-    for step, (count, seconds, loading) in sorted(stats.by_step.items()):
-        log(f"  step {step}: {count} decks, {seconds:.0f} s of ngspice time, {share(loading, seconds)} loading models")
+    log("")
+    log(f"{'step':<14}{'wall s':>8}{'CPU s':>8}")
+    for name, seconds, used in steps:
+        log(f"{name:<14}{seconds:>8.0f}{used:>8.0f}")
+    log("")
+    log(f"{'deck step':<14}{'runs':>6}{'loads':>7}{'run s':>8}{'CPU s':>8}{'loading':>9}{'points':>8}{'a CPU s':>9}")
+    for name, tally in sorted(stats.by_step.items(), key=lambda item: -item[1].cpu):
+        log(f"{name:<14}{tally.processes:>6}{tally.model_loads:>7}{tally.seconds:>8.0f}{tally.cpu:>8.0f}"
+            f"{share(tally.load_seconds, tally.seconds):>9}{tally.analyses:>8}{tally.analyses / max(tally.cpu, 1e-9):>9.1f}")
+    log("")
+    log(f"{'cell and corner':<44}{'runs':>6}{'run s':>8}{'CPU s':>8}")
+    for name, tally in sorted(stats.by_owner.items()):
+        log(f"{name.split('__', 1)[-1]:<44}{tally.processes:>6}{tally.seconds:>8.0f}{tally.cpu:>8.0f}")
 
 
 def share(part, whole):
     return f"{100 * part / whole:.0f}%" if whole > 0 else "no time"
+
+
+def run_corners(arguments, data):
+    reports_by_set = {models: Path(arguments.build) / "signoff" / f"{data['name']}_study-{models}" / "report.json"
+                      for models in arguments.sets}
+    text = reports.corner_study(data["corners"], reports_by_set, data["left_out"])
+    target = write_atomic(Path(arguments.build) / "reports" / "corners.md", text)
+    print(text)
+    log(f"corner study -> {target}")
 
 
 def run_pending(arguments, data):
@@ -159,6 +227,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="upwave", description="characterise cells with ngspice and write their models")
     parser.add_argument("--config", default=CONFIG, help="library description (default library.toml)")
     parser.add_argument("--build", default="build", help="build folder")
+    parser.add_argument("--models", default="combined",
+                        help="model set of the kit (default combined; others build the corner study under build/study)")
     steps = parser.add_subparsers(dest="step", required=True)
     for name, help_text in (("extract", "extract cells from the kit's layouts with Magic"),
                             ("characterise", "run ngspice and write build/char/CORNER/CELL.json"),
@@ -171,14 +241,16 @@ def main(argv=None):
         step.add_argument("--corner", action="append", help="corner (default: those of the library description)")
         if name in ("characterise", "library"):
             step.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
-        if name == "bench":
-            step.add_argument("--model-form", choices=("section", "lib"), default="section",
-                              help="load the models from the section include (default) or by .lib, as before")
+        step.add_argument("--model-form", choices=("devices", "section", "lib"), default="devices",
+                          help="load the section cut down to the devices used (default), the whole section, or by .lib")
+    study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set from the study's signoff reports")
+    study.add_argument("--sets", nargs="+", default=["combined", "discrete"], help="model sets (default combined discrete)")
     check = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
     check.add_argument("--file", default="signoff/pending")
     arguments = parser.parse_args(argv)
     actions = {"extract": run_extract, "characterise": run_characterise, "liberty": run_liberty,
-               "reports": run_reports, "library": run_library, "bench": run_bench, "pending": run_pending}
+               "reports": run_reports, "library": run_library, "bench": run_bench, "corners": run_corners,
+               "pending": run_pending}
     try:
         data = config(arguments.config) if arguments.step != "pending" else {}
         actions[arguments.step](arguments, data)

@@ -7,7 +7,7 @@ from . import UpwaveError
 from .bench import Pass, crossing, edge_points, interval, levels
 
 FRACTIONS = (0.01, 0.03, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.97, 0.99)
-SHAPING = (1e-18, 1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15, 1e-12, 2e-12, 5e-12)
+SHAPING = (1e-18, 1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15, 1e-12, 2e-12, 5e-12, 10e-12)
 OHMS = (20.0, 50.0, 100.0, 200.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
 SECANT_STEPS = 2
 TOLERANCE = 0.05

@@ -4,7 +4,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import UpwaveError, ngspice
+from . import UpwaveError, ngspice, store
 from .cells import supply_volts
 
 LOW = 0.1
@@ -59,8 +59,10 @@ def spice_truth(runner, kit, corner, cell, models):
     return table
 
 
-def verilog_truth(kit, cell):
-    """{output: [level for each input vector]} from the kit's Verilog model, run in Icarus."""
+def verilog_truth(kit, cell, cache=None):
+    """{output: [level for each input vector]} from the kit's Verilog model, run in Icarus.
+
+    With a cache folder, the printed vectors of an identical testbench on identical models are reused."""
     lines = ["`timescale 1ns/1ps", "module tb;"]
     lines += [f"reg {pin};" for pin in cell.inputs] + [f"wire {pin};" for pin in cell.outputs]
     connections = ", ".join(f".{pin}({pin})" for pin in cell.inputs + cell.outputs)
@@ -70,9 +72,34 @@ def verilog_truth(kit, cell):
         lines.append("  #1 $display(\"@@ " + " ".join(f"{pin}=%b" for pin in cell.outputs) + "\", "
                      + ", ".join(cell.outputs) + ");")
     lines += ["  $finish;", "end", "endmodule"]
+    testbench = "\n".join(lines) + "\n"
+    stored = None
+    if cache:
+        key = store.digest(store.tool_version(["iverilog", "-V"]), store.tool_version(["vvp", "-V"]), testbench,
+                           kit.primitives.read_bytes(), kit.verilog.read_bytes())
+        stored = store.entry(cache, key, ".txt")
+    if stored and stored.is_file():
+        printed = stored.read_text()
+    else:
+        printed = icarus(cell, testbench, kit)
+        if stored:
+            store.write_atomic(stored, printed)
+    rows = [line for line in printed.splitlines() if line.startswith("@@ ")]
+    if len(rows) != 2 ** len(cell.inputs):
+        raise UpwaveError(f"the kit model of {cell.name} printed {len(rows)} of {2 ** len(cell.inputs)} vectors")
+    table = {}
+    for row in rows:
+        for pin, level in re.findall(r"(\w+)=(\S+)", row):
+            if level not in ("0", "1"):
+                raise UpwaveError(f"the kit model of {cell.name} gives {pin}={level}")
+            table.setdefault(pin, []).append(int(level))
+    return table
+
+
+def icarus(cell, testbench, kit):
     with tempfile.TemporaryDirectory(prefix="truth-") as work:
         bench = Path(work) / "tb.v"
-        bench.write_text("\n".join(lines) + "\n")
+        bench.write_text(testbench)
         try:
             built = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "tb.vvp", "-s", "tb",
                                     str(bench), str(kit.primitives), str(kit.verilog)],
@@ -82,16 +109,9 @@ def verilog_truth(kit, cell):
             done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=300)
         except FileNotFoundError as error:
             raise UpwaveError(f"{error.filename} is not on PATH") from None
-    rows = [line for line in done.stdout.splitlines() if line.startswith("@@ ")]
-    if done.returncode != 0 or len(rows) != 2 ** len(cell.inputs):
-        raise UpwaveError(f"the kit model of {cell.name} printed {len(rows)} of {2 ** len(cell.inputs)} vectors")
-    table = {}
-    for row in rows:
-        for pin, level in re.findall(r"(\w+)=(\S+)", row):
-            if level not in ("0", "1"):
-                raise UpwaveError(f"the kit model of {cell.name} gives {pin}={level}")
-            table.setdefault(pin, []).append(int(level))
-    return table
+    if done.returncode != 0:
+        raise UpwaveError(f"the kit model of {cell.name} did not run in vvp (exit {done.returncode}): {done.stderr[-1500:]}")
+    return done.stdout
 
 
 def function_string(inputs, levels):

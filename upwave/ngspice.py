@@ -16,6 +16,7 @@ import jinja2
 
 from . import UpwaveError
 from .kit import ROOT
+from .store import write_atomic
 
 PARSER_VERSION = "1"
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -37,6 +38,12 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
+_file_hashes = {}
+_checked = set()
+_named = {}
+_file_lock = threading.Lock()
+
+
 class DeckError(UpwaveError):
     def __init__(self, deck, reason, log=""):
         tail = "\n".join(log.strip().splitlines()[-15:])
@@ -54,9 +61,16 @@ def spice_number(text):
     return value * SCALE.get(suffix, 1.0)
 
 
+_environments = {}
+
+
 def render(template, **params):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    folder = str(DECKS)
+    with _file_lock:
+        if folder not in _environments:
+            _environments[folder] = jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
+                                                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+        environment = _environments[folder]
     return environment.get_template(template).render(**params)
 
 
@@ -118,10 +132,16 @@ def check_netlists(name, text, folder):
         path = path if path.is_absolute() else Path(folder) / path
         if not path.is_file():
             raise DeckError(name, f"included netlist {path} is missing")
+        key = stat_key(path)
+        with _file_lock:
+            if key in _checked:
+                continue
         try:
             check_values(name, path.read_text(errors="replace"))
         except DeckError as error:
             raise DeckError(name, f"in {path.name}: {error.reason}") from None
+        with _file_lock:
+            _checked.add(key)
 
 
 ANALYSES = r"(tran|dc|op|ac|noise|tf|sens|pz|disto|pss|sp)"
@@ -140,13 +160,13 @@ def check_bounded(name, text):
         raise DeckError(name, "has a dot analysis outside .control, which 'stop after' does not bound")
 
 
-_file_hashes = {}
-_file_lock = threading.Lock()
+def stat_key(path):
+    stat = path.stat()
+    return (str(path), stat.st_ino, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size)
 
 
 def file_digest(path):
-    stat = path.stat()
-    key = (str(path), stat.st_ino, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size)
+    key = stat_key(path)
     with _file_lock:
         if key in _file_hashes:
             return _file_hashes[key]
@@ -156,12 +176,13 @@ def file_digest(path):
     return digest
 
 
-def referenced_files(text, folder, seen=None):
-    """Every file that a deck reads, through nested .include and .lib, and data files."""
-    seen = {} if seen is None else seen
-    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+def named_files(text, folder):
+    """[(is an include, path)] of the files that a text names, in order; a missing one is an error."""
+    found = []
     for pattern in (INCLUDE, DATA):
         for match in pattern.finditer(text):
+            if text[text.rfind("\n", 0, match.start()) + 1:match.start() + 1].lstrip().startswith("*"):
+                continue
             path = Path(match.group(1))
             path = path if path.is_absolute() else Path(folder) / path
             if path.is_dir() or not path.exists():
@@ -170,13 +191,33 @@ def referenced_files(text, folder, seen=None):
                 if pattern is INCLUDE and path.suffix:
                     raise UpwaveError(f"included file {path} is missing")
                 continue
-            path = path.resolve()
-            if path in seen:
-                continue
-            seen[path] = file_digest(path)
-            if pattern is INCLUDE:
-                referenced_files(path.read_text(errors="replace"), path.parent, seen)
+            found.append((pattern is INCLUDE, path.resolve()))
+    return found
+
+
+def referenced_files(text, folder, seen=None):
+    """Every file that a deck reads, through nested .include and .lib, and data files."""
+    seen = {} if seen is None else seen
+    for included, path in named_files(text, folder):
+        visit(included, path, seen)
     return seen
+
+
+def visit(included, path, seen):
+    if path in seen:
+        return
+    seen[path] = file_digest(path)
+    if not included:
+        return
+    key = stat_key(path)
+    with _file_lock:
+        children = _named.get(key)
+    if children is None:
+        children = named_files(path.read_text(errors="replace"), path.parent)
+        with _file_lock:
+            _named[key] = children
+    for child_included, child in children:
+        visit(child_included, child, seen)
 
 
 _version = None
@@ -257,13 +298,26 @@ class Deck:
 
 
 @dataclass
-class Stats:
+class Tally:
+    """ngspice work of one step or owner: processes, model loads, wall and CPU seconds, analyses."""
     processes: int = 0
     model_loads: int = 0
-    hits: int = 0
     seconds: float = 0.0
+    cpu: float = 0.0
     load_seconds: float = 0.0
     analyses: int = 0
+
+    def add(self, models, seconds, cpu, load_seconds):
+        self.processes += 1
+        self.model_loads += int(models)
+        self.seconds += seconds
+        self.cpu += cpu
+        self.load_seconds += load_seconds
+
+
+@dataclass
+class Stats(Tally):
+    hits: int = 0
     densest: int = 0
     by_step: dict = field(default_factory=dict)
     by_owner: dict = field(default_factory=dict)
@@ -286,14 +340,12 @@ class Runner:
         return self.cache / key[:2] / f"{key}.json"
 
     def run_one(self, deck, step="other"):
-        check_values(deck.name, deck.text)
-        check_bounded(deck.name, deck.text)
         folder = self.folders.get()
         try:
             folder.mkdir(parents=True, exist_ok=True)
-            check_netlists(deck.name, deck.text, folder)
             key = deck_key(deck.text, folder)
             entry = self.entry(key)
+            # an entry exists only for a deck of this very text that passed the checks below and ran
             if entry.is_file():
                 try:
                     values = json.loads(entry.read_text())["values"]
@@ -302,48 +354,58 @@ class Runner:
                 with self.lock:
                     self.stats.hits += 1
                 return values
+            check_values(deck.name, deck.text)
+            check_bounded(deck.name, deck.text)
+            check_netlists(deck.name, deck.text, folder)
             for old in folder.iterdir():
                 if old.is_file():
                     old.unlink()
                 else:
                     shutil.rmtree(old)
-            (folder / "deck.sp").write_text(deck.text)
-            env = dict(os.environ, OMP_NUM_THREADS="1")
-            start = time.monotonic()
-            try:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                                      text=True, stdin=subprocess.DEVNULL, timeout=self.timeout)
-            except subprocess.TimeoutExpired:
-                raise DeckError(deck.name, f"ngspice ran past {self.timeout} s") from None
-            except FileNotFoundError:
-                raise UpwaveError("ngspice is not on PATH") from None
-            seconds = time.monotonic() - start
-            output = done.stdout + done.stderr
+            returncode, output, seconds, cpu = self.ngspice(deck, folder)
             loading = LOAD_TIME.search(output)
             load_seconds = float(loading.group(1)) if loading else 0.0
             with self.lock:
-                self.stats.processes += 1
-                self.stats.model_loads += int(deck.models)
-                self.stats.seconds += seconds
-                self.stats.load_seconds += load_seconds
-                count, total, loads = self.stats.by_step.get(step, (0, 0.0, 0.0))
-                self.stats.by_step[step] = (count + 1, total + seconds, loads + load_seconds)
-                count, loads, total = self.stats.by_owner.get(deck.owner, (0, 0, 0.0))
-                self.stats.by_owner[deck.owner] = (count + 1, loads + int(deck.models), total + seconds)
-            if done.returncode != 0:
-                raise DeckError(deck.name, f"ngspice exited {done.returncode}", output)
+                for tally in (self.stats, self.stats.by_step.setdefault(step, Tally()),
+                              self.stats.by_owner.setdefault(deck.owner, Tally())):
+                    tally.add(deck.models, seconds, cpu, load_seconds)
+            if returncode != 0:
+                raise DeckError(deck.name, f"ngspice exited {returncode}", output)
             values = parse_output(deck.name, output, deck.expects)
             points = [int(value) for key, value in values.items() if re.fullmatch(r"n\d+", key)]
             with self.lock:
-                self.stats.analyses += len(points)
+                for tally in (self.stats, self.stats.by_step[step], self.stats.by_owner[deck.owner]):
+                    tally.analyses += len(points)
                 self.stats.densest = max([self.stats.densest, *points])
-            entry.parent.mkdir(parents=True, exist_ok=True)
-            partial = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
-            partial.write_text(json.dumps({"deck": deck.name, "values": values, "log": output}))
-            os.replace(partial, entry)
+            write_atomic(entry, json.dumps({"deck": deck.name, "values": values, "log": output}))
             return values
         finally:
             self.folders.put(folder)
+
+    def ngspice(self, deck, folder):
+        """(exit code, output, wall seconds, CPU seconds) of one batch run in folder."""
+        (folder / "deck.sp").write_text(deck.text)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        start = time.monotonic()
+        with open(folder / "output.txt", "w") as output:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=output,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            except FileNotFoundError:
+                raise UpwaveError("ngspice is not on PATH") from None
+            # a backstop only: every analysis is bounded by its point count
+            timer = threading.Timer(self.timeout, process.kill)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = time.monotonic() - start
+        if seconds >= self.timeout:
+            raise DeckError(deck.name, f"ngspice ran past {self.timeout} s")
+        text = (folder / "output.txt").read_text(errors="replace")
+        return process.returncode, text, seconds, usage.ru_utime + usage.ru_stime
 
     def run(self, decks, step="other"):
         if not decks:

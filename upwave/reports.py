@@ -1,6 +1,9 @@
+import json
+import re
 from pathlib import Path
 
 from . import UpwaveError
+from .store import write_atomic
 
 
 def table(headings, rows):
@@ -130,8 +133,48 @@ def text(record):
 def write(record, folder):
     if not record.get("pins") or not record.get("arcs"):
         raise UpwaveError(f"{record.get('cell')}: record has no pins or arcs to report")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{record['cell'].split('__', 1)[-1]}.{record['corner']}.md"
-    target.write_text(text(record))
-    return target
+    return write_atomic(Path(folder) / f"{record['cell'].split('__', 1)[-1]}.{record['corner']}.md", text(record))
+
+
+def kit_medians(report_path):
+    """{corner: (median percent, item text)} from the reference check of a signoff report.json."""
+    path = Path(report_path)
+    if not path.is_file():
+        raise UpwaveError(f"signoff report {path} is missing; run signoff first")
+    try:
+        report = json.loads(path.read_text())
+        check = report["checks"]["reference"]
+        figures, items = check["figures"], check["items"]
+    except (ValueError, KeyError, TypeError):
+        raise UpwaveError(f"{path} has no reference check with figures and items") from None
+    found = {}
+    for name, figure in figures.items():
+        match = re.fullmatch(r"kit_median_error_(.+)_extracted_pct", name)
+        if not match:
+            continue
+        corner = match.group(1)
+        text = next((item["text"] for item in items if item.get("name") == f"{corner}/extracted"), None)
+        if text is None or not isinstance(figure.get("value"), (int, float)):
+            raise UpwaveError(f"{path}: corner {corner} has a median figure but no item, or no value")
+        found[corner] = (float(figure["value"]), text)
+    if not found:
+        raise UpwaveError(f"{path}: the reference check gives no kit median")
+    return found
+
+
+def corner_study(corners, reports, left_out, bound=10.0):
+    """Markdown table of the kit median at each corner for each model set, and whether the corner is written."""
+    medians = {models: kit_medians(path) for models, path in reports.items()}
+    rows = []
+    for corner in corners:
+        row = [corner]
+        for models in reports:
+            if corner not in medians[models]:
+                raise UpwaveError(f"the {models} report gives no kit median at {corner}")
+            value, text = medians[models][corner]
+            furthest = re.search(r"(\S+) is furthest, at ([\d.]+%)", text)
+            row.append(f"{value:.2f}%" + (f" ({furthest.group(1).split('__', 1)[-1]} {furthest.group(2)})" if furthest else ""))
+        row.append("left out: " + left_out[corner] if corner in left_out else "build/lib")
+        rows.append(row)
+    headings = ["corner", *[f"{models} models, median (furthest cell)" for models in reports], "library"]
+    return f"Kit median error of delays and slews (signoff reference; bound {bound:g}%)\n\n" + table(headings, rows) + "\n"

@@ -43,7 +43,7 @@ alter {{ element }} = {{ "%.6g"|format(value) }}
 {% for source, points in pass.sources %}
 alter @{{ source }}[pwl] = [ {{ points }} ]
 {% endfor %}
-tran {{ "%.4g"|format(pass.stop / 100) }} {{ "%.6g"|format(pass.stop) }}
+tran {{ "%.4g"|format(pass.stop / 50) }} {{ "%.6g"|format(pass.stop) }}
 let points = length(time)
 echo "@@ n{{ loop.index0 }} $&points"
 {% for name, spec in pass.measures %}
