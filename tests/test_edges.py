@@ -8,8 +8,8 @@ import pytest
 from upwave import UpwaveError
 from upwave.bench import Bench, crossing, levels
 from upwave.cells import Cell
-from upwave.edges import (FOOT, FRACTIONS, SPAN, START, Calibration, edge_start, interpolate, normalized_times, secant,
-                          shares, wave_measures)
+from upwave.edges import (EDGES, FOOT, FRACTIONS, SPAN, START, Calibration, Row, check_index, edge_start, interpolate,
+                          normalized_times, resistors_at_loads, secant, shares, wave_measures)
 from upwave.kit import Corner, Kit
 from upwave.ngspice import Deck, check_bounded, check_values
 
@@ -29,9 +29,10 @@ def resistor_slew(value):
 class FakeRunner:
     """Measures each pass of a rendered deck from its driver value: a slew, and a straight ramp for the waveform."""
 
-    def __init__(self, stage=stage_slew, resistor=resistor_slew, step_error=1.0):
+    def __init__(self, stage=stage_slew, resistor=resistor_slew, step_error=1.0, load_effect=lambda load: 1.0):
         self.slews = {"cs0": stage, "rs0": resistor}
         self.step_error = step_error
+        self.load_effect = load_effect
         self.decks = []
 
     def run(self, decks, step="other"):
@@ -46,7 +47,8 @@ class FakeRunner:
                 element, value = re.search(r"^alter ([cr]s0) = (\S+)$", chunk, re.M).groups()
                 first_volts = re.search(r"^alter @vs0\[pwl\] = \[ \S+ (\S+)", chunk, re.M).group(1)
                 fall = 1.25 if float(first_volts) > 0 else 1.0
-                slew = self.slews[element](float(value)) * fall * error
+                load = float(re.search(r"^alter cl0 = (\S+)$", chunk, re.M).group(1))
+                slew = self.slews[element](float(value)) * fall * error * self.load_effect(load)
                 for name in re.findall(r"^meas tran (\S+) ", chunk, re.M):
                     wave = re.fullmatch(r"c\d+w(\d+)", name)
                     values[name] = START + 3 * PS + FRACTIONS[int(wave.group(1))] * slew / 0.6 if wave else slew
@@ -135,6 +137,27 @@ def test_falling_sweep_refused(bench):
 
     with pytest.raises(UpwaveError, match="stage sweep do not rise"):
         calibration(bench, runner).run({"rise": [100 * PS]})
+
+
+def flat_then_rising(value):
+    """A resistor sweep whose smallest resistors give the source step's slew, with solver noise."""
+    return 0.6 * PS * (1 + 1e-4 * math.sin(value)) if value <= 50 else resistor_slew(value)
+
+
+def test_resistor_sweep_flat_at_small_resistors(bench):
+    runner = FakeRunner(resistor=flat_then_rising)
+    assert flat_then_rising(20.0) > flat_then_rising(50.0)
+
+    rows = calibration(bench, runner).run({"rise": [10 * PS]}, only="resistor")
+
+    assert rows["rise"][0].slew == pytest.approx(10 * PS, rel=0.05)
+
+
+def test_resistor_sweep_falling_above_target_refused(bench):
+    runner = FakeRunner(resistor=lambda value: 2 * PS if value == 1e4 else resistor_slew(value))
+
+    with pytest.raises(UpwaveError, match="rise slews of the resistor sweep do not rise"):
+        calibration(bench, runner).run({"rise": [10 * PS]}, only="resistor")
 
 
 def test_unreached_target_refused(bench):
@@ -316,3 +339,50 @@ def test_unmatched_target_listed(bench):
     assert abs(miss["reached"] / miss["target"] - 1) > 0.05
     with pytest.raises(UpwaveError, match=r"rise slew 120 ps reached only"):
         calibration(bench, FakeRunner(resistor=jumping_slew)).run({"rise": [50 * PS, 120 * PS]}, only="resistor")
+
+
+def light_load_slower(load):
+    """A resistor edge 14% slower at 0.5 fF than at 20 fF, through the output's Miller charge."""
+    return 1.0 + 0.145 * 0.5e-15 / load
+
+
+def test_resistor_found_for_each_load(bench):
+    runner = FakeRunner(load_effect=light_load_slower)
+    rows = calibration(bench, runner).run({"rise": [20 * PS], "fall": [20 * PS]}, only="resistor")
+    wanted = {(edge, load): (rows[edge][0], load) for edge in EDGES for load in (0.5e-15, 2e-15, 200e-15)}
+
+    ohms = resistors_at_loads(runner, bench, "A", wanted, lambda load: 200 * PS, "here")
+
+    for (edge, load), (row, _) in wanted.items():
+        slew = resistor_slew(ohms[(edge, load)]) * (1.25 if edge == "fall" else 1.0) * light_load_slower(load)
+        assert slew == pytest.approx(row.slew, rel=0.002)
+        check_index(row, load, slew, "here")
+    # the row's own load keeps its calibrated resistor
+    assert ohms[("rise", 2e-15)] == rows["rise"][0].value
+    assert ohms[("rise", 0.5e-15)] < 0.95 * rows["rise"][0].value
+
+
+@pytest.mark.parametrize("share, fails", [(1.0105, True), (0.9895, True), (1.0095, False), (0.9905, False)])
+def test_resistor_index_tolerance(share, fails):
+    row = Row("rise", "resistor", 1e3, 20 * PS, 20 * PS, [], 2e-15)
+    if fails:
+        with pytest.raises(UpwaveError, match=r"rise resistor row at 20 ps reaches .* at 0.5 fF, more than 1% from its index"):
+            check_index(row, 0.5e-15, share * row.slew, "here")
+    else:
+        check_index(row, 0.5e-15, share * row.slew, "here")
+    # the row's own load and stage rows are not searched, so not checked
+    check_index(row, 2e-15, 1.5 * row.slew, "here")
+    check_index(Row("rise", "stage", 1e-15, 20 * PS, 20 * PS, [], 2e-15), 0.5e-15, 1.5 * row.slew, "here")
+
+
+@pytest.mark.parametrize("second, fails", [(1.09, False), (1.11, True)])
+def test_resistor_flat_start_limit(bench, second, fails):
+    start = {20.0: 1.0 * PS, 50.0: second * PS, 100.0: 1.05 * PS}
+    runner = FakeRunner(resistor=lambda value: start.get(value, resistor_slew(value)))
+    assert resistor_slew(200.0) > 1.2 * PS
+
+    if fails:
+        with pytest.raises(UpwaveError, match="rise slews of the resistor sweep do not rise"):
+            calibration(bench, runner).run({"rise": [20 * PS]}, only="resistor")
+    else:
+        assert calibration(bench, runner).run({"rise": [20 * PS]}, only="resistor")["rise"][0].driver == "resistor"

@@ -228,7 +228,8 @@ def one_point(sky130, name, edge, out_edge, side, volts=None):
     character.bench = Bench(kit, corner, character.cell, character.driver, character.models, volts=volts)
     grid = Grid(edge)
     grid.bench = character.bench.with_side(side)
-    grid.row_index(Row(edge, "resistor", OHMS, 10e-12, 10e-12, []))
+    # a row of the load itself, so that the resistor is OHMS and no search runs
+    grid.row_index(Row(edge, "resistor", OHMS, 10e-12, 10e-12, [], LOAD))
     grid.grid_rows, grid.grid_loads = [0], [LOAD]
     character.simulate({edge: grid}, "A", {edge: out_edge}, {edge: [0]}, [LOAD], lambda load: 1e-9)
     return character, grid

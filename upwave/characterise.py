@@ -7,7 +7,7 @@ import numpy as np
 from . import UpwaveError, capacitance, cells, drive, extract, header, kit as kits, logic, ngspice, power, store, tables
 from .bench import UNSHAPED, Bench, opposite
 from .capacitance import resistor_measures, resistor_result
-from .edges import EDGES, Calibration, edge_pass, edge_start, shares
+from .edges import EDGES, Calibration, check_index, edge_pass, edge_start, resistors_at_loads, shares
 from .store import write_atomic
 from .tables import Grid, geometric, midpoints, point_measures, point_result, slowest
 
@@ -281,12 +281,17 @@ class Characterisation:
         decks, plans = [], []
         for (kind, _), entries in jobs.items():
             bench = grids[entries[0][0]].bench
+            if kind == "resistor":
+                ohms = resistors_at_loads(self.runner, bench, pin, {(edge, number, load): (row, load)
+                                                                    for edge, number, row, load in entries},
+                                          settle, self.where)
             for start in range(0, len(entries), tables.PASSES_PER_DECK):
                 chunk = entries[start:start + tables.PASSES_PER_DECK]
                 passes = []
-                for index, (edge, _, row, load) in enumerate(chunk):
+                for index, (edge, number, row, load) in enumerate(chunk):
                     measures = point_measures(f"g{index}", vdd, edge, edges_out[edge], charges=(kind == "stage"))
-                    one = edge_pass(bench, kind, edge, row.value, load, row.slew, settle(load), measures)
+                    value = ohms[(edge, number, load)] if kind == "resistor" else row.value
+                    one = edge_pass(bench, kind, edge, value, load, row.slew, settle(load), measures)
                     one.measures += power.energy_measures(f"g{index}", bench, edge_start(), one.stop, edges_out[edge])
                     passes.append(one)
                 state = f" with {logic.condition(bench.side)}" if bench.side else ""
@@ -294,8 +299,9 @@ class Characterisation:
                                         f"part {start // tables.PASSES_PER_DECK + 1}", [bench.circuit(kind, pin)], passes))
                 plans.append((kind, bench, chunk, [one.stop for one in passes]))
         for (kind, bench, chunk, stops), values in zip(plans, self.runner.run(decks, step="tables")):
-            for index, ((edge, row_number, _, load), stop) in enumerate(zip(chunk, stops)):
+            for index, ((edge, row_number, row, load), stop) in enumerate(zip(chunk, stops)):
                 result = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
+                check_index(row, load, result["in_slew"], f"{self.where} pin {pin}")
                 result["energy"] = power.energy_result(values, f"g{index}", bench, edge_start(), stop)
                 grids[edge].points[(row_number, load)] = result
 
@@ -393,7 +399,7 @@ class Characterisation:
                     targets.insert(0, low)
                 # a slow resistor edge into a two-stage cell jumps where the first stage kicks the pin back,
                 # so a stage row's slew can lie in a gap that no resistor reaches: that row stays unmatched
-                resistors = at_load.run({edge: targets}, only="resistor", strict=False)[edge]
+                resistors = at_load.run({edge: targets}, only="resistor", strict=False, waveforms=False)[edge]
                 unmatched.extend(at_load.misses)
                 capacitance.check_resistors([row.slew for row in resistors])
                 reached = {row.target: row for row in resistors}

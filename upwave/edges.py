@@ -11,6 +11,7 @@ SHAPING = (1e-18, 1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15,
 OHMS = (20.0, 50.0, 100.0, 200.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
 SECANT_STEPS = 2
 TOLERANCE = 0.05
+FLAT = 1.1
 SPAN = 25.0
 FOOT = 2.0
 EDGES = ("rise", "fall")
@@ -29,6 +30,7 @@ class Row:
     target: float
     slew: float
     times: list
+    load: float = 0.0
 
     def asdict(self):
         return asdict(self)
@@ -138,10 +140,12 @@ class Calibration:
             self.fastest = {edge: self.table[(edge, "stage")][0][1] for edge in EDGES}
         return self.table
 
-    def run(self, targets, only=None, strict=True):
+    def run(self, targets, only=None, strict=True, waveforms=True):
         """{edge: [target slews]} -> {edge: [Row]}, each row measured at the last step.
 
-        Without strict, a target missed after the last step is left out of the rows and kept in self.misses."""
+        Without strict, a target missed after the last step is left out of the rows and kept in self.misses.
+        Without waveforms, the rows carry no pin waveform, and the pin need not start at a rail: a slow
+        resistor edge into a leaky pin sags below it (3% through 83 kOhm at 0.42 uA)."""
         table = self.sweep((only,) if only else ("stage", "resistor"))
         plan = []
         for edge, wanted in targets.items():
@@ -149,6 +153,13 @@ class Calibration:
                 kind = only or ("stage" if target >= self.fastest[edge] else "resistor")
                 points = table[(edge, kind)]
                 slews = [slew for _, slew in points]
+                if kind == "resistor":
+                    # the smallest resistors pass the source's own 1 ps step, whose slew is flat within solver noise,
+                    # so the bracket starts at the last of them
+                    start = 0
+                    while start + 1 < len(slews) and slews[start + 1] <= FLAT * slews[0]:
+                        start += 1
+                    points, slews = points[start:], slews[start:]
                 if any(b <= a for a, b in zip(slews, slews[1:])):
                     raise UpwaveError(f"{self.where}: {edge} slews of the {kind} sweep do not rise with its value")
                 if not slews[0] <= target <= slews[-1]:
@@ -162,13 +173,15 @@ class Calibration:
                 group = [item for item in plan if item["kind"] == kind]
                 if group:
                     entries = [(item["edge"], item["value"], item["target"]) for item in group]
-                    decks.append(self._deck(kind, f"{kind} calibration step {step + 1}", entries, True))
+                    decks.append(self._deck(kind, f"{kind} calibration step {step + 1}", entries, waveforms))
                     groups.append(group)
             for group, values in zip(groups, self.runner.run(decks, step="calibrate")):
                 for index, item in enumerate(group):
                     item["slew"] = values[f"sl{index}"]
+                    item["times"] = []
                     try:
-                        item["times"] = normalized_times(values, f"c{index}")
+                        if waveforms:
+                            item["times"] = normalized_times(values, f"c{index}")
                     except UpwaveError as error:
                         raise UpwaveError(f"{self.where}: {item['kind']} row for the {item['edge']} slew "
                                           f"{item['target'] * 1e12:.4g} ps: {error}") from None
@@ -187,7 +200,7 @@ class Calibration:
                                     "reached": item["slew"], "value": item["value"], "load": self.load})
                 continue
             rows[item["edge"]].append(Row(item["edge"], item["kind"], item["value"], item["target"],
-                                          item["slew"], item["times"]))
+                                          item["slew"], item["times"], self.load))
         return rows
 
 
@@ -203,3 +216,46 @@ def secant(item):
     if slew_high == slew_low:
         return value_low
     return interpolate(target, [slew_low, slew_high], [value_low, value_high])
+
+
+LOAD_STEPS = 2
+LOAD_TOLERANCE = 0.01
+PASSES = 60
+
+
+def resistors_at_loads(runner, bench, pin, wanted, settle, where):
+    """{key: ohms} that give each resistor row its own pin slew at another load, for {key: (row, load)}.
+
+    A resistor's edge slows at light loads, where the output's Miller charge pulls against it (32.1 ps
+    at 0.5 fF for a resistor that gives 28.2 ps at 22.8 fF into lpflow_clkinvkapwr_8 at ss), so a row
+    keeps its index at every load only with a resistor found for that load. Each search takes a
+    proportional step and then a secant step."""
+    items = {key: {"target": row.slew, "value": row.value, "points": [], "edge": row.edge, "load": load}
+             for key, (row, load) in wanted.items() if load != row.load}
+    for step in range(LOAD_STEPS):
+        keys = list(items)
+        decks = []
+        for start in range(0, len(keys), PASSES):
+            passes = [edge_pass(bench, "resistor", items[key]["edge"], items[key]["value"], items[key]["load"],
+                                items[key]["target"], settle(items[key]["load"]),
+                                [slew_measure(f"sl{index}", "a0", items[key]["edge"], bench.vdd, edge_start())])
+                      for index, key in enumerate(keys[start:start + PASSES])]
+            decks.append(bench.deck(f"resistor at each load, step {step + 1}, {where} pin {pin}, part {start // PASSES + 1}",
+                                    [bench.circuit("resistor", pin)], passes))
+        for start, values in zip(range(0, len(keys), PASSES), runner.run(decks, step="calibrate")):
+            for index, key in enumerate(keys[start:start + PASSES]):
+                item = items[key]
+                slew = values[f"sl{index}"]
+                item["points"].append((item["value"], slew))
+                following = secant(item)
+                item["value"] = following if following != item["value"] else item["value"] * item["target"] / slew
+    found = {key: row.value for key, (row, load) in wanted.items()}
+    found.update({key: item["value"] for key, item in items.items()})
+    return found
+
+
+def check_index(row, load, slew, where):
+    """A resistor found for another load than the row's own must bring the pin to the row's index within LOAD_TOLERANCE."""
+    if row.driver == "resistor" and load != row.load and abs(slew - row.slew) > LOAD_TOLERANCE * row.slew:
+        raise UpwaveError(f"{where}: the {row.edge} resistor row at {row.slew * 1e12:.4g} ps reaches {slew * 1e12:.4g} ps "
+                          f"at {load * 1e15:.4g} fF, more than {LOAD_TOLERANCE:.0%} from its index")
