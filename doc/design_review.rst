@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, and rows 21 to 25 from the first tt builds of the four other ring cells. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, and rows 26 to 32 from the first builds of all six cells at three corners. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 2
      - Kit median at ss and ff: 10.9% and 12.8% with the combined models, 5.6% and 6.7% with the discrete-corner models that the kit's ss and ff tables follow.
      - high
-     - No fix inside signoff's models. A corner that misses is left out of the written library and listed with its measured median.
-     - not built yet: the ss and ff corners (signoff/pending ``upwave:review:2``)
+     - No fix inside signoff's models. A corner that misses is left out of the written library and listed with its measured median. The corner study builds the library on both model sets and takes each median with ``signoff run --only reference`` on signoff/sky130_ring_study.toml.
+     - the corner study (doc/method.rst, Corners): with the combined models tt 6.34%, ss 8.31% and ff 13.09%, on the discrete ones 4.69%, 5.72% and 5.98%; ff stands on signoff/pending with its median
    * - 3
      - Edge shape moves delay at equal 20-80% slew: clkinvkapwr_1 at tt goes from 9.9% to 10.7% median against the kit with a same-family edge.
      - high
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 12
      - Sequential calibration would take about 95 minutes on two cores, and a ``make test`` that needs a built library would characterise twice.
      - medium
-     - All targets of a pin are calibrated together, ``make test`` needs no library, and CI builds once. ``make bench`` prints the build's time and model loads.
-     - the bench figures in the README; the whole-build budget on two cores with all corners is not built yet (``upwave:review:12``)
+     - All targets of a pin are calibrated together, ``make test`` needs no library, and CI builds once. ``make bench`` builds every cell at every corner from an empty cache and prints wall and CPU time, runs, model loads and points a second, for the build and each step.
+     - the bench figures in the README, on 8 cores and on 2
    * - 13
      - The current-source model counts the Miller charge twice: the effective input capacitance is measured with the output free to move, so it already holds Miller charge, and the separate Miller part adds it again (about 30% too much on clkinvkapwr_1 pin A). Neither the capacitance check nor an inverter's own playback shows it.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Model load. Every deck named its corner with ``.lib "…/combined/sky130.lib.spice" tt``, and ngspice parses all 19 sections of that file to use one: a one-resistor ``op`` deck took 6.8 to 10.3 s, and loads were about 45% of the build's ngspice CPU.
      - high
      - Each deck includes a file generated at build time from the kit's own section (build/models/KIT.SECTION.spice), which holds that section's lines with every file by its full path. The cache key follows it to every model file. kits/sky130hd.toml still names the library and section, as signoff does.
-     - tests/test_models.py: test_section_include_gives_identical_values (one timing deck both ways, every measurement identical), test_missing_section_refused, test_section_include_keys_every_file; ``make bench`` prints the model-load share (README)
+     - tests/test_models.py: test_model_forms_give_identical_values (one timing deck each way, every measurement identical), test_missing_section_refused, test_section_include_keys_every_file; ``make bench`` prints the model-load share (README)
    * - 16
      - Magic wrote the same capacitors in a different order on each extraction, so every rebuild re-extracted into new bytes, the cache missed, and starting voltages near 1e-14 V moved in their last digits.
      - medium
@@ -137,6 +137,41 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - The capacitance comparison calibrates its resistors without the strict bound. A row that no resistor reaches within 5% has no series-resistor value and is listed in the report with the slew reached. Timing rows keep the strict bound.
      - tests/test_edges.py: test_unmatched_target_listed; the unmatched rows of build/reports
+   * - 26
+     - The six cells at three corners took 1194 s on two cores for tt and ss alone, and the ff build stopped. A stage-driven pass cost eight times a resistor-driven one, because the driver's two clkinvkapwr_16 stages are 80 devices against 3 to 20 in the cell.
+     - high
+     - Extracted netlists write identical parallel devices as one line with m, which ngspice runs bit for bit the same. The driver runs with its fingers summed into one line a polarity, each with the fingers' mean area and perimeter, which is the same stage within 0.01% at tight solver tolerances. The step limit is a fiftieth of each analysis, ngspice's own default, which left every figure as close to a tight reference run as before in 10% fewer points.
+     - tests/test_models.py: test_merged_driver_gives_identical_values, test_summed_driver_gives_the_same_edges, test_parallel_fingers_merged, test_driver_fingers_summed; ``make bench`` (README)
+   * - 27
+     - The section include still loaded in 0.26 s, half of it the 2 MB file of every FET model, against 0.1 s of simulation in many calibration decks.
+     - medium
+     - A deck includes the corner's section flattened and cut to the subcircuits and models that its devices reach, with every parameter and option line in its place (0.05 s a load).
+     - tests/test_models.py: test_model_forms_give_identical_values (the ``.lib``, section and cut forms give identical values at tt on the combined models and at ss on the discrete ones), test_device_models_keep_what_the_devices_reach
+   * - 28
+     - The stage sweep ended at 5 pF, which gives 1460 ps into lpflow_clkinvkapwr_1 at ff, so the 1500 ps row was outside the bracket and the ff build stopped.
+     - high
+     - The stage sweep runs to 10 pF.
+     - the ff build of all six cells; tests/test_edges.py: test_target_outside_bracket
+   * - 29
+     - A resistor row's edge slows at light loads, where the output's Miller charge pulls against it: a resistor that gives 28.2 ps into lpflow_clkinvkapwr_8 at ss at its calibration load gives 32.1 ps at 0.5 fF. The table entry then belongs to another slew than its index, and signoff's bend check at that row replayed 39.85 ps against 42.44 ps in the table.
+     - high
+     - Each resistor row finds its resistor again at each load (a proportional step and a secant step), and a point whose pin misses the row's index by more than 1% fails the build.
+     - tests/test_edges.py: test_resistor_found_for_each_load, test_resistor_index_tolerance; signoff arcs at ss
+   * - 30
+     - On the discrete models at ss, lpflow_inputiso0n_1 pin SLEEP_B draws 0.42 uA at rest, so a pin driven through 83 kOhm sits 3% below its rail and the 99% crossing of a waveform measure never comes. The smallest resistors of a sweep also give the source's own 1 ps step, flat within solver noise, which the rising-slew check refused.
+     - medium
+     - The resistors of the capacitance comparison record no pin waveform. A resistor sweep's bracket starts at the last resistor of its flat start (within 10% of the first slew), and any later fall is still refused.
+     - tests/test_edges.py: test_resistor_sweep_flat_at_small_resistors, test_resistor_flat_start_limit, test_resistor_sweep_falling_above_target_refused; the discrete-model build of the corner study
+   * - 31
+     - A rebuild with nothing changed took 43 s on two cores: Magic and Icarus ran again, and every deck was rendered and keyed again.
+     - medium
+     - Extracted netlists, the kit model's printed truth table and whole characterisation records are cached under a digest of everything they are made from (layouts, Magic's setup and version, the package's sources, both netlists, every model file, the kit's Liberty and Verilog, the tools' versions). A deck that hits the cache is not checked again, because its entry exists only for that text after it passed.
+     - tests/test_cache.py: test_record_key_follows_every_input, test_template_change_reruns_only_its_decks; the rebuild time that ``.ci/run`` prints
+   * - 32
+     - A build killed midway could leave a half-written record, Liberty or extracted netlist, which the next build would read.
+     - medium
+     - Every file is written to a partial file and renamed into place, cache entries as before.
+     - tests/test_cache.py: test_killed_build_leaves_no_corrupt_entry (kills a build, reads every entry, resumes, and compares the record with a clean build)
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.

@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Each cell is characterised at one corner from its Magic-extracted netlist with the combined sky130 device models and the corner's section. The kit description (kits/sky130hd.toml) names the model library and section of each corner, the kit Liberty from which the header is read, the layouts and magicrc, and the role of each supply port. The library description (library.toml) names the cells and corners that are built.
+Each cell is characterised at each corner from its Magic-extracted netlist with the combined sky130 device models and the corner's section. The kit description (kits/sky130hd.toml) names the model library and section of each corner, the kit Liberty from which the header is read, the layouts and magicrc, the role of each supply port, and the discrete-corner model library that only the corner study uses. The library description (library.toml) names the cells and corners that are built, and the corners left out of the written library with their reason.
 
 Cells
 -----
@@ -54,12 +54,12 @@ Every cell has the ports KAPWR (backup_power, the kapwr cells only), VPWR (prima
 Extraction
 ----------
 
-upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. Magic writes the same capacitors in a different order from run to run, so the netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh. Two extractions of a cell are byte-identical, and a rebuild with nothing changed hits the cache for every deck. Magic prints a coupling smaller than its last digit as 0 (three in lpflow_inputiso1p_1, for example A to X). Such a line is no element, so it is left out and counted in a comment at the top of the netlist, and the deck check that refuses a zero capacitor still holds for everything else. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
+upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's magicrc, keeping device area and perimeter (ad, as, pd, ps) and every coupling capacitor (``ext2spice cthresh 0``). The .subckt ports are put in the kit's order and compared with the kit's SPICE netlist. Magic writes the same capacitors in a different order from run to run, so the netlist is written in a canonical order: devices, then capacitors, each sorted by model, nodes and value and numbered afresh. Parallel fingers with the same nodes and sizes are written as one line with ``m`` (the 20 devices of lpflow_clkinvkapwr_8 as 10 lines), which ngspice runs bit for bit the same as the separate lines, at a fraction of the cost. Two extractions of a cell are byte-identical, and a rebuild with nothing changed hits the cache for every deck. Magic prints a coupling smaller than its last digit as 0 (three in lpflow_inputiso1p_1, for example A to X). Such a line is no element, so it is left out and counted in a comment at the top of the netlist, and the deck check that refuses a zero capacitor still holds for everything else. build/extracted/CELL.spice is the netlist that characterisation simulates and that signoff reads through the ``netlist`` key.
 
 Decks
 -----
 
-Every deck is a Jinja2 template under upwave/decks. The device models are loaded from build/models/KIT.SECTION.spice, which is generated at build time from the corner's section of the kit's model library (``upwave.kit.model_card``) and holds exactly that section's lines, with every included file by its full path. Named with ``.lib``, the same library makes ngspice parse all 19 of its sections to use one. The cache key follows the generated file to every model file that it reaches, and kits/sky130hd.toml names the library and section as signoff does. ``rusage netloadtime`` in every deck reports the load time, which ``make bench`` sums.
+Every deck is a Jinja2 template under upwave/decks. The device models are loaded from build/models/KIT.SET.SECTION.DEVICES.spice, which is generated at build time from the corner's section of the kit's model library (``upwave.kit.model_card``). It holds that section flattened, every file it includes read in place, and cut down to the subcircuits and models that the deck's devices reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt for the ring cells), with every parameter, option and function line kept where it stands. It loads in 0.05 s where the whole section takes 0.26 s, and ``.lib`` on the library about 4 s, because ngspice then parses all 19 of its sections to use one. The three forms give identical values. The cache key follows the generated file and everything it was cut from, and kits/sky130hd.toml names the library and section as signoff does. ``rusage netloadtime`` in every deck reports the load time, which ``make bench`` sums.
 
 A transient deck holds one test circuit and a ``.control`` loop that alters the driver, the load and the source's PWL between analyses, so that one model load serves up to 60 measurement points. Alters were measured to be about four times cheaper than independent copies of the circuit in one netlist, whose union of time points grows with every copy.
 
@@ -73,8 +73,8 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
      - ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``
      - with the step limited by truncation error, a 13 ps edge read within 0.2% of a run with a 0.5 ps step, in 430 points instead of 8000
    * - maximum step
-     - a hundredth of the analysis
-     - smaller steps were the main cost of an analysis
+     - a fiftieth of the analysis, ngspice's own default
+     - a hundredth gave 10% more points; with a fiftieth, every figure of 48 stage-driven points on each of three cells lay as close to a run at reltol 1e-4 with a thousandth as before (within 0.7% for slews and 1.4% for the 0-50% charge)
    * - analysis length
      - edge start, 60 ps of chain delay, four times the row's slew, and the load's settling time (three output slews, the delay and 100 ps, from the probe)
      - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
@@ -100,12 +100,14 @@ Two drivers feed the input pin through a 0 V source whose current is the pin's c
      - slew set by
    * - same-family stage
      - a 10 ps ramp into two lpflow_clkinvkapwr_16 stages in a chain, with a shaping capacitor at the second stage's output
-     - the shaping capacitor (1 aF stands for none)
+     - the shaping capacitor (1 aF stands for none), swept to 10 pF
    * - series resistor
      - a 1 ps step through a resistor
      - the resistor
 
-The unshaped stage edge is the family's fastest edge at that pin and corner. Rows below it are driven through the resistor, and a resistor row is placed at 0.97 of the fastest edge, so that the step between the two edge shapes lies in one narrow slew interval. That interval is not split by refinement. Calibration first sweeps both drivers over a fixed set of values, which brackets every target slew. A target outside its driver's bracket is an error naming the pin, corner and slew. Two secant steps follow, each a deck of all targets of the pin, and each row ends within 5% of its target. A row's index value is its measured 20-80% slew at the calibration load, which is the middle load of the table's first grid.
+The driver stage runs from build/drivers/CELL.spice, its extracted netlist with the 40 fingers written as two lines, one a polarity (m=16 and m=24), each with the fingers' mean area and perimeter. The device model is linear in area and perimeter and symmetric in drain and source, and the two netlists give the same pin edge and delay within 0.01% at tight solver tolerances, while a stage-driven pass takes a half to a third of the time. The cell's own netlist is never summed, because signoff simulates it.
+
+The unshaped stage edge is the family's fastest edge at that pin and corner. Rows below it are driven through the resistor, and a resistor row is placed at 0.97 of the fastest edge, so that the step between the two edge shapes lies in one narrow slew interval. That interval is not split by refinement. Calibration first sweeps both drivers over a fixed set of values, which brackets every target slew. A target outside its driver's bracket is an error naming the pin, corner and slew. Two secant steps follow, each a deck of all targets of the pin, and each row ends within 5% of its target. A row's index value is its measured 20-80% slew at the calibration load, which is the middle load of the table's first grid. A resistor-driven pin slows at light loads, where the output's Miller charge pulls against the resistor (32.1 ps at 0.5 fF for a resistor that gives 28.2 ps at 22.8 fF into lpflow_clkinvkapwr_8 at ss), so each resistor row finds its resistor again at every other load, by a proportional step and a secant step, and a point whose pin misses the row's index by more than 1% fails the build. The smallest resistors of a sweep pass the source's own 1 ps step, whose slew is flat within solver noise, so a resistor's bracket starts at the last of them.
 
 The pin waveform of every table row is recorded at 1, 3, 5, 10 to 90 (in steps of 10), 95, 97 and 99% of the swing, with 0 and 100% extrapolated from the nearest two, and is written as a normalized_driver_waveform group. Each input pin names its groups in driver_waveform_rise and driver_waveform_fall. A fast stage edge first couples a bump of about 45 mV onto the pin and then a dip to about -0.18 V, so every level is taken on the final edge: a level below 50% at its last crossing before the 50% crossing, and a level above 50% at its first crossing after it. A waveform is refused when it reaches 50% more than twice its own 20-80% slew after its extrapolated 0%, or when its 0-100% span exceeds 25 times that slew.
 
@@ -214,6 +216,81 @@ build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Libe
      - function, power_down_function (``(!KAPWR+VGND)`` or ``(!VPWR+VGND)``), max_capacitance, a timing group for each arc with related_pin, timing_sense, timing_type, ``when`` and the four NLDM tables, and an internal_power group for each arc and each power or nwell port with related_pin, related_pg_pin, ``when``, rise_power and fall_power over input_transition_time and total_output_net_capacitance
 
 Energies are in the unit of the capacitive load unit times the voltage unit squared (pJ in the kit's header), and leakage in its leakage_power_unit. VPB's groups carry the nwell's share; signoff sums every port of a state or arc.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model section
+     - VPWR, KAPWR (V)
+     - temperature (C)
+     - written library
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+     - build/lib/tt_025C_1v80
+   * - ss_100C_1v60
+     - ss
+     - 1.60
+     - 100
+     - build/lib/ss_100C_1v60
+   * - ff_n40C_1v95
+     - ff
+     - 1.95
+     - -40
+     - left out, kit median 13.09%
+
+Each corner has its own header, read from the kit Liberty of that corner, which must give the corner's voltage and temperature. Its own fastest edges, calibrated rows, grids and max_capacitance come from its own runs. Every corner of library.toml is characterised, and its Liberty is written under build/study/combined/CORNER. Only the corners that are not in library.toml's ``left_out`` table are written to build/lib and named in signoff/sky130_ring.toml. A corner is left out when signoff's median error against the kit's tables of that corner misses the specification's 10%, and it then stands on signoff/pending with its median.
+
+The kit's ss and ff tables follow the discrete-corner models of libs.tech/ngspice, while signoff simulates the continuous-corner models of libs.tech/combined. ``make study`` builds the same library on the discrete models under build/study/discrete and takes the median of both libraries at every corner with ``signoff run --only reference`` on signoff/sky130_ring_study.toml, a configuration of its own with ``-D models=combined`` or ``discrete``. ``upwave corners`` writes the table below to build/reports/corners.md.
+
+.. list-table:: kit median error of delays and slews, signoff reference (bound 10%); the combined column from ``.ci/run`` at commit acce2db, the discrete column from ``make study`` at the same commit
+   :header-rows: 1
+
+   * - corner
+     - combined models (furthest cell)
+     - discrete models (furthest cell)
+   * - tt_025C_1v80
+     - 6.34% (lpflow_inputiso1p_1 11.2%)
+     - 4.69% (lpflow_clkinvkapwr_1 7.9%)
+   * - ss_100C_1v60
+     - 8.31% (lpflow_clkbufkapwr_4 10.5%)
+     - 5.72% (lpflow_clkinvkapwr_1 12.6%)
+   * - ff_n40C_1v95
+     - 13.09% (lpflow_inputiso1p_1 25.3%)
+     - 5.98% (lpflow_clkinvkapwr_8 10.6%)
+
+The discrete models give 4.69 to 5.98% at every corner, ff included, so the ff miss comes from the model set and not from the method. The discrete library is a study only: it is not written to build/lib, and signoff's direct runs, which use the combined models, do not judge it.
+
+Build and cache
+---------------
+
+``make library`` extracts, characterises every cell at every corner in a thread a cell and corner, writes the Liberty and the reports. ngspice runs go through one pool with a worker a core. Three caches under build/cache make a second build with nothing changed run no tool at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cache
+     - entry
+     - keyed by
+   * - build/cache/extract
+     - an extracted netlist
+     - the cell's layouts, every file of the magicrc's folder, Magic's version, extract.tcl, upwave/extract.py and the kit's port order
+   * - build/cache/verilog
+     - the kit model's printed truth table
+     - the testbench, the kit's Verilog and primitives, and the Icarus versions
+   * - build/cache/records
+     - a characterisation record
+     - every source of the package, the kit description, the corner, both netlists, the model file and everything it was cut from, the kit's Liberty and Verilog, and the versions of ngspice, Icarus, NumPy and Jinja2
+   * - build/cache/XX
+     - one deck's parsed measurements and log
+     - the deck's text and every file that it reads, as described under Decks
+
+A record is reused only when every input matches. When one does not, as after an edit to a deck template, the record is made again and only the decks whose text changed are run: an edit to upwave/decks/leakage.sp.j2 reruns the one leakage deck of each cell and corner. Every file is written to a partial file and renamed into place, so a build that is killed leaves each file whole or absent, and the next build resumes from the decks already in the cache.
 
 Parts not built yet
 -------------------

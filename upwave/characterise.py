@@ -208,7 +208,7 @@ class Characterisation:
                     worst[quantity] = {"error_of_bound": score, "slew": slew, "load": load, "simulated": simulated,
                                        "interpolated": interpolated}
             report.append({"edge": edge, "test_points": len(found) // 2, "rows": len(grid.grid_rows),
-                           "loads": len(grid.grid_loads), "worst": worst})
+                           "loads": len(grid.grid_loads), "worst": worst, "index_spread": index_spread(grid)})
         arc["refinement"] = report
 
         for edge, grid in grids.items():
@@ -501,6 +501,17 @@ class Characterisation:
                          "20_80": drive.fit(loads, [point["out_slew"] for point in points], "20_80", vdd),
                          "0_50": drive.fit(loads, [point["delay"] for point in points], "0_50", vdd)}
         return fits
+
+
+def index_spread(grid):
+    """{driver: the largest share by which a point's pin slew differs from its row's index, with where}."""
+    found = {}
+    for (number, load), result in grid.points.items():
+        row = grid.rows[number]
+        share = result["in_slew"] / row.slew - 1
+        if row.driver not in found or abs(share) > abs(found[row.driver]["share"]):
+            found[row.driver] = {"share": share, "slew": row.slew, "load": load, "pin_slew": result["in_slew"]}
+    return found
 
 
 def save(record, path):

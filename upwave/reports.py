@@ -123,6 +123,11 @@ def text(record):
                       [[report["edge"], f"{report['rows']} x {report['loads']}", report["test_points"], quantity,
                         f"{worst['error_of_bound']:.2f}", ps(worst["slew"]), ff(worst["load"])]
                        for report in arc["refinement"] for quantity, worst in report["worst"].items()]), "",
+                "Pin slew against the row's index, the largest difference over every simulated point:", "",
+                table(["input edge", "driver", "index (ps)", "pin slew (ps)", "difference (%)", "at load (fF)"],
+                      [[report["edge"], driver, ps(spread["slew"]), ps(spread["pin_slew"]), f"{spread['share'] * 100:+.2f}",
+                        ff(spread["load"])] for report in arc["refinement"]
+                       for driver, spread in sorted(report.get("index_spread", {}).items())]), "",
                 "Shift against a straight ramp of the same 20-80% slew, over the grid (positive: the realistic edge is slower):", "",
                 table(["table", "points", "median (%)", "worst (%)", "at slew (ps)", "at load (fF)"],
                       [[name, shift["points"], f"{shift['median_pct']:+.1f}", f"{shift['worst_pct']:+.1f}",
