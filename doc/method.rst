@@ -80,7 +80,7 @@ A transient deck holds one test circuit and a ``.control`` loop that alters the 
      - an RC edge reaches 99% 3.3 slews after it starts; with three slews, a 0.5 ns resistor row of the switch cells of tests/test_figures.py ended before its 99% crossing
    * - ``stop after``
      - 5000 accepted points
-     - the densest of the 11979 analyses of the six-cell tt build (``.ci/run`` at commit a711009) took 384; an analysis that stops there is a failed run
+     - the densest of the 41885 analyses of the six cells at three corners (``make bench`` at commit 265079f) took 377; an analysis that stops there is a failed run
    * - threads
      - one a run, one run a core
      - ``OMP_NUM_THREADS=1`` and ``set num_threads=1``
@@ -303,7 +303,25 @@ The current-source model, the ring check and the parts listed in signoff/pending
 Results
 -------
 
-The figures below come from build/reports and build/signoff of ``.ci/run`` on a clean clone at commit a711009, on an 8-core machine. Capacitances are rise / fall, effective resistances and intercepts are for the 20-80% swing with the output falling / rising, and grids are those of the input's rise / fall after refinement.
+The figures below come from the build and ``signoff run`` at commit 265079f on an 8-core machine, whose decks, records and tables are those of ``.ci/run`` on a clean clone at commit acce2db. Capacitances are rise / fall, fastest edges are for the input's rise / fall, effective resistances and intercepts are for the 20-80% swing with the output falling / rising, and grids are those of the input's rise / fall after refinement. build/reports/CELL.CORNER.md holds every figure of every corner, ff included.
+
+.. list-table:: signoff at the written corners
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - kit median error (signoff reference)
+     - 6.34% of 2902 entries
+     - 8.31% of 2630 entries
+   * - signoff arcs (delays, slews, capacitance, leakage, energy)
+     - every item passes
+     - every item passes
+   * - worst arc point, of its bound
+     - 0.60 (1.88 ps, 3.0%, lpflow_clkinvkapwr_8 cell_rise at 5 ps and 71.1 fF)
+     - 0.75 (1.50 ps, 6.9%, lpflow_clkinvkapwr_1 rise_transition at the 19.4 ps resistor row and 0.5 fF)
+
+signoff's arcs check passes 235 of 235 items over both corners, and its logic check 12 of 12.
 
 .. list-table:: timing arcs at tt_025C_1v80
    :header-rows: 1
@@ -318,31 +336,32 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - grid
      - worst interpolation (of the bound)
      - ramp shift, cell_rise / cell_fall
+
    * - lpflow_clkinvkapwr_1
      - A
      - 13.2 / 12.2
      - 2.888 / 2.679
-     - 219.5
-     - 4.87 / 4.48
-     - 12.6 / 11.9
-     - 12 x 11 / 13 x 11
+     - 219.6
+     - 4.88 / 4.48
+     - 12.4 / 11.7
+     - 12 x 11 / 14 x 11
      - 0.46
-     - +2.6% / +2.4%
+     - +2.5% / +2.4%
    * - lpflow_clkinvkapwr_8
      - A
      - 19.9 / 18.8
-     - 20.13 / 18.45
-     - 1701
-     - 0.609 / 0.630
-     - 11.4 / 11.7
-     - 14 x 13 / 13 x 13
+     - 20.128 / 18.450
+     - 1700.2
+     - 0.61 / 0.63
+     - 11.2 / 11.6
+     - 14 x 13 / 13 x 12
      - 0.47
-     - +2.8% / +2.8%
+     - +2.9% / +2.9%
    * - lpflow_clkbufkapwr_4
      - A
-     - 12.8 / 11.8
+     - 12.9 / 11.8
      - 2.012 / 1.875
-     - 565.4
+     - 565.6
      - 1.21 / 1.89
      - 20.9 / 17.6
      - 10 x 7 / 10 x 8
@@ -353,8 +372,8 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - 12.7 / 11.6
      - 1.487 / 1.414
      - 140.5
-     - 1.44 / 7.50
-     - 33.1 / 36.6
+     - 1.44 / 7.5
+     - 33.0 / 36.6
      - 10 x 7 / 9 x 7
      - 0.47
      - +0.4% / +2.1%
@@ -363,26 +382,26 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - 13.8 / 12.7
      - 4.274 / 4.022
      - 140.5
-     - 1.49 / 7.50
-     - 17.4 / 37.1
+     - 1.49 / 7.5
+     - 17.4 / 37.0
      - 15 x 11 / 9 x 8
-     - 0.45
+     - 0.44
      - +1.7% / +3.3%
    * - lpflow_inputiso1p_1
      - A
-     - 12.7 / 11.5
+     - 12.7 / 11.6
      - 1.474 / 1.302
-     - 141.1
-     - 2.92 / 7.57
+     - 141.0
+     - 2.92 / 7.58
      - 43.2 / 18.1
      - 10 x 7 / 9 x 7
-     - 0.43
+     - 0.44
      - +0.6% / +1.4%
    * - lpflow_inputiso1p_1
      - SLEEP
      - 12.7 / 11.6
      - 1.434 / 1.321
-     - 141.1
+     - 141.0
      - 2.92 / 7.57
      - 43.2 / 18.3
      - 10 x 7 / 9 x 7
@@ -391,8 +410,8 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
    * - lpflow_inputiso0n_1
      - A
      - 12.6 / 11.6
-     - 1.389 / 1.395
-     - 140.9
+     - 1.389 / 1.396
+     - 140.8
      - 2.99 / 7.56
      - 21.9 / 21.4
      - 10 x 7 / 9 x 7
@@ -402,14 +421,119 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - SLEEP_B
      - 12.7 / 11.6
      - 1.464 / 1.340
-     - 140.9
+     - 140.8
      - 2.99 / 7.56
      - 22.8 / 21.3
      - 9 x 7 / 9 x 7
      - 0.48
      - +0.6% / +2.1%
 
-.. list-table:: data pins of the isolation cells, rise / fall capacitance by charge integration over the ring band (fF)
+.. list-table:: timing arcs at ss_100C_1v60
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - fastest stage edge (ps)
+     - capacitance (fF)
+     - max_capacitance (fF)
+     - R eff (kOhm)
+     - intercept (ps)
+     - grid
+     - worst interpolation (of the bound)
+     - ramp shift, cell_rise / cell_fall
+
+   * - lpflow_clkinvkapwr_1
+     - A
+     - 20.1 / 20.0
+     - 2.794 / 2.603
+     - 129.6
+     - 8.22 / 6.2
+     - 19.0 / 15.4
+     - 12 x 8 / 13 x 9
+     - 0.49
+     - +3.8% / +3.7%
+   * - lpflow_clkinvkapwr_8
+     - A
+     - 29.1 / 30.5
+     - 19.149 / 17.710
+     - 1039.5
+     - 1.03 / 0.859
+     - 16.6 / 15.3
+     - 12 x 11 / 13 x 11
+     - 0.47
+     - +4.7% / +4.0%
+   * - lpflow_clkbufkapwr_4
+     - A
+     - 19.6 / 19.4
+     - 1.921 / 1.818
+     - 413.0
+     - 2.03 / 2.56
+     - 31.2 / 29.4
+     - 10 x 7 / 9 x 7
+     - 0.48
+     - +2.4% / +2.6%
+   * - lpflow_isobufsrc_2
+     - A
+     - 19.3 / 19.0
+     - 1.393 / 1.358
+     - 97.8
+     - 2.21 / 10.7
+     - 51.8 / 54.2
+     - 10 x 7 / 9 x 7
+     - 0.40
+     - +1.5% / +3.2%
+   * - lpflow_isobufsrc_2
+     - SLEEP
+     - 20.8 / 20.8
+     - 4.077 / 3.869
+     - 97.9
+     - 2.31 / 10.7
+     - 22.3 / 54.6
+     - 13 x 8 / 10 x 7
+     - 0.45
+     - +2.6% / +4.1%
+   * - lpflow_inputiso1p_1
+     - A
+     - 19.3 / 18.9
+     - 1.360 / 1.257
+     - 103.0
+     - 4.45 / 10.3
+     - 70.7 / 27.2
+     - 10 x 7 / 9 x 7
+     - 0.42
+     - +1.7% / +2.4%
+   * - lpflow_inputiso1p_1
+     - SLEEP
+     - 19.3 / 19.0
+     - 1.319 / 1.265
+     - 103.0
+     - 4.45 / 10.3
+     - 70.7 / 27.6
+     - 10 x 7 / 9 x 7
+     - 0.42
+     - +1.7% / +1.8%
+   * - lpflow_inputiso0n_1
+     - A
+     - 19.3 / 19.0
+     - 1.307 / 1.339
+     - 102.7
+     - 4.58 / 10.3
+     - 35.9 / 34.2
+     - 10 x 7 / 9 x 7
+     - 0.43
+     - +1.4% / +3.1%
+   * - lpflow_inputiso0n_1
+     - SLEEP_B
+     - 19.3 / 19.0
+     - 1.355 / 1.283
+     - 102.8
+     - 4.57 / 10.3
+     - 37.2 / 34.2
+     - 9 x 7 / 9 x 7
+     - 0.50
+     - +1.4% / +2.6%
+
+.. list-table:: data pins of the isolation cells at tt_025C_1v80, rise / fall capacitance by charge integration over the ring band (fF)
    :header-rows: 1
 
    * - cell
@@ -422,7 +546,7 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - 1.474 / 1.302
      - 1.164 / 1.246 (SLEEP)
    * - lpflow_inputiso0n_1 A
-     - 1.389 / 1.395
+     - 1.389 / 1.396
      - 1.229 / 1.169 (!SLEEP_B)
 
 .. list-table:: leakage at tt_025C_1v80 by supply port (pW); VGND and VNB draw below 0.001 pW
@@ -464,38 +588,38 @@ The figures below come from build/reports and build/signoff of ``.ci/run`` on a 
      - 0.014 / 0.064 / 0.051 / 0.214
      - 2.700 / 2.700 / 2.700 / 8.096
 
-The VPWR of the kapwr cells reaches no device and draws no current at DC. signoff's own leakage of each state that it runs, summed over its sources at gmin 1e-15, lies within 5.2% of these sums (the largest part on the smallest leakage, 0.056 pW of lpflow_clkinvkapwr_1 with A low, which moves most with gmin), and its rise-plus-fall energy of each cell within 1.0%.
+The VPWR of the kapwr cells reaches no device and draws no current at DC. At both written corners, signoff's own leakage of each state that it runs, summed over its sources at gmin 1e-15, lies within 5.2% of these sums (the largest part on the smallest leakage, 0.056 pW of lpflow_clkinvkapwr_1 with A low, which moves most with gmin), and its rise-plus-fall energy of each cell within 1.0%.
 
-.. list-table:: median error against the kit's tables at tt_025C_1v80 (signoff reference, 2906 entries, 6.31% for the corner)
+.. list-table:: median error against the kit's tables by cell (signoff reference, from models/reference.CORNER.csv)
    :header-rows: 1
 
    * - cell
-     - entries
-     - median
-     - largest table median
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - largest table median at tt / ss
    * - lpflow_clkinvkapwr_1
-     - 460
-     - 10.25%
-     - cell_rise 19.0%
+     - 10.21%
+     - 10.42%
+     - cell_rise 19.2% / cell_rise 13.7%
    * - lpflow_clkinvkapwr_8
-     - 600
      - 3.02%
-     - rise_transition 3.8%
+     - 7.20%
+     - rise_transition 4.0% / cell_fall 9.2%
    * - lpflow_clkbufkapwr_4
-     - 234
      - 5.51%
-     - cell_fall 8.8%
+     - 10.45%
+     - cell_fall 8.8% / rise_transition 16.8%
    * - lpflow_isobufsrc_2
-     - 674
-     - 5.95%
-     - A cell_fall 19.7%
+     - 5.98%
+     - 8.12%
+     - cell_fall 9.6% / cell_rise 9.8%
    * - lpflow_inputiso1p_1
-     - 476
-     - 11.18%
-     - SLEEP rise_transition 16.6%
+     - 11.21%
+     - 5.72%
+     - rise_transition 16.6% / fall_transition 16.2%
    * - lpflow_inputiso0n_1
-     - 462
-     - 6.40%
-     - SLEEP_B rise_transition 11.3%
+     - 6.41%
+     - 7.86%
+     - rise_transition 11.2% / fall_transition 18.9%
 
-Where a cell's tables part from the kit's, ours are the slower, and the shift against a straight ramp explains at most 3.3% of it. signoff judges the median of the corner, which is 6.31% (bound 10%), and the tables agree with its direct runs at every point it simulates.
+Where a cell's tables part from the kit's, ours are the slower, and the median shift against a straight ramp explains at most 4.7% of it. signoff judges the median of each corner, 6.34% at tt and 8.31% at ss (bound 10%), and the tables agree with its direct runs at every point it simulates.

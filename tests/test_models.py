@@ -215,6 +215,21 @@ def test_garbled_multiplier_refused():
         extract.canonical(text, CELL, ["A", "Y"])
 
 
+def drivers_compared(kit, corner, folder, driver_folders, tmp_path):
+    """The measurements of one stage-driven timing deck into CELL for each driver netlist folder."""
+    cell = cells.load(kit, CELL, folder)
+    models = kits.model_card(kit, corner, tmp_path / "build" / "models")
+    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
+    decks = []
+    for driver_folder in driver_folders:
+        bench = Bench(kit, corner, cell, cells.load(kit, DRIVER, driver_folder), models)
+        passes = [edge_pass(bench, "stage", edge, shaping, 5e-15, 20e-12, 200e-12,
+                            point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise"))
+                  for index, (edge, shaping) in enumerate((edge, shaping) for edge in EDGES for shaping in (UNSHAPED, 50e-15))]
+        decks.append(bench.deck(f"timing of {cell.short} from {driver_folder.name}", [bench.circuit("stage", "A")], passes))
+    return runner.run(decks)
+
+
 def test_merged_driver_gives_identical_values(extracted, tmp_path):
     kit, folder = extracted
     corner = kit.corner("tt_025C_1v80")
@@ -222,18 +237,7 @@ def test_merged_driver_gives_identical_values(extracted, tmp_path):
     assert re.search(r"\bm=\d+", merged_text)
     (tmp_path / "unmerged").mkdir()
     (tmp_path / "unmerged" / f"{DRIVER}.spice").write_text(unmerged(merged_text))
-    cell = cells.load(kit, CELL, folder)
-    models = kits.model_card(kit, corner, tmp_path / "build" / "models")
-    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
-    decks = []
-    for driver_folder in (folder, tmp_path / "unmerged"):
-        bench = Bench(kit, corner, cell, cells.load(kit, DRIVER, driver_folder), models)
-        passes = [edge_pass(bench, "stage", edge, shaping, 5e-15, 20e-12, 200e-12,
-                            point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise"))
-                  for index, (edge, shaping) in enumerate((edge, shaping) for edge in EDGES for shaping in (UNSHAPED, 50e-15))]
-        decks.append(bench.deck(f"timing of {cell.short} from {driver_folder.name}", [bench.circuit("stage", "A")], passes))
-
-    merged_values, unmerged_values = runner.run(decks)
+    merged_values, unmerged_values = drivers_compared(kit, corner, folder, [folder, tmp_path / "unmerged"], tmp_path)
 
     assert merged_values == unmerged_values
 
@@ -271,18 +275,7 @@ def test_summed_driver_gives_the_same_edges(extracted, tmp_path, monkeypatch):
     summed_folder = tmp_path / "drivers"
     extract.driver_form(folder / f"{DRIVER}.spice", summed_folder)
     assert len(re.findall(r"^X", (summed_folder / f"{DRIVER}.spice").read_text(), re.M)) == 2
-    cell = cells.load(kit, CELL, folder)
-    models = kits.model_card(kit, corner, tmp_path / "build" / "models")
-    runner = Runner(tmp_path / "build", jobs=2, log=lambda text: None)
-    decks = []
-    for driver_folder in (folder, summed_folder):
-        bench = Bench(kit, corner, cell, cells.load(kit, DRIVER, driver_folder), models)
-        passes = [edge_pass(bench, "stage", edge, shaping, 5e-15, 20e-12, 200e-12,
-                            point_measures(f"g{index}", corner.vdd, edge, "fall" if edge == "rise" else "rise"))
-                  for index, (edge, shaping) in enumerate((edge, shaping) for edge in EDGES for shaping in (UNSHAPED, 50e-15))]
-        decks.append(bench.deck(f"timing of {cell.short} from {driver_folder.name}", [bench.circuit("stage", "A")], passes))
-
-    fingers, summed = runner.run(decks)
+    fingers, summed = drivers_compared(kit, corner, folder, [folder, summed_folder], tmp_path)
 
     measured = [key for key in fingers if not key.startswith("n")]
     assert len(measured) == 4 * 10

@@ -209,9 +209,10 @@ def layouts(kit, cell, seen=None):
 
 
 def extraction_key(kit, cell, order):
-    """Everything that the netlist is made from: layouts, Magic's setup and version, this code and the port order."""
+    """Everything that the netlist is made from: layouts, Magic's setup and version, the code that writes it and the port order."""
     setup = sorted(path for path in kit.magicrc.parent.iterdir() if path.is_file())
-    parts = [store.tool_version(["magic", "--version"]), " ".join(order), SCRIPT.read_bytes(), Path(__file__).read_bytes()]
+    parts = [store.tool_version(["magic", "--version"]), " ".join(order), SCRIPT.read_bytes(), Path(__file__).read_bytes(),
+             Path(ngspice.__file__).read_bytes()]
     parts += [item for name, data in sorted(layouts(kit, cell).items()) for item in (name, data)]
     parts += [item for path in setup for item in (path.name, path.read_bytes())]
     return store.digest(*parts)
