@@ -43,6 +43,22 @@ signoff's arcs check passes all 235 items and its logic check 12 of 12, and the 
 
 `make bench` builds the six cells at three corners from an empty cache. The figures below are from this 8-core machine and from two of its cores (`taskset -c 6,7` and `UPWAVE_JOBS=2`), with nothing else running, at commit ea18376 (before this work, with the stage sweep taken to 10 pF so that ff builds) and at commit 265079f. Model loading is the sum of ngspice's own netlist loading time (`rusage netloadtime`) over all runs, as a share of the runs' summed wall time.
 
-BENCH_TABLE
+| commit | cores | wall | CPU | ngspice runs | measured points | points a second | model loading |
+|---|---|---|---|---|---|---|---|
+| ea18376 | 8 | 642 s | 4220 s | 1300 | 35762 | 56 | 289 s of 4331 s (7%), 0.22 s a load |
+| ea18376 | 2 | 2167 s | 3922 s | 1300 | 35762 | 17 | 270 s of 4089 s (7%), 0.21 s a load |
+| 265079f | 8 | 203 s | 1325 s | 1456 | 41885 | 206 | 183 s of 1422 s (13%), 0.13 s a load |
+| 265079f | 2 | 481 s | 921 s | 1456 | 41885 | 87 | 114 s of 920 s (12%), 0.08 s a load |
 
-BENCH_TEXT
+Every run loads the models once, so model loads equal ngspice runs. Before, the CPU column counts the child processes only (ngspice, Magic and Icarus), and after, the whole build. On two cores the build takes 4.5 times less wall time, from four changes:
+
+| change | measured on | before | after |
+|---|---|---|---|
+| fingers with the same nodes and sizes merged into one line with m | a 48-pass stage-driven timing deck into lpflow_clkinvkapwr_1 / _8 | 5.8 / 7.4 s | 2.3 / 3.6 s, the same values to the last digit |
+| the driver's fingers summed into one line a polarity | the same deck into lpflow_clkinvkapwr_1 / lpflow_clkbufkapwr_4 | 2.3 / 3.0 s | 0.8 / 1.4 s, within 0.01% at tight tolerances |
+| the model section cut to the devices used | a one-resistor deck | 0.26 s a load | 0.05 s a load, the same values |
+| a step limit of a fiftieth of the analysis, not a hundredth | the deck into lpflow_clkbufkapwr_4 and lpflow_inputiso1p_1 | 13899 / 13226 points | 12587 / 11881 points |
+
+Two benches on two cores with another bench on two other cores, at the state of commit 3ba09e5 without and with the summed driver and the step limit, took 777 s and 391 s. The later commits added 160 runs, because each resistor row now finds its resistor again at every load. Of the 481 s on two cores, the timing tables take 477 s of ngspice CPU and the calibrations 276 s, of which 21% is loading models: calibration decks hold 19 passes on average against 46 in the timing decks, because every search step of a pin is a deck of its own. The analysis length was not changed.
+
+`.ci/run` on a clean clone at commit acce2db took 4 min 33 s on 8 cores: the build 131 s and the rebuild with nothing changed 5 s, which extracts no cell and runs no ngspice, Magic or Icarus. CI2_TEXT
