@@ -5,8 +5,8 @@ upwave characterises standard cells with ngspice and writes the models that Open
 | step | command | reads | writes |
 |---|---|---|---|
 | extract | `upwave extract` | the kit's .mag layouts | build/extracted/CELL.spice |
-| characterise | `upwave characterise` | extracted netlists, kits/sky130hd.toml, upwave/decks | build/models/KIT.SECTION.spice, build/char/CORNER/CELL.json |
-| liberty | `upwave liberty` | characterisation records, the kit Liberty's header | build/lib/CORNER/sky130_ring__CORNER.lib |
+| characterise | `upwave characterise` | extracted netlists, kits/sky130hd.toml, upwave/decks | build/models/KIT.SET.SECTION.DEVICES.spice, build/drivers/CELL.spice, build/char/CORNER/CELL.json |
+| liberty | `upwave liberty` | characterisation records, the kit Liberty's header | build/lib/CORNER/sky130_ring__CORNER.lib for the corners not left out, build/study/combined/CORNER/ for every corner |
 | reports | `upwave reports` | characterisation records | build/reports/CELL.CORNER.md |
 | sign-off | `signoff run signoff/sky130_ring.toml` | the written Liberty and the extracted netlists | build/signoff/sky130_ring/report.json |
 | corner study | `make study` | both model sets' libraries, signoff/sky130_ring_study.toml | build/study/SET/CORNER/*.lib, build/reports/corners.md |
@@ -22,7 +22,7 @@ make test       # unit tests; they need no built library
 
 `make bench` builds every cell at every corner from an empty cache and prints wall time, CPU time, ngspice runs, model loads, the share of ngspice time spent loading models and measured points a second, for the build, for each build step and deck step, and for each cell and corner. `make bench BENCH=--model-form=section` or `=lib` loads the models as whole sections or by `.lib`, as decks did before. `make signoff` runs the sign-off, `make study` the corner study, and `make pending` prints the open items and fails when an accuracy check stands among them.
 
-The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh, runs `signoff run` whole and prints signoff/pending.
+The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh and again with nothing changed, runs `signoff run` whole, prints the kit median of every corner from the study configuration's reference check, and prints signoff/pending.
 
 Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Every deck loads the device models from an include file generated from the corner's section of the kit's model library and cut down to the devices it uses, which loads in 0.05 s where the whole section takes 0.26 s and the `.lib` form about 4 s. Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads, down to the model files, and so are extracted netlists, the kit model's truth tables and whole characterisation records, each keyed by everything it is made from. A second `make library` with nothing changed runs no tool and ends in seconds, and `upwave library --cached` fails if it would run ngspice. Every file is written through a partial file and a rename, so a killed build resumes from its cache.
 
@@ -59,6 +59,6 @@ Every run loads the models once, so model loads equal ngspice runs. Before, the 
 | the model section cut to the devices used | a one-resistor deck | 0.26 s a load | 0.05 s a load, the same values |
 | a step limit of a fiftieth of the analysis, not a hundredth | the deck into lpflow_clkbufkapwr_4 and lpflow_inputiso1p_1 | 13899 / 13226 points | 12587 / 11881 points |
 
-Two benches on two cores with another bench on two other cores, at the state of commit 3ba09e5 without and with the summed driver and the step limit, took 777 s and 391 s. The later commits added 160 runs, because each resistor row now finds its resistor again at every load. Of the 481 s on two cores, the timing tables take 477 s of ngspice CPU and the calibrations 276 s, of which 21% is loading models: calibration decks hold 19 passes on average against 46 in the timing decks, because every search step of a pin is a deck of its own. The analysis length was not changed.
+Two benches on two cores, each with the other running on two other cores, took 777 s with the merged fingers and the cut models alone (the tree just before commit 3ba09e5) and 391 s at commit 3ba09e5, which adds the summed driver and the step limit. The later commits added 160 runs, because each resistor row now finds its resistor again at every load. Of the 481 s on two cores, the timing tables take 477 s of ngspice CPU and the calibrations 276 s, of which 21% is loading models: calibration decks hold 19 passes on average against 46 in the timing decks, because every search step of a pin is a deck of its own. The analysis length was not changed.
 
-`.ci/run` on a clean clone at commit acce2db took 4 min 33 s on 8 cores: the build 131 s and the rebuild with nothing changed 5 s, which extracts no cell and runs no ngspice, Magic or Icarus. CI2_TEXT
+`.ci/run` on a clean clone at commit acce2db took 4 min 33 s on 8 cores: the build 131 s and the rebuild with nothing changed 5 s, which extracts no cell and runs no ngspice, Magic or Icarus. On two cores (`taskset -c 0,1` and `UPWAVE_JOBS=2`) `.ci/run` on a clean clone at commit 0ebff1c took 10 min 36 s: the unit tests 85 s, the build 487 s, the rebuild 5 s, and the rest `signoff run` and the study's reference check.
