@@ -1,6 +1,6 @@
 import pytest
 
-from upwave import ngspice
+from upwave import environment, ngspice
 
 
 class NgspiceStarted(Exception):
@@ -19,7 +19,7 @@ def block_ngspice(monkeypatch):
         raise NgspiceStarted(args[0] if args else kwargs.get("args"))
 
     def block():
-        ngspice.version_line()
+        environment.part()
         monkeypatch.setattr(ngspice.subprocess, "run", refuse)
         monkeypatch.setattr(ngspice.subprocess, "Popen", refuse)
         monkeypatch.setenv("PATH", "")

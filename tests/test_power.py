@@ -9,7 +9,8 @@ from upwave import UpwaveError, cells, extract, header, kit as kits, liberty, lo
 from upwave.bench import Bench
 from upwave.characterise import DRIVER, Characterisation
 from upwave.edges import Row, edge_pass, edge_start
-from upwave.ngspice import Runner, spice_number
+from upwave.ngspice import Runner
+from upwave.readers import spice_number
 from upwave.tables import Grid, point_measures, point_result, slowest
 
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_2"

@@ -3,7 +3,8 @@ import os
 import pytest
 
 from upwave import UpwaveError
-from upwave.ngspice import Deck, DeckError, check_bounded, check_values, deck_key, parse_output
+from upwave.ngspice import Deck, check_bounded, check_values, deck_key
+from upwave.readers import DeckError, parse_output
 
 
 def rc_text(title, points=5000, level=0.9, source=None, elements="r1 s a 5k\nc1 a 0 10f", control=""):

@@ -1,10 +1,9 @@
 import json
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from . import UpwaveError, capacitance, cells, drive, extract, header, kit as kits, logic, ngspice, power, store, tables
+from . import UpwaveError, capacitance, cells, drive, environment, extract, header, kit as kits, logic, ngspice, power, store, tables
 from .bench import UNSHAPED, Bench, opposite
 from .capacitance import resistor_measures, resistor_result
 from .edges import EDGES, Calibration, check_index, edge_pass, edge_start, resistors_at_loads, shares
@@ -76,8 +75,7 @@ class Characterisation:
         files = [self.cell.netlist, self.driver.netlist, self.corner.liberty, self.kit.verilog, self.kit.primitives]
         models = ngspice.referenced_files(self.models, Path(self.runner.build))
         parts = [repr(self.kit), repr(self.corner), self.cell.name, self.driver.name, self.model_set, self.models,
-                 ngspice.version_line(), store.tool_version(["iverilog", "-V"]), store.tool_version(["vvp", "-V"]),
-                 np.__version__, jinja2.__version__]
+                 environment.part()]
         parts += [f"{path.relative_to(PACKAGE)} {ngspice.file_digest(path)}" for path in sources]
         parts += [f"{path.name} {ngspice.file_digest(path.resolve())}" for path in files]
         parts += [f"{path.name} {digest}" for path, digest in sorted(models.items())]

@@ -4,7 +4,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import UpwaveError, ngspice, store
+from . import UpwaveError, environment, store
+from .readers import canonical, check
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "extract.tcl"
 
@@ -15,62 +16,6 @@ def kit_ports(kit, cell):
     if not match:
         raise UpwaveError(f"{cell} is not in the kit netlist {kit.spice}")
     return match.group(1).split()
-
-
-def subckt_ports(text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise UpwaveError(f"extracted netlist has no .subckt {cell}")
-    return match, match.group(1).split()
-
-
-def reorder(text, cell, order):
-    """Put the .subckt ports in the kit's order."""
-    match, ports = subckt_ports(text, cell)
-    if sorted(ports) != sorted(order):
-        raise UpwaveError(f"{cell}: extracted ports {' '.join(ports)} differ from the kit's {' '.join(order)}")
-    return text[:match.start(1)] + " ".join(order) + text[match.end(1):]
-
-
-def element_key(tokens):
-    """Sort key of an element line without its name: devices by model and nodes, capacitors by node pair."""
-    prefix = tokens[0][:1].upper()
-    if prefix == "C":
-        try:
-            return (1, prefix, *sorted(tokens[1:3]), ngspice.spice_number(tokens[3]))
-        except (IndexError, ValueError):
-            raise UpwaveError(f"unreadable capacitor in an extracted netlist: {' '.join(tokens)}") from None
-    nodes = [token for token in tokens[1:] if "=" not in token]
-    return (int(prefix != "X"), prefix, nodes[-1], *nodes[:-1], *[token for token in tokens[1:] if "=" in token])
-
-
-def merged(elements):
-    """Sorted element tokens with identical device lines joined into one with m, and the device count.
-
-    ngspice gives bit-identical results for a line with m=N and for N copies of it, and each copy costs
-    a model evaluation and its own internal nodes at every time point."""
-    lines, counts, devices = [], [], 0
-    for tokens in elements:
-        if tokens[0][:1].upper() != "X":
-            lines.append(tokens)
-            counts.append(0)
-            continue
-        count, rest = 1, []
-        for token in tokens[1:]:
-            if not token.lower().startswith("m="):
-                rest.append(token)
-                continue
-            try:
-                count *= int(token[2:])
-            except ValueError:
-                raise UpwaveError(f"unreadable multiplier in an extracted netlist: {' '.join(tokens)}") from None
-        devices += count
-        if counts and counts[-1] and lines[-1][1:] == rest:
-            counts[-1] += count
-        else:
-            lines.append([tokens[0], *rest])
-            counts.append(count)
-    return [tokens + [f"m={count}"] if count > 1 else tokens for tokens, count in zip(lines, counts)], devices
 
 
 AREAS = ("ad", "as", "pd", "ps")
@@ -139,62 +84,6 @@ def driver_form(netlist, folder):
     return target
 
 
-def canonical(text, cell, order):
-    """The netlist with ports in the kit's order and elements sorted and renumbered.
-
-    Magic writes the same capacitors in a different order from run to run, which would change every deck's
-    cache key."""
-    lines = text.replace("\n+", " ").splitlines()
-    head, elements, tail, subckt, zeros = [], [], [], None, 0
-    for line in lines:
-        stripped = line.strip()
-        if re.match(rf"\.subckt\s+{re.escape(cell)}\s", stripped, re.I):
-            subckt = line
-        elif subckt is None:
-            head.append(line)
-        elif stripped.lower().startswith(".ends"):
-            tail.append(line)
-        elif stripped and stripped[0] not in "*.":
-            tokens = stripped.split()
-            if tokens[0][:1].upper() == "C":
-                tokens = [tokens[0], *sorted(tokens[1:3]), *tokens[3:]]
-                if element_key(tokens)[-1] == 0:
-                    zeros += 1
-                    continue
-            elements.append(tokens)
-        elif stripped:
-            raise UpwaveError(f"{cell}: unexpected line inside the extracted .subckt: {stripped}")
-    if subckt is None:
-        raise UpwaveError(f"extracted netlist has no .subckt {cell}")
-    elements.sort(key=element_key)
-    elements, devices = merged(elements)
-    counts, body = {}, []
-    for tokens in elements:
-        prefix = tokens[0][:1].upper()
-        body.append(" ".join([f"{prefix}{counts.get(prefix, 0)}", *tokens[1:]]))
-        counts[prefix] = counts.get(prefix, 0) + 1
-    if zeros:
-        # magic prints a coupling below its last digit as 0, which is no element at all
-        head.append(f"* {zeros} capacitors that Magic wrote as 0 are left out")
-    written = sum(1 for tokens in elements if tokens[0][:1].upper() == "X")
-    if written < devices:
-        head.append(f"* {devices} devices written as {written} lines: parallel fingers with the same nodes and sizes share one line with m")
-    text = "\n".join(head + [subckt] + body + tail) + "\n"
-    return reorder(text, cell, order)
-
-
-def check(text, cell):
-    devices = re.findall(r"^X\S*\s.*sky130_fd_pr__\S+.*$", text, re.M)
-    if not devices:
-        raise UpwaveError(f"{cell}: the extracted netlist has no devices")
-    for line in devices:
-        for key in ("ad", "as", "pd", "ps"):
-            if not re.search(rf"\b{key}=", line):
-                raise UpwaveError(f"{cell}: device without {key}: {line}")
-    if not re.search(r"^C\S*\s", text, re.M):
-        raise UpwaveError(f"{cell}: the extracted netlist has no parasitic capacitors")
-
-
 def layouts(kit, cell, seen=None):
     """The cell's .mag and every subcell that it uses, from the kit's layout folder."""
     seen = {} if seen is None else seen
@@ -209,10 +98,9 @@ def layouts(kit, cell, seen=None):
 
 
 def extraction_key(kit, cell, order):
-    """Everything that the netlist is made from: layouts, Magic's setup and version, the code that writes it and the port order."""
+    """Everything that the netlist is made from: layouts, Magic's setup, the tools, the code that writes and reads it and the port order."""
     setup = sorted(path for path in kit.magicrc.parent.iterdir() if path.is_file())
-    parts = [store.tool_version(["magic", "--version"]), " ".join(order), SCRIPT.read_bytes(), Path(__file__).read_bytes(),
-             Path(ngspice.__file__).read_bytes()]
+    parts = [environment.part(), " ".join(order), SCRIPT.read_bytes(), Path(__file__).read_bytes()]
     parts += [item for name, data in sorted(layouts(kit, cell).items()) for item in (name, data)]
     parts += [item for path in setup for item in (path.name, path.read_bytes())]
     return store.digest(*parts)

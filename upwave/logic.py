@@ -1,14 +1,15 @@
 import itertools
-import re
 import subprocess
 import tempfile
 from pathlib import Path
 
-from . import UpwaveError, ngspice, store
+from . import UpwaveError, environment, ngspice, store
 from .cells import supply_volts
+from .readers import printed_table
 
 LOW = 0.1
 HIGH = 0.9
+ICARUS_FLAGS = ("-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=")
 
 
 def level(volts, vdd, node="a node"):
@@ -73,27 +74,19 @@ def verilog_truth(kit, cell, cache=None):
                      + ", ".join(cell.outputs) + ");")
     lines += ["  $finish;", "end", "endmodule"]
     testbench = "\n".join(lines) + "\n"
-    stored = None
-    if cache:
-        key = store.digest(store.tool_version(["iverilog", "-V"]), store.tool_version(["vvp", "-V"]), testbench,
-                           kit.primitives.read_bytes(), kit.verilog.read_bytes())
-        stored = store.entry(cache, key, ".txt")
+    stored = store.entry(cache, truth_key(kit, testbench), ".txt") if cache else None
     if stored and stored.is_file():
         printed = stored.read_text()
     else:
         printed = icarus(cell, testbench, kit)
         if stored:
             store.write_atomic(stored, printed)
-    rows = [line for line in printed.splitlines() if line.startswith("@@ ")]
-    if len(rows) != 2 ** len(cell.inputs):
-        raise UpwaveError(f"the kit model of {cell.name} printed {len(rows)} of {2 ** len(cell.inputs)} vectors")
-    table = {}
-    for row in rows:
-        for pin, level in re.findall(r"(\w+)=(\S+)", row):
-            if level not in ("0", "1"):
-                raise UpwaveError(f"the kit model of {cell.name} gives {pin}={level}")
-            table.setdefault(pin, []).append(int(level))
-    return table
+    return printed_table(cell.name, printed, 2 ** len(cell.inputs))
+
+
+def truth_key(kit, testbench):
+    """Everything that the printed vectors are made from: the tools and their flags, the testbench and the kit's models."""
+    return store.digest(environment.part(), testbench, kit.primitives.read_bytes(), kit.verilog.read_bytes())
 
 
 def icarus(cell, testbench, kit):
@@ -101,9 +94,8 @@ def icarus(cell, testbench, kit):
         bench = Path(work) / "tb.v"
         bench.write_text(testbench)
         try:
-            built = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "tb.vvp", "-s", "tb",
-                                    str(bench), str(kit.primitives), str(kit.verilog)],
-                                   cwd=work, capture_output=True, text=True, timeout=300)
+            built = subprocess.run(["iverilog", *ICARUS_FLAGS, "-o", "tb.vvp", "-s", "tb", str(bench), str(kit.primitives),
+                                    str(kit.verilog)], cwd=work, capture_output=True, text=True, timeout=300)
             if built.returncode != 0:
                 raise UpwaveError(f"iverilog could not build the kit model of {cell.name}: {built.stderr[-1500:]}")
             done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=300)

@@ -1,6 +1,5 @@
 import hashlib
 import json
-import math
 import os
 import queue
 import re
@@ -14,51 +13,21 @@ from pathlib import Path
 
 import jinja2
 
-from . import UpwaveError
+from . import UpwaveError, environment
 from .kit import ROOT
+from .readers import DeckError, load_time, parse_output, spice_number
 from .store import write_atomic
 
-PARSER_VERSION = "1"
 DECKS = Path(__file__).resolve().parent / "decks"
 
-FAILURES = [
-    (re.compile(r"simulation interrupted|pause requested|condition met: stop", re.I), "the analysis stopped on its point limit"),
-    (re.compile(r"^\s*error\b", re.I | re.M), "ngspice printed an error"),
-    (re.compile(r"\bfailed!", re.I), "a .measure failed"),
-    (re.compile(r"timestep too small|singular matrix|gmin stepping failed|source stepping failed", re.I), "the analysis did not converge"),
-    (re.compile(r"no such (vector|variable)", re.I), "a measurement was missing"),
-    (re.compile(r"^\s*fatal\b", re.I | re.M), "ngspice stopped"),
-]
-RESULT = re.compile(r"^@@ (\S+) (\S+)\s*$")
-LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*([-+\d.eE]+)", re.M)
-END = "@@end"
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.M)
 DATA = re.compile(r"\bfile\s*=\s*\"?([^\"\s)]+)\"?", re.I)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
 _file_hashes = {}
 _checked = set()
 _named = {}
 _file_lock = threading.Lock()
-
-
-class DeckError(UpwaveError):
-    def __init__(self, deck, reason, log=""):
-        tail = "\n".join(log.strip().splitlines()[-15:])
-        super().__init__(f"deck {deck}: {reason}" + (f"\n{tail}" if tail else ""))
-        self.deck = deck
-        self.reason = reason
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return value * SCALE.get(suffix, 1.0)
 
 
 _environments = {}
@@ -237,55 +206,14 @@ def version_line():
     return _version
 
 
-def init_files():
-    found = []
-    for folder in (Path.home(), ):
-        candidate = folder / ".spiceinit"
-        if candidate.is_file():
-            found.append(candidate)
-    return found
-
-
 def deck_key(text, folder):
     digest = hashlib.sha256()
-    digest.update(f"parser {PARSER_VERSION}\n{version_line()}\n".encode())
+    digest.update(f"{environment.part()}\n".encode())
     digest.update(text.replace(str(ROOT), "<root>").encode())
     files = referenced_files(text, folder)
-    for path in init_files():
-        files[path.resolve()] = file_digest(path)
     for path in sorted(files):
         digest.update(f"\n{path.name} {files[path]}".encode())
     return digest.hexdigest()
-
-
-def parse_output(name, text, expects=()):
-    for pattern, reason in FAILURES:
-        match = pattern.search(text)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise DeckError(name, f"{reason}: {line.strip()}", text)
-    if END not in text.split():
-        raise DeckError(name, "output is truncated (no end marker)", text)
-    values = {}
-    for line in text.splitlines():
-        if line.startswith("@@ "):
-            match = RESULT.match(line)
-            if not match:
-                raise DeckError(name, f"unparsed result line: {line}", text)
-            key, value = match.groups()
-            if key in values:
-                raise DeckError(name, f"result {key} is given twice", text)
-            try:
-                number = float(value)
-            except ValueError:
-                raise DeckError(name, f"result {key} is not a number: {value}", text) from None
-            if not math.isfinite(number):
-                raise DeckError(name, f"result {key} is {value}", text)
-            values[key] = number
-    missing = [key for key in expects if key not in values]
-    if missing:
-        raise DeckError(name, f"results missing: {', '.join(missing[:5])}", text)
-    return values
 
 
 @dataclass
@@ -363,15 +291,17 @@ class Runner:
                 else:
                     shutil.rmtree(old)
             returncode, output, seconds, cpu = self.ngspice(deck, folder)
-            loading = LOAD_TIME.search(output)
-            load_seconds = float(loading.group(1)) if loading else 0.0
+            load_seconds = load_time(output)
             with self.lock:
                 for tally in (self.stats, self.stats.by_step.setdefault(step, Tally()),
                               self.stats.by_owner.setdefault(deck.owner, Tally())):
-                    tally.add(deck.models, seconds, cpu, load_seconds)
+                    tally.add(deck.models, seconds, cpu, load_seconds or 0.0)
             if returncode != 0:
                 raise DeckError(deck.name, f"ngspice exited {returncode}", output)
             values = parse_output(deck.name, output, deck.expects)
+            if deck.models and load_seconds is None:
+                raise DeckError(deck.name, "loads models but its log has no 'Netlist loading time' line; "
+                                           "the deck needs 'rusage netloadtime'", output)
             points = [int(value) for key, value in values.items() if re.fullmatch(r"n\d+", key)]
             with self.lock:
                 for tally in (self.stats, self.stats.by_step[step], self.stats.by_owner[deck.owner]):
