@@ -40,6 +40,12 @@ def config(path):
     stray = [corner for corner in [*left_out, *data.get("study", [])] if corner not in data["corners"]]
     if stray:
         raise UpwaveError(f"{path}: {', '.join(stray)} is not among the corners")
+    sample = data.get("sample")
+    if sample is not None:
+        if not isinstance(sample, dict) or set(sample) != {"cell", "corner"}:
+            raise UpwaveError(f"{path}: sample is not a table of one cell and one corner")
+        if sample["cell"] not in data["cells"] or sample["corner"] not in data["corners"]:
+            raise UpwaveError(f"{path}: the sample's cell and corner must be among the library's")
     data.setdefault("extracted", data["cells"])
     data.setdefault("study", data["corners"])
     return data
@@ -109,36 +115,80 @@ def run_characterise(arguments, data):
         raise UpwaveError(f"{stats.processes} decks ran, where every deck was expected in the cache")
 
 
+def library_file(build, corner_name, name, folder):
+    return Path(build) / folder / corner_name / f"{name}__{corner_name}.lib"
+
+
+def left_out_file(library):
+    """The cells left out of a library and why, beside it."""
+    return library.with_suffix(".left_out.json")
+
+
 def run_liberty(arguments, data):
-    """Signed corners of the combined models go to build/lib; every corner goes to build/study/MODELS for the study."""
+    """A corner's whole library to build/lib and build/study/MODELS once every cell has a record, else to build/partial."""
     kit = kits.load(data["kit"])
+    cells = list(dict.fromkeys([*data["cells"], *chosen(arguments, data)]))
     for corner_name in corners_of(arguments, data):
         corner = kit.corner(corner_name)
-        records = []
-        for name in chosen(arguments, data):
-            path = records_folder(arguments, corner.name) / f"{name}.json"
-            if not path.is_file():
-                raise UpwaveError(f"{name} at {corner.name} has no characterisation record {path}")
-            record = json.loads(path.read_text())
+        folder = records_folder(arguments, corner.name)
+        lacking = [name for name in cells if not (folder / f"{name}.json").is_file()]
+        strays = [name for name in chosen(arguments, data) if name not in data["cells"]]
+        whole = not lacking and not strays
+        names = data["cells"] if whole else [name for name in chosen(arguments, data) if name not in lacking]
+        if not names:
+            raise UpwaveError(f"no cell chosen at {corner.name} has a characterisation record in {folder}")
+
+        # cells past their own interpolation bound
+        records, left_out = [], []
+        for name in names:
+            record = json.loads((folder / f"{name}.json").read_text())
             misses = liberty.interpolation_misses(record)
             if misses:
                 log(f"liberty {corner.name}: {name} left out, " + "; ".join(misses))
+                left_out.append({"cell": name, "reasons": misses})
                 continue
             records.append(record)
         if not records:
             raise UpwaveError(f"no cell at {corner.name} passes its own interpolation check")
-        library_name = f"{data['name']}__{corner.name}"
-        text = liberty.library(library_name, kit, corner, records)
-        targets = [Path(arguments.build) / "study" / arguments.models / corner.name / f"{library_name}.lib"]
+        text = liberty.library(f"{data['name']}__{corner.name}", kit, corner, records)
+
+        # build/lib and the study hold whole libraries only, so a partial one goes aside
+        if not whole:
+            target = library_file(arguments.build, corner.name, data["name"], f"partial/{arguments.models}")
+            write_atomic(target, text)
+            write_atomic(left_out_file(target), json.dumps(left_out, indent=1))
+            reasons = [f"no record for {', '.join(lacking)}"] if lacking else []
+            reasons += [f"{', '.join(strays)} not in {arguments.config}"] if strays else []
+            log(f"liberty {corner.name}: {len(records)} cells -> {target}, a partial library ({'; '.join(reasons)}); "
+                "build/lib and build/study left as they were")
+            continue
+
+        study = library_file(arguments.build, corner.name, data["name"], f"study/{arguments.models}")
+        targets = [study]
         if arguments.models == "combined" and corner.name not in data["left_out"]:
-            targets.insert(0, Path(arguments.build) / "lib" / corner.name / f"{library_name}.lib")
+            targets.insert(0, library_file(arguments.build, corner.name, data["name"], "lib"))
         for target in targets:
             write_atomic(target, text)
+        write_atomic(left_out_file(study), json.dumps(left_out, indent=1))
         if arguments.models == "combined" and corner.name in data["left_out"]:
             shutil.rmtree(Path(arguments.build) / "lib" / corner.name, ignore_errors=True)
             log(f"liberty {corner.name}: left out of build/lib, {data['left_out'][corner.name]}")
         log(f"liberty {corner.name}: {len(records)} cells -> {', '.join(str(target) for target in targets)}")
+        if arguments.models == "combined" and data.get("sample", {}).get("corner") == corner.name:
+            write_sample(arguments, data, kit, corner, records)
 
+
+def write_sample(arguments, data, kit, corner, records):
+    """One cell's library with the kit's header, which signoff compares with the copy under doc/samples."""
+    cell = data["sample"]["cell"]
+    chosen_records = [record for record in records if record["cell"] == cell]
+    if not chosen_records:
+        raise UpwaveError(f"the sample cell {cell} is left out of the library at {corner.name}")
+    name = f"{data['name']}_sample__{corner.name}"
+    target = Path(arguments.build) / "samples" / f"{name}.lib"
+    first = f"/* written by make library (upwave liberty) to build/samples: {cell} alone at {corner.name} */\n"
+    write_atomic(target, first + liberty.library(name, kit, corner, chosen_records))
+    log(f"liberty {corner.name}: sample {cell} -> {target}")
 
 def run_reports(arguments, data):
     for corner_name in corners_of(arguments, data):
@@ -211,7 +261,9 @@ def share(part, whole):
 def run_corners(arguments, data):
     reports_by_set = {models: Path(arguments.build) / "signoff" / f"{data['name']}_study-{models}" / "report.json"
                       for models in arguments.sets}
-    text = reports.corner_study(data["corners"], reports_by_set, data["left_out"])
+    cells_left_out = {models: {corner: left_out_file(library_file(arguments.build, corner, data["name"], f"study/{models}"))
+                               for corner in data["corners"]} for models in arguments.sets}
+    text = reports.corner_study(data["corners"], reports_by_set, data["left_out"], cells_left_out)
     target = write_atomic(Path(arguments.build) / "reports" / "corners.md", text)
     print(text)
     log(f"corner study -> {target}")
@@ -232,7 +284,7 @@ def main(argv=None):
     steps = parser.add_subparsers(dest="step", required=True)
     for name, help_text in (("extract", "extract cells from the kit's layouts with Magic"),
                             ("characterise", "run ngspice and write build/char/CORNER/CELL.json"),
-                            ("liberty", "write build/lib/CORNER/NAME__CORNER.lib"),
+                            ("liberty", "write build/lib/CORNER/NAME__CORNER.lib once every cell has a record, else build/partial"),
                             ("reports", "write the lab-method reports under build/reports"),
                             ("library", "extract, characterise, write Liberty and reports"),
                             ("bench", "build from an empty cache and print times and counts")):
@@ -243,7 +295,7 @@ def main(argv=None):
             step.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
         step.add_argument("--model-form", choices=("devices", "section", "lib"), default="devices",
                           help="load the section cut down to the devices used (default), the whole section, or by .lib")
-    study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set from the study's signoff reports")
+    study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set, and the cells each library left out")
     study.add_argument("--sets", nargs="+", default=["combined", "discrete"], help="model sets (default combined discrete)")
     check = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
     check.add_argument("--file", default="signoff/pending")
@@ -253,6 +305,8 @@ def main(argv=None):
                "pending": run_pending}
     try:
         data = config(arguments.config) if arguments.step != "pending" else {}
+        if arguments.step != "pending":
+            store.lock(arguments.build)
         actions[arguments.step](arguments, data)
     except UpwaveError as error:
         print(f"upwave {arguments.step}: {error}", file=sys.stderr)

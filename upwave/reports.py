@@ -167,8 +167,25 @@ def kit_medians(report_path):
     return found
 
 
-def corner_study(corners, reports, left_out, bound=10.0):
-    """Markdown table of the kit median at each corner for each model set, and whether the corner is written."""
+def cells_left_out(path):
+    """[(cell, reasons)] from the list that liberty writes beside a library."""
+    path = Path(path)
+    if not path.is_file():
+        raise UpwaveError(f"list of cells left out {path} is missing; run upwave liberty again")
+    try:
+        entries = json.loads(path.read_text())
+        found = [(entry["cell"], entry["reasons"]) for entry in entries]
+    except (ValueError, KeyError, TypeError):
+        raise UpwaveError(f"{path} is not a list of cells left out, each with its reasons") from None
+    for cell, reasons in found:
+        if not isinstance(cell, str) or not cell or not isinstance(reasons, list) or not reasons \
+                or not all(isinstance(reason, str) and reason for reason in reasons):
+            raise UpwaveError(f"{path} is not a list of cells left out, each with its reasons")
+    return found
+
+
+def corner_study(corners, reports, left_out, left_out_lists, bound=10.0):
+    """Markdown table of the kit median at each corner for each model set, and the cells each library left out."""
     medians = {models: kit_medians(path) for models, path in reports.items()}
     rows = []
     for corner in corners:
@@ -182,4 +199,16 @@ def corner_study(corners, reports, left_out, bound=10.0):
         row.append("left out: " + left_out[corner] if corner in left_out else "build/lib")
         rows.append(row)
     headings = ["corner", *[f"{models} models, median (furthest cell)" for models in reports], "library"]
-    return f"Kit median error of delays and slews (signoff reference; bound {bound:g}%)\n\n" + table(headings, rows) + "\n"
+    out = [f"Kit median error of delays and slews (signoff reference; bound {bound:g}%)", "", table(headings, rows), ""]
+
+    # cells that each study library left out, which its median therefore does not judge
+    missed = []
+    for models in reports:
+        for corner in corners:
+            if corner not in left_out_lists.get(models, {}):
+                raise UpwaveError(f"no list of cells left out is given for the {models} library at {corner}")
+            missed += [[models, corner, cell.split("__", 1)[-1], "; ".join(reasons)]
+                       for cell, reasons in cells_left_out(left_out_lists[models][corner])]
+    out += ["Cells left out of the study libraries, and not judged in their medians", ""]
+    out += [table(["models", "corner", "cell", "reason"], missed) if missed else "No cell is left out of any study library.", ""]
+    return "\n".join(out)

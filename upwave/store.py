@@ -1,6 +1,9 @@
+import fcntl
 import hashlib
 import os
+import shlex
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -8,15 +11,58 @@ from . import UpwaveError
 
 
 def write_atomic(path, data):
-    """Write through a partial file and a rename, so that a killed build leaves the old file or the new one."""
+    """Write through a synced partial file and a rename, so that a killed build or a crash leaves the old file or the new one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.part")
-    if isinstance(data, str):
-        partial.write_text(data)
-    else:
-        partial.write_bytes(data)
+    with open(partial, "w" if isinstance(data, str) else "wb") as handle:
+        handle.write(data)
+        handle.flush()
+        os.fsync(handle.fileno())
     os.replace(partial, path)
+
+    # the rename is durable only once the folder's entry is on disk
+    folder = os.open(path.parent, os.O_RDONLY | os.O_DIRECTORY)
+    try:
+        os.fsync(folder)
+    finally:
+        os.close(folder)
+    return path
+
+
+LOCK = "lock"
+_held = {}
+
+
+def holder(text):
+    """The process named by a lock file's text, or a note that it names none."""
+    pid, _, command = text.strip().partition(" ")
+    if not pid.isdigit() or not command:
+        return "a process that has not written its name into the lock"
+    return f"process {pid} ({command})"
+
+
+def lock(folder):
+    """Hold folder/lock for the life of this process, or fail naming the process that holds it."""
+    path = (Path(folder) / LOCK).resolve()
+    if path in _held:
+        return path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+
+    # flock rather than the pid in the file: the kernel drops it when the holder dies, however it dies
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        text = os.pread(descriptor, 4096, 0).decode(errors="replace")
+        os.close(descriptor)
+        raise UpwaveError(f"build folder {Path(folder)} is in use by {holder(text)}; "
+                          "wait for it to end or stop it") from None
+
+    command = " ".join(shlex.join(sys.orig_argv).split())
+    os.ftruncate(descriptor, 0)
+    os.pwrite(descriptor, f"{os.getpid()} {command}\n".encode(), 0)
+    _held[path] = descriptor
     return path
 
 
