@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from upwave import UpwaveError, cells, extract, header, kit as kits, liberty, logic, power
+from upwave import UpwaveError, cells, extract, header, kit as kits, liberty, logic, power, timing
 from upwave.bench import Bench
 from upwave.characterise import DRIVER, Characterisation
 from upwave.edges import Row, edge_pass, edge_start
@@ -223,7 +223,7 @@ def test_leakage_against_operating_point(sky130):
 
 
 def one_point(sky130, name, edge, out_edge, side, volts=None):
-    """One grid point of the product's own timing and energy decks, through Characterisation.simulate."""
+    """One grid point of the product's own timing and energy decks, through timing.simulate."""
     kit, corner, folder, runner, _ = sky130
     character = Characterisation(runner, kit, corner, name, extracted=folder, log=lambda text: None)
     character.bench = Bench(kit, corner, character.cell, character.driver, character.models, volts=volts)
@@ -232,7 +232,7 @@ def one_point(sky130, name, edge, out_edge, side, volts=None):
     # a row of the load itself, so that the resistor is OHMS and no search runs
     grid.row_index(Row(edge, "resistor", OHMS, 10e-12, 10e-12, [], LOAD))
     grid.grid_rows, grid.grid_loads = [0], [LOAD]
-    character.simulate({edge: grid}, "A", {edge: out_edge}, {edge: [0]}, [LOAD], lambda load: 1e-9)
+    timing.simulate(character.context, {edge: grid}, "A", {edge: out_edge}, {edge: [0]}, [LOAD], lambda load: 1e-9)
     return character, grid
 
 
@@ -324,7 +324,8 @@ def test_liberty_power_groups_of_kapwr_cell_name_kapwr(sky130, tmp_path):
         for ohms, slew in ((1e3, 5e-12), (4e3, 20e-12)):
             grid.row_index(Row(edge, "resistor", ohms, slew, slew, []))
         grid.grid_rows, grid.grid_loads = [0, 1], [2e-15, 8e-15]
-        character.simulate({edge: grid}, "A", {edge: out_edge}, {edge: [0, 1]}, [2e-15, 8e-15], lambda load: 1e-9)
+        timing.simulate(character.context, {edge: grid}, "A", {edge: out_edge}, {edge: [0, 1]}, [2e-15, 8e-15],
+                        lambda load: 1e-9)
         for quantity, name in (("delay", f"cell_{out_edge}"), ("out_slew", f"{out_edge}_transition")):
             index_1, index_2, values = grid.table(quantity)
             arc["tables"][name] = {"index_1": index_1, "index_2": index_2, "values": values}

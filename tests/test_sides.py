@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from upwave import logic, ngspice
+from upwave import logic, ngspice, timing
 from upwave.characterise import Characterisation
 
 from test_figures import CORNER, DRIVER, SWITCH, switch_kit
@@ -35,7 +35,7 @@ def test_side_states_of_aoi(character):
 def test_slower_side_state_chosen_in_either_order(character, order):
     states = [{"B": 1, "C": 0}, WEAK]
     sides = [states[index] for index in order]
-    chosen, probe, means = character.choose_sides("A", {"rise": "fall", "fall": "rise"}, sides)
+    chosen, probe, means = timing.choose_sides(character.context, "A", {"rise": "fall", "fall": "rise"}, sides)
 
     # the output falls through C's three-times-weaker pull-down, so that state is slower at every load
     assert chosen["rise"] == WEAK

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import UpwaveError, ngspice
 from .bench import crossing, supply_source
-from .cells import devices, supply_volts
+from .cells import POWER_ROLES, devices, supply_volts
 from .logic import condition, level, state_nodes, vectors
 
 LEAKAGE_OPTIONS = "gmin=1e-16 abstol=1e-17 reltol=1e-4"
@@ -112,3 +112,25 @@ def rails(kit, cell, netlist_text):
     if len(power) != 1 or len(ground) != 1:
         raise UpwaveError(f"{cell.name}: devices reach power {power} and ground {ground}; one of each is handled")
     return power[0], ground[0]
+
+
+def internal(timed, supplied, charger, states):
+    """{port: {rise_power, fall_power}} of internal energy over each edge's grid, by output edge."""
+    ports = [port for port, role in supplied.items() if role in POWER_ROLES]
+    found = {port: {} for port in ports}
+    for edge, grid in timed.grids.items():
+        side = grid.bench.side
+        before = state_power(states, {**side, timed.pin: 0 if edge == "rise" else 1})
+        after = state_power(states, {**side, timed.pin: 1 if edge == "rise" else 0})
+        volts = {supply["port"]: supply["volts"] for supply in grid.bench.supplies()}
+        for port, table in power_tables(grid, ports, volts, timed.edges_out[edge], charger, before, after).items():
+            found[port][f"{timed.edges_out[edge]}_power"] = table
+    return found
+
+
+def check_states(states, truth, cell, where):
+    """Each leakage state must settle to the truth table's outputs."""
+    for state in states:
+        expected = {port: truth[port][vectors(cell.inputs).index(state["vector"])] for port in cell.outputs}
+        if state["outputs"] != expected:
+            raise UpwaveError(f"{where}: state {state['when']} settles to {state['outputs']} in the leakage deck, not {expected}")
