@@ -18,4 +18,10 @@ MACRO switch__inv_driver
   SIZE 2.76 BY 2.72 ;
 END switch__inv_driver
 
+MACRO switch__isolation_switched_load
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.84 BY 2.72 ;
+END switch__isolation_switched_load
+
 END LIBRARY
