@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, and rows 26 to 32 from the first builds of all six cells at three corners. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, and rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 9
      - Stale cache: a refit writes new data files under the same names, and the combined model library is only .include lines.
      - medium
-     - The cache key holds the content of every file a deck reads through nested .include and .lib, data files named by ``file=``, ~/.spiceinit, the parser version and the ngspice version line.
+     - The cache key holds the content of every file a deck reads through nested .include and .lib, data files named by ``file=``, and the environment part of row 33.
      - tests/test_runner.py: test_nested_include_change_misses, test_data_file_change_misses
    * - 10
      - OpenSTA on a closed ring breaks the loop inside the first stage and drops its delay.
@@ -172,6 +172,66 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Every file is written to a partial file and renamed into place, cache entries as before.
      - tests/test_cache.py: test_killed_build_leaves_no_corrupt_entry (kills a build, reads every entry, resumes, and compares the record with a clean build)
+   * - 33
+     - The record key left out the files that ngspice reads at start-up. A ~/.spiceinit with ``option gmin=1e-6`` moves a reverse-biased diode's current from 1.01e-12 to 1e-6 A and changes every deck key, but the record key stayed the same, so ``make library`` wrote the old records. The versions of SciPy and liberty-parser and the Icarus flags were in no key, and the parser's version was bumped by hand.
+     - medium
+     - ``upwave.environment.part`` is the one environment part of the deck, record, extraction and truth-table keys: ngspice's spinit and the code models it loads, HOME's .spiceinit and spice.rc, the versions of ngspice, Magic, iverilog, vvp, NumPy, SciPy, liberty-parser and Jinja2, the digest of upwave/readers.py, which holds the code that reads the output of ngspice, Magic and Icarus, and the Icarus flags. A spinit or code model that cannot be found, or a tool that is not on PATH, fails the build.
+     - tests/test_environment.py: test_start_up_file_changes_record_key, test_start_up_file_changes_deck_key, test_icarus_flags_change_truth_key, test_parser_change_changes_every_key, test_spinit_and_code_models_are_digested, test_missing_spinit_fails, test_tool_not_on_path_fails
+   * - 34
+     - The asserted isolation level was passed to the isolated capacitance measurement with no guard. Inverting it at the call passed all 59 tests of the power, side-state, method and figure files, and the report's asserted column then held isolation-off data.
+     - medium
+     - A switch-model isolation cell, X = A & !SLEEP (tests/cases/switch_cells/switch__isolation_switched_load.spice), whose pin A reaches a second capacitor only while isolation is off, is characterised whole with ngspice. Both states are held to their hand values, read from the netlist: 5 fF off and 2 fF asserted, against 5.05 and 2.00 fF in a run of tests/test_isolation.py. The inversion is planted as tests/faults/inverted_isolation_level.patch, a ``[[fault]]`` of signoff/sky130_ring.toml.
+     - tests/test_isolation.py: test_data_pin_capacitance_in_each_state, test_liberty_carries_the_larger_state, test_isolation_state_from_the_truth_table (three of its seven tests fail under the planted patch); signoff's fault check
+   * - 35
+     - Two builds on one build folder shared its worker folders: one deleted the other's deck, and calibration decks reuse measurement names, so a result could be cached under the other deck's key.
+     - medium
+     - Every step but ``pending`` holds an flock on build/lock for the life of the process and writes its process id and command into it. A second build stops with one line naming that process. The kernel drops the lock when its holder dies, so a lock left by a killed build does not block the resume. Every written file is synced before its rename, and its folder after it.
+     - tests/test_lock.py: test_second_build_names_the_holder, test_killed_build_does_not_block, test_garbled_lock_file_without_holder, test_write_syncs_file_before_rename_and_folder_after
+   * - 36
+     - ``upwave library CELL --corner C`` rewrote the corner's written library with that one cell.
+     - low
+     - The Liberty step writes build/lib and build/study only when every cell of library.toml has a record at that corner, and then writes them all. Otherwise it writes the chosen cells under build/partial/MODELS/CORNER and says so in one line naming the cells without a record.
+     - tests/test_partial.py: test_missing_record_leaves_written_library, test_every_record_writes_whole_library, test_cell_not_in_library_description_is_partial
+   * - 37
+     - ``make bench`` counted a log with no ``Netlist loading time`` line as 0 s of model loading, and the corner study did not say which cells its libraries had left out.
+     - low
+     - A run of a deck that loads models fails when its log has no load-time line. Each study library has a list of the cells left out of it with their reasons beside it (NAME__CORNER.left_out.json), which ``upwave corners`` prints under the table. A missing or garbled list fails.
+     - tests/test_environment.py: test_model_deck_without_load_time_fails; tests/test_corners.py: test_cell_left_out_named_with_its_reason, test_missing_or_garbled_list_of_cells_left_out_fails
+   * - 38
+     - Input waveform shape beyond what the table's index carries. In a draw of 108 off-grid points at tt (seed 20261220), each driven by a kit cell that characterisation never uses, three points on lpflow_clkinvkapwr_8 A to Y at 44 fF or less behind a weak driver miss 5% or 2 ps (worst nand2_1, 264.0 ps, 1.16 fF, fall: -7.81% delay, -18.38% slew), and the same three miss at ss.
+     - high
+     - The current-source model with its swing-dependent charge tables, played back on such drivers. Until the arc passes, the three points stand as case rows.
+     - not built yet: the current-source model (``upwave:review:38``); the three points as ``upwave:case:unseen-*`` rows on signoff/pending
+   * - 39
+     - Stage errors cancel within a ring trip: where lpflow_clkinvkapwr_1 drives lpflow_clkinvkapwr_8, OpenSTA puts the _8 stage 8 to 14% fast and the _1 stage 10 to 12% slow, while the trip stays within 7%.
+     - medium
+     - The ring check reports each stage's delay and slew against the ngspice ring beside each trip, and a stage past 10% stands as a case row.
+     - not built yet: the ring check (``upwave:review:39``)
+   * - 40
+     - Constant capacitances in the current-source model were worse than the NLDM table behind the weak drivers of row 38, up to +24.3% delay and +69.7% slew, because the Miller term is not reciprocal (-7.09 fF at Y for a swing of A, -3.88 fF at A for a swing of Y).
+     - high
+     - Each pin's charge is a table over input and output voltage, from transient rows with the output held and the input ramped, the output charge net of the current table. The constant form is kept as a report column.
+     - not built yet: the current-source model (``upwave:review:40``)
+   * - 41
+     - The internal node of a two-stage cell is counted by both stages: on lpflow_clkbufkapwr_4 at tt the chained node carries about 28.7 fC where the cell has 14.3 fC, and the extra 7.9 fF moves A to X fall from 149.5 to 219.3 ps.
+     - high
+     - Each stage is swept on a copy that holds only its own transistors, and each extracted capacitor on the internal net is given to exactly one stage.
+     - not built yet: the current-source model (``upwave:review:41``)
+   * - 42
+     - The SLEEP arc's side input in lpflow_isobufsrc_2 is itself an internal node, which dips to -0.16 V and rises to +0.06 V as X swings. Held fixed, it moves X's fall slew by -2.34 ps (-6.7%) at ss.
+     - high
+     - The node stays live in playback as a third table axis with its own charge, driven by the model of the stage before it. Until then the arc at ss is listed with its measured error.
+     - not built yet: the current-source model (``upwave:review:42``)
+   * - 43
+     - The current table counts current pushed out of the cell, the charges count charge drawn in. With Y held at 0.9 V on lpflow_clkinvkapwr_8 the right drawn charge is -17.56 fC, and the other reading gives +3.18 fC.
+     - medium
+     - Q_out = -integral of (pushed current - table current) dt, stated once with its sign convention.
+     - not built yet: the current-source model (``upwave:review:43``)
+   * - 44
+     - ngspice 45's table2d at its default order 3 exits with a segmentation fault on 2x2 and 3x3 tables.
+     - low
+     - Tables of at least four points an axis, or order 2 for smaller ones. The runner already fails on the crash.
+     - not built yet: the current-source model (``upwave:review:44``)
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.

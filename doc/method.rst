@@ -45,11 +45,52 @@ Cells
      - VPWR, VGND
      - SLEEP_B = 0 holds X at 0
 
-Every cell has the ports KAPWR (backup_power, the kapwr cells only), VPWR (primary_power), VGND (primary_ground), VPB (nwell) and VNB (pwell), and each is driven from its own source in every deck. The function of each output is found by a DC operating point of the extracted netlist in every input state, and is compared with the kit's Verilog model run in Icarus Verilog. The kind of a cell is decided once, from the netlist and the truth table:
+Every cell has the ports KAPWR (backup_power, the kapwr cells only), VPWR (primary_power), VGND (primary_ground), VPB (nwell) and VNB (pwell), and each is driven from its own source in every deck. The function of each output is found by a DC operating point of the extracted netlist in every input state, and is compared with the kit's Verilog model run in Icarus Verilog. The kind of a cell (one stage, two stages, or isolation) is decided once, from the netlist and the truth table (``upwave.kinds.decide``), and is written in the record:
 
 * stages are counted along channel-connected groups from an input to the output, the longest way;
 * related_power_pin and related_ground_pin are the one power and one ground port that reach a transistor's drain or source (VPWR of the kapwr cells reaches only the rail's coupling capacitors);
-* a cell is an isolation cell when it has an input that kits/sky130hd.toml names in ``isolation_enable`` and one level of that input holds the output at one value whatever the data input does.
+* a cell is an isolation cell when it has an input that kits/sky130hd.toml names in ``isolation_enable`` and one level of that input holds the output at one value whatever the data input does. Its data pins are measured again with isolation asserted.
+
+A cell with more than one output, or whose output depends on no input, is refused.
+
+Procedures
+----------
+
+``Characterisation.run`` (upwave/characterise.py) reads the truth table, decides the kind, and calls the procedures in turn. Each is a module function that takes what it needs as arguments, with a ``Context`` for the runner, the cell's test bench, the corner's default_max_transition and the log, and returns its part of the record. Line counts are from ``wc -l`` at the commit that made this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - lines
+     - procedure
+     - returns
+   * - kinds.py
+     - 43
+     - ``decide``
+     - the kind: output, stages, arcs with their side states, isolation enable and level
+   * - power.py
+     - 136
+     - ``leakage``, ``internal``
+     - the leakage of every input state by supply port; each arc's internal energy tables by port
+   * - timing.py
+     - 313
+     - ``characterise``, ``ramp_shift``
+     - an arc's delay and slew tables, side states, max_capacitance, probe and refinement report, the pin's fastest edges and driver waveforms, and the grids that the later procedures extend; the shift against a straight ramp
+   * - capacitance.py
+     - 162
+     - ``measure``, ``isolated``
+     - both methods' comparison, the ring-band values and the Liberty values of a pin; its figures with isolation asserted and the larger of each
+   * - drive.py
+     - 45
+     - ``measure``
+     - the drive fit of each output edge over six loads
+   * - characterise.py
+     - 115
+     - ``Characterisation.run``
+     - the whole record
+
+The procedures were split out of one class without changing a deck or a figure. Two builds of the six cells at tt from empty build folders, one at commit df169d2 and one of the split tree, wrote Liberty files identical to the byte (sha256 19a49527...f9b4a7), and their records differ only in the ``kind`` entry that the split adds.
 
 Extraction
 ----------
@@ -59,7 +100,7 @@ upwave/tcl/extract.tcl extracts each cell from the kit's .mag with the kit's mag
 Decks
 -----
 
-Every deck is a Jinja2 template under upwave/decks. The device models are loaded from build/models/KIT.SET.SECTION.DEVICES.spice, which is generated at build time from the corner's section of the kit's model library (``upwave.kit.model_card``). It holds that section flattened, every file it includes read in place, and cut down to the subcircuits and models that the deck's devices reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt for the ring cells), with every parameter, option and function line kept where it stands. It loads in 0.05 s where the whole section takes 0.26 s, and ``.lib`` on the library about 4 s, because ngspice then parses all 19 of its sections to use one. The three forms give identical values. The cache key follows the generated file and everything it was cut from, and kits/sky130hd.toml names the library and section as signoff does. ``rusage netloadtime`` in every deck reports the load time, which ``make bench`` sums.
+Every deck is a Jinja2 template under upwave/decks. The device models are loaded from build/models/KIT.SET.SECTION.DEVICES.spice, which is generated at build time from the corner's section of the kit's model library (``upwave.kit.model_card``). It holds that section flattened, every file it includes read in place, and cut down to the subcircuits and models that the deck's devices reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt for the ring cells), with every parameter, option and function line kept where it stands. It loads in 0.08 to 0.13 s where the whole section takes 0.22 to 0.55 s, and ``.lib`` on the library 6.9 to 9.1 s, because ngspice then parses all 19 of its sections to use one (two runs of a one-resistor operating-point deck at tt in each form, with the include files of ``upwave.kit.model_card`` as at commit df169d2, on the 8-core machine with a test run beside them). The three forms give identical values. The cache key follows the generated file and everything it was cut from, and kits/sky130hd.toml names the library and section as signoff does. ``rusage netloadtime`` in every deck reports the load time, which ``make bench`` sums, and a run of a deck that loads models fails when its log has no such line.
 
 A transient deck holds one test circuit and a ``.control`` loop that alters the driver, the load and the source's PWL between analyses, so that one model load serves up to 60 measurement points. Alters were measured to be about four times cheaper than independent copies of the circuit in one netlist, whose union of time points grows with every copy.
 
@@ -279,18 +320,24 @@ Build and cache
      - keyed by
    * - build/cache/extract
      - an extracted netlist
-     - the cell's layouts, every file of the magicrc's folder, Magic's version, extract.tcl, upwave/extract.py and the kit's port order
+     - the cell's layouts, every file of the magicrc's folder, extract.tcl, upwave/extract.py, the kit's port order and the environment part
    * - build/cache/verilog
      - the kit model's printed truth table
-     - the testbench, the kit's Verilog and primitives, and the Icarus versions
+     - the testbench, the kit's Verilog and primitives, and the environment part
    * - build/cache/records
      - a characterisation record
-     - every source of the package, the kit description, the corner, both netlists, the model file and everything it was cut from, the kit's Liberty and Verilog, and the versions of ngspice, Icarus, NumPy and Jinja2
+     - every source of the package, the kit description, the corner, both netlists, the model file and everything it was cut from, the kit's Liberty and Verilog, and the environment part
    * - build/cache/XX
      - one deck's parsed measurements and log
-     - the deck's text and every file that it reads, as described under Decks
+     - the deck's text and every file that it reads, as described under Decks, and the environment part
 
-A record is reused only when every input matches. When one does not, as after an edit to a deck template, the record is made again and only the decks whose text changed are run: an edit to upwave/decks/leakage.sp.j2 reruns the one leakage deck of each cell and corner. Every file is written to a partial file and renamed into place, so a build that is killed leaves each file whole or absent, and the next build resumes from the decks already in the cache.
+The environment part (``upwave.environment.part``) is shared by every key. It holds the spinit that ngspice reads first and the code models that it loads, HOME's .spiceinit and spice.rc where they exist, the versions of ngspice, Magic, iverilog, vvp, NumPy, SciPy, liberty-parser and Jinja2, the digest of upwave/readers.py, which holds the code that reads the output of ngspice, Magic and Icarus, and the Icarus flags. The run folder's own .spiceinit is not digested, because the runner empties the folder before every run. A spinit or code model that cannot be found, or a tool or package that is missing, fails the build.
+
+A record is reused only when every input matches. When one does not, as after an edit to a deck template, the record is made again and only the decks whose text changed are run: an edit to upwave/decks/leakage.sp.j2 reruns the one leakage deck of each cell and corner. Every file is written to a partial file, synced to disk and renamed into place, and the folder is synced after the rename, so a build that is killed leaves each file whole or absent, and the next build resumes from the decks already in the cache.
+
+Every step but ``pending`` holds an flock on build/lock for the life of its process and writes its process id and command into the file. A second build on the same folder stops with one line that names the holder. The kernel drops the lock when the holder dies, so a lock left by a killed build does not block the resume.
+
+The Liberty step writes a corner to build/lib and build/study/MODELS only when every cell of library.toml has a record at that corner, and then writes all of them. Otherwise, as after ``upwave library CELL --corner C`` on a fresh folder, it writes the chosen cells to build/partial/MODELS/CORNER and says so, and build/lib stays as it was. Beside each study library, NAME__CORNER.left_out.json lists the cells left out of it for an interpolation miss, with their reasons, and ``upwave corners`` prints them under its table. The step also writes build/samples/sky130_ring_sample__tt_025C_1v80.lib, lpflow_clkinvkapwr_1 alone with the kit's header (library.toml ``[sample]``). Its committed copy under doc/samples is compared with each build by signoff's rebuilt check.
 
 Parts not built yet
 -------------------

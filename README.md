@@ -6,12 +6,12 @@ upwave characterises standard cells with ngspice and writes the models that Open
 |---|---|---|---|
 | extract | `upwave extract` | the kit's .mag layouts | build/extracted/CELL.spice |
 | characterise | `upwave characterise` | extracted netlists, kits/sky130hd.toml, upwave/decks | build/models/KIT.SET.SECTION.DEVICES.spice, build/drivers/CELL.spice, build/char/CORNER/CELL.json |
-| liberty | `upwave liberty` | characterisation records, the kit Liberty's header | build/lib/CORNER/sky130_ring__CORNER.lib for the corners not left out, build/study/combined/CORNER/ for every corner |
+| liberty | `upwave liberty` | characterisation records, the kit Liberty's header | build/lib/CORNER/sky130_ring__CORNER.lib for the corners not left out and build/study/combined/CORNER/ for every corner, once every cell has a record there (else build/partial/combined/CORNER/); build/samples/sky130_ring_sample__tt_025C_1v80.lib |
 | reports | `upwave reports` | characterisation records | build/reports/CELL.CORNER.md |
 | sign-off | `signoff run signoff/sky130_ring.toml` | the written Liberty and the extracted netlists | build/signoff/sky130_ring/report.json |
-| corner study | `make study` | both model sets' libraries, signoff/sky130_ring_study.toml | build/study/SET/CORNER/*.lib, build/reports/corners.md |
+| corner study | `make study` | both model sets' libraries and the cells left out of each, signoff/sky130_ring_study.toml | build/study/SET/CORNER/*.lib, build/reports/corners.md |
 
-library.toml names the cells and corners that are built, and the corners left out of the written library with their reason. The method, its decks and the Liberty contents are described in doc/method.rst, and the design review in doc/design_review.rst.
+library.toml names the cells and corners that are built, the corners left out of the written library with their reason, and the cell and corner of the one-cell sample. The sample is committed as doc/samples/sky130_ring_sample__tt_025C_1v80.lib, and signoff's rebuilt check compares it with the one that each build writes. The method, its decks and the Liberty contents are described in doc/method.rst, and the design review in doc/design_review.rst.
 
 ## Use
 
@@ -24,7 +24,7 @@ make test       # unit tests; they need no built library
 
 The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh and again with nothing changed, runs `signoff run` whole, prints the kit median of every corner from the study configuration's reference check, and prints signoff/pending.
 
-Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Every deck loads the device models from an include file generated from the corner's section of the kit's model library and cut down to the devices it uses, which loads in 0.05 s where the whole section takes 0.26 s and the `.lib` form about 4 s. Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads, down to the model files, and so are extracted netlists, the kit model's truth tables and whole characterisation records, each keyed by everything it is made from. A second `make library` with nothing changed runs no tool and ends in seconds, and `upwave library --cached` fails if it would run ngspice. Every file is written through a partial file and a rename, so a killed build resumes from its cache.
+Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Every deck loads the device models from an include file generated from the corner's section of the kit's model library and cut down to the devices it uses, which loads in 0.08 to 0.13 s where the whole section takes 0.22 to 0.55 s and the `.lib` form 6.9 to 9.1 s (two runs of a one-resistor operating-point deck at tt in each form, with the include files of `upwave.kit.model_card` as at commit df169d2, on the 8-core machine with a test run beside them; the three-corner review measured the `.lib` form at 8 to 10 s in two runs of its own). Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads, down to the model files, and so are extracted netlists, the kit model's truth tables and whole characterisation records, each keyed by everything it is made from. Every key also holds one environment part: ngspice's start-up files, the versions of the tools and Python packages, the digest of the code that reads the tools' output, and the Icarus flags. A second `make library` with nothing changed runs no tool and ends in seconds, and `upwave library --cached` fails if it would run ngspice. Every file is written through a synced partial file and a rename, so a killed build resumes from its cache. A build holds a lock on its build folder, and a second build on the same folder stops with a line that names the first one's process.
 
 ## Results
 
