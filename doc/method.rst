@@ -56,7 +56,7 @@ A cell with more than one output, or whose output depends on no input, is refuse
 Procedures
 ----------
 
-``Characterisation.run`` (upwave/characterise.py) reads the truth table, decides the kind, and calls the procedures in turn. Each is a module function that takes what it needs as arguments, with a ``Context`` for the runner, the cell's test bench, the corner's default_max_transition and the log, and returns its part of the record. Line counts are from ``wc -l`` at the commit that made this layout.
+``Characterisation.run`` (upwave/characterise.py) reads the truth table, decides the kind, and calls the procedures in turn. Each is a module function that takes what it needs as arguments, with a ``Context`` for the runner, the cell's test bench, the corner's default_max_transition and the log, and returns its part of the record. Line counts are from ``wc -l``.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Procedures
      - ``measure``
      - the drive fit of each output edge over six loads
    * - characterise.py
-     - 115
+     - 112
      - ``Characterisation.run``
      - the whole record
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from upwave import liberty, ngspice, reports
+from upwave import liberty, ngspice, readers, reports
 from upwave.characterise import Characterisation
 from upwave.kit import Corner, Kit
 
@@ -76,7 +76,7 @@ def pin(built, cell, name):
 def output_resistors(cell):
     """Ohms of the output stage's pull-up (output rise) and pull-down (output fall)."""
     devices = dict(DEVICE.findall((SWITCH / f"{cell}.spice").read_text()))
-    return {"rise": ngspice.spice_number(devices["pullup"]), "fall": ngspice.spice_number(devices["pulldown"])}
+    return {"rise": readers.spice_number(devices["pullup"]), "fall": readers.spice_number(devices["pulldown"])}
 
 
 def report_resistances(record):

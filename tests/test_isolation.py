@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from upwave import ngspice
+from upwave import ngspice, readers
 from upwave.characterise import Characterisation
 
 from test_figures import CORNER, DRIVER, SWITCH, switch_kit
@@ -19,7 +19,7 @@ def hand_values(netlist):
     """Farads of pin A: with isolation asserted its capacitors to VGND, with isolation off those and the
     capacitors to the node that the SLEEP-low switch grounds."""
     lines = [line.split() for line in netlist.read_text().splitlines() if line.strip()]
-    capacitors = [({tokens[1], tokens[2]}, ngspice.spice_number(tokens[3])) for tokens in lines if tokens[0][:1].lower() == "c"]
+    capacitors = [({tokens[1], tokens[2]}, readers.spice_number(tokens[3])) for tokens in lines if tokens[0][:1].lower() == "c"]
     switched = [tokens[1] for tokens in lines
                 if tokens[0][:1].upper() == "X" and tokens[5] == "pulldown_low" and tokens[3] == "VGND"]
     if len(switched) != 1:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from upwave import UpwaveError, cells, extract, kit as kits
+from upwave import UpwaveError, cells, extract, kit as kits, readers
 from upwave.bench import UNSHAPED, Bench
 from upwave.characterise import DRIVER
 from upwave.edges import EDGES, edge_pass, edge_start, wave_measures
@@ -161,20 +161,20 @@ def test_garbled_capacitor_refused(line):
     text = f"* extracted\n.subckt {CELL} A Y\nC0 A Y 0.2f\n{line}\n.ends\n"
 
     with pytest.raises(UpwaveError, match="unreadable capacitor"):
-        extract.canonical(text, CELL, ["A", "Y"])
+        readers.canonical(text, CELL, ["A", "Y"])
 
 
 def test_canonical_order():
     text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A 0.2f\nX0 Y A n1 n2 pfet w=1\nC1 A B 0.1f\n.ends\n"
 
-    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines()[1:] == [
+    assert readers.canonical(text, CELL, ["A", "Y"]).splitlines()[1:] == [
         f".subckt {CELL} A Y", "X0 Y A n1 n2 pfet w=1", "C0 A B 0.1f", "C1 A Y 0.2f", ".ends"]
 
 
 def test_capacitor_written_as_zero_left_out():
     text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A 0.2f\nC1 A B 0\nC2 B Y 0.00001f\n.ends\n"
 
-    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines() == [
+    assert readers.canonical(text, CELL, ["A", "Y"]).splitlines() == [
         "* extracted", "* 1 capacitors that Magic wrote as 0 are left out", f".subckt {CELL} A Y",
         "C0 A Y 0.2f", "C1 B Y 0.00001f", ".ends"]
 
@@ -182,7 +182,7 @@ def test_capacitor_written_as_zero_left_out():
 def test_negative_capacitor_kept_for_the_deck_check():
     text = f"* extracted\n.subckt {CELL} Y A\nC0 Y A -0.2f\n.ends\n"
 
-    assert "C0 A Y -0.2f" in extract.canonical(text, CELL, ["A", "Y"])
+    assert "C0 A Y -0.2f" in readers.canonical(text, CELL, ["A", "Y"])
 
 
 def unmerged(text):
@@ -203,7 +203,7 @@ def test_parallel_fingers_merged():
     text = (f"* extracted\n.subckt {CELL} A Y\nX5 Y A VGND VNB nfet w=0.42 l=0.15\nX2 Y A VGND VNB nfet w=0.42 l=0.15\n"
             "X3 Y A VGND VNB nfet w=0.42 l=0.15 m=2\nX4 VGND A Y VNB nfet w=0.42 l=0.15\n.ends\n")
 
-    assert extract.canonical(text, CELL, ["A", "Y"]).splitlines() == [
+    assert readers.canonical(text, CELL, ["A", "Y"]).splitlines() == [
         "* extracted", "* 5 devices written as 2 lines: parallel fingers with the same nodes and sizes share one line with m",
         f".subckt {CELL} A Y", "X0 VGND A Y VNB nfet w=0.42 l=0.15", "X1 Y A VGND VNB nfet w=0.42 l=0.15 m=4", ".ends"]
 
@@ -212,7 +212,7 @@ def test_garbled_multiplier_refused():
     text = f"* extracted\n.subckt {CELL} A Y\nX0 Y A VGND VNB nfet w=0.42 m=two\n.ends\n"
 
     with pytest.raises(UpwaveError, match="unreadable multiplier"):
-        extract.canonical(text, CELL, ["A", "Y"])
+        readers.canonical(text, CELL, ["A", "Y"])
 
 
 def drivers_compared(kit, corner, folder, driver_folders, tmp_path):

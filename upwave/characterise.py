@@ -57,7 +57,7 @@ class Characterisation:
 
     def key(self):
         """A digest of everything that the record is made from: this package, the kit description, both
-        netlists, every model file, the kit's Liberty and Verilog, and the tools' versions."""
+        netlists, every model file, the kit's Liberty and Verilog, and the environment part."""
         sources = sorted(path for path in PACKAGE.rglob("*") if path.is_file() and path.suffix in (".py", ".j2", ".tcl"))
         files = [self.cell.netlist, self.driver.netlist, self.corner.liberty, self.kit.verilog, self.kit.primitives]
         models = ngspice.referenced_files(self.models, Path(self.runner.build))
@@ -68,12 +68,9 @@ class Characterisation:
         parts += [f"{path.name} {digest}" for path, digest in sorted(models.items())]
         return store.digest(*parts)
 
-    def say(self, text):
-        self.log(f"{self.where}: {text}")
-
     def run(self):
         """The truth table, then each procedure in turn, each adding its part of the record."""
-        self.say("truth table")
+        self.context.say("truth table")
         truth = logic.spice_truth(self.runner, self.kit, self.corner, self.cell, self.models)
         logic.compare(self.cell, truth, logic.verilog_truth(self.kit, self.cell, Path(self.runner.build) / "cache" / "verilog"))
         netlist_text = self.cell.netlist.read_text()
@@ -87,25 +84,25 @@ class Characterisation:
                   "rails": dict(zip(("power", "ground"), power.rails(self.kit, self.cell, netlist_text))),
                   "supplied": power.supplied(self.kit, self.cell, netlist_text), "isolation": kind.isolation}
 
-        self.say("leakage by supply")
+        self.context.say("leakage by supply")
         record["leakage"] = power.leakage(self.runner, self.kit, self.corner, self.cell, self.models)
         power.check_states(record["leakage"], truth, self.cell, self.where)
 
         for pin, sense, sides in kind.arcs:
             timed = timing.characterise(self.context, pin, kind.output, sense, sides)
-            self.say("internal energy by supply")
+            self.context.say("internal energy by supply")
             timed.arc["internal_power"] = power.internal(timed, record["supplied"], record["rails"]["power"], record["leakage"])
-            self.say("straight-ramp comparison")
+            self.context.say("straight-ramp comparison")
             timed.arc["ramp_shift"] = timing.ramp_shift(self.context, timed)
-            self.say("capacitance by both methods")
+            self.context.say("capacitance by both methods")
             timed.pin_record["capacitance"] = capacitance.measure(self.context, timed)
-            self.say("drive fit")
+            self.context.say("drive fit")
             timed.arc["drive"] = drive.measure(self.context, timed, timed.pin_record["capacitance"]["liberty"]["capacitance"])
             record["pins"][pin] = timed.pin_record
             record["arcs"].append(timed.arc)
 
         for pin in kind.isolated_pins:
-            self.say(f"capacitance of pin {pin} with isolation asserted")
+            self.context.say(f"capacitance of pin {pin} with isolation asserted")
             measured = record["pins"][pin]["capacitance"]
             measured.update(capacitance.isolated(self.context, pin, measured, kind.asserted))
         return record
