@@ -90,7 +90,7 @@ Procedures
      - ``Characterisation.run``
      - the whole record
 
-The procedures were split out of one class without changing a deck or a figure. Two builds of the six cells at tt from empty build folders, one at commit df169d2 and one of the split tree, wrote Liberty files identical to the byte (sha256 19a49527...f9b4a7), and their records differ only in the ``kind`` entry that the split adds.
+The procedures were split out of one class without changing a deck or a figure. Two builds of the six cells at all three corners from empty build folders, one at commit df169d2 and one at commit 335ebad, run side by side on two cores each, wrote Liberty files identical to the byte at every corner (tt sha256 19a49527...f9b4a7), and took 942 s and 955 s. An earlier pair of builds at tt alone, of df169d2 and of the split tree before the environment key, gave the same tt file, and records that differ only in the ``kind`` entry that the split adds.
 
 Extraction
 ----------
