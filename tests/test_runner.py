@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from upwave import UpwaveError
+from upwave import UpwaveError, ngspice, readers
 from upwave.ngspice import Deck, check_bounded, check_values, deck_key
 from upwave.readers import DeckError, parse_output
 
@@ -270,3 +270,24 @@ def test_unbounded_decks_refused(text, reason):
 
 def test_bounded_deck_passes():
     check_bounded("bounded", rc_text("bounded"))
+
+
+# data files
+
+def test_data_columns_read_by_column():
+    assert readers.data_columns("deck", " 0.0  1.5e-3 \n 0.5  2.0e-3 \n", 2) == [[0.0, 0.5], [1.5e-3, 2.0e-3]]
+
+
+@pytest.mark.parametrize("text, reason", [("0 1\n0.5\n", "columns"), ("0 1\n0.5 x\n", "not numbers"),
+                                          ("", "empty"), ("0 nan\n", "not finite")])
+def test_garbled_data_file_fails(text, reason):
+    with pytest.raises(readers.DeckError, match=reason):
+        readers.data_columns("deck", text, 2)
+
+
+def test_missing_data_file_fails(runner):
+    deck = ngspice.Deck("no data", "* no data\nr1 a 0 1k\nv1 a 0 1\n.control\nstop after 10\nop\necho \"@@end\"\n.endc\n.end\n",
+                        models=False, data=(("never.txt", 2),))
+
+    with pytest.raises(UpwaveError, match="never.txt"):
+        runner.run([deck])

@@ -15,7 +15,7 @@ import jinja2
 
 from . import UpwaveError, environment
 from .kit import ROOT
-from .readers import DeckError, load_time, parse_output, spice_number
+from .readers import DeckError, data_columns, load_time, parse_output, spice_number
 from .store import write_atomic
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -223,6 +223,7 @@ class Deck:
     expects: tuple = ()
     models: bool = True
     owner: str = ""
+    data: tuple = ()
 
 
 @dataclass
@@ -302,6 +303,11 @@ class Runner:
             if deck.models and load_seconds is None:
                 raise DeckError(deck.name, "loads models but its log has no 'Netlist loading time' line; "
                                            "the deck needs 'rusage netloadtime'", output)
+            for name, count in deck.data:
+                path = folder / name
+                if not path.is_file():
+                    raise DeckError(deck.name, f"wrote no data file {name}", output)
+                values[name] = data_columns(deck.name, path.read_text(), count)
             points = [int(value) for key, value in values.items() if re.fullmatch(r"n\d+", key)]
             with self.lock:
                 for tally in (self.stats, self.stats.by_step[step], self.stats.by_owner[deck.owner]):

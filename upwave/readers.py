@@ -10,6 +10,7 @@ FAILURES = [
     (re.compile(r"timestep too small|singular matrix|gmin stepping failed|source stepping failed", re.I), "the analysis did not converge"),
     (re.compile(r"no such (vector|variable)", re.I), "a measurement was missing"),
     (re.compile(r"^\s*fatal\b", re.I | re.M), "ngspice stopped"),
+    (re.compile(r"exceeds table limits", re.I), "a table model's input left its table"),
 ]
 RESULT = re.compile(r"^@@ (\S+) (\S+)\s*$")
 LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*([-+\d.eE]+)", re.M)
@@ -65,6 +66,27 @@ def parse_output(name, text, expects=()):
     if missing:
         raise DeckError(name, f"results missing: {', '.join(missing[:5])}", text)
     return values
+
+
+def data_columns(name, text, count):
+    """Columns of a file that wrdata wrote with one scale column: [scale, vector, ...], each a list."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise DeckError(name, f"data line {number} has {len(fields)} columns, not {count}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise DeckError(name, f"data line {number} is not numbers: {line.strip()[:80]}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise DeckError(name, f"data line {number} holds a value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise DeckError(name, "data file is empty")
+    return [list(column) for column in zip(*rows)]
 
 
 def load_time(text):

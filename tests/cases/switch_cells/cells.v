@@ -66,3 +66,15 @@ module switch__isolation_switched_load (X, A, SLEEP, KAPWR, VGND, VNB, VPB, VPWR
     not not0 (not0_out, SLEEP);
     and and0 (X, A, not0_out);
 endmodule
+
+module switch__inv_plain (Y, A, KAPWR, VGND, VNB, VPB, VPWR);
+    output Y;
+    input A;
+    input KAPWR;
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+
+    not not0 (Y, A);
+endmodule

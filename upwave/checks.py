@@ -1,0 +1,110 @@
+import math
+
+from . import UpwaveError
+from .bench import opposite
+from .tables import bilinear
+
+TIMING_PCT = 5.0
+TIMING_FLOOR = 2e-12
+CAPACITANCE_PCT = 5.0
+CAPACITANCE_FLOOR = 0.1e-15
+TIMING = ("delay", "out_slew")
+SWINGS = ("20_80", "0_50", "50_80")
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UpwaveError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def share(found, reference, percent, floor, what):
+    """How much of its bound an error uses: over 1 misses."""
+    found, reference = number(found, what), number(reference, f"{what} reference")
+    return abs(found - reference) / max(percent / 100 * abs(reference), floor)
+
+
+def item(case, quantity, found, reference, percent, floor):
+    what = f"case {case} {quantity}"
+    used = share(found, reference, percent, floor, what)
+    return {"case": case, "quantity": quantity, "found": found, "reference": reference, "error": found - reference,
+            "percent": 100 * (found - reference) / reference if reference else math.inf, "share": used,
+            "passed": used <= 1.0}
+
+
+def timing_items(results, form="model"):
+    """Delay and output slew of each case's model against its netlist."""
+    if not results:
+        raise UpwaveError("no playback result to judge")
+    found = []
+    for result in results:
+        for quantity in TIMING:
+            try:
+                value, reference = result[form][quantity], result["netlist"][quantity]
+            except (KeyError, TypeError):
+                raise UpwaveError(f"case {result.get('name', '?')}: no {quantity} in its {form} or netlist result") from None
+            found.append(item(result["name"], quantity, value, reference, TIMING_PCT, TIMING_FLOOR))
+    return found
+
+
+def charge_items(results, form="model"):
+    """Each swing's charge over swing volts of each case's model against its netlist."""
+    if not results:
+        raise UpwaveError("no playback result to judge")
+    found = []
+    for result in results:
+        for swing in SWINGS:
+            try:
+                value, reference = result[form]["charge_cap"][swing], result["netlist"]["charge_cap"][swing]
+            except (KeyError, TypeError):
+                raise UpwaveError(f"case {result.get('name', '?')}: no {swing} charge in its {form} or netlist result") from None
+            found.append(item(result["name"], f"capacitance {swing}", value, reference, CAPACITANCE_PCT, CAPACITANCE_FLOOR))
+    return found
+
+
+def worst(items, quantity=None):
+    """The item that uses the most of its bound; the first listed wins a tie."""
+    chosen = [entry for entry in items if quantity is None or entry["quantity"] == quantity]
+    if not chosen:
+        raise UpwaveError(f"no {quantity or 'item'} to pick the worst of")
+    best = chosen[0]
+    for entry in chosen[1:]:
+        if entry["share"] > best["share"]:
+            best = entry
+    return best
+
+
+def in_table(results, low, high):
+    """Every model playback's pin and output stayed inside the table, strictly."""
+    outside = []
+    for result in results:
+        for node in ("pin", "out"):
+            try:
+                least, most = result["model"][f"{node}_min"], result["model"][f"{node}_max"]
+            except (KeyError, TypeError):
+                raise UpwaveError(f"case {result.get('name', '?')}: the model playback has no extremes of its {node}") from None
+            if not low < number(least, "extreme") <= number(most, "extreme") < high:
+                outside.append(f"{result['name']} {node} {least:.3f} to {most:.3f} V")
+    return outside
+
+
+def describe(entry, unit):
+    scale, name = (1e12, "ps") if unit == "s" else (1e15, "fF")
+    return (f"{entry['quantity']} {entry['error'] * scale:+.3g} {name} ({entry['percent']:+.2f}%) in case {entry['case']}, "
+            f"{entry['share']:.2f} of the bound")
+
+
+def table_values(record, pin, edge, slew, load):
+    """The Liberty arc's delay and output slew at a pin slew and load, as a reader interpolates them."""
+    arcs = [arc for arc in record["arcs"] if arc["pin"] == pin]
+    if len(arcs) != 1:
+        raise UpwaveError(f"{record['cell']}: {len(arcs)} arcs from pin {pin}")
+    arc = arcs[0]
+    out = edge if arc["sense"] == "positive_unate" else opposite(edge)
+    found = {}
+    for quantity, name in (("delay", f"cell_{out}"), ("out_slew", f"{out}_transition")):
+        table = arc["tables"].get(name)
+        if table is None:
+            raise UpwaveError(f"{record['cell']}: arc from {pin} has no {name} table")
+        found[quantity] = float(bilinear(table["index_1"], table["index_2"], table["values"], slew, load))
+    return found
