@@ -329,6 +329,7 @@ def test_liberty_power_groups_of_kapwr_cell_name_kapwr(sky130, tmp_path):
         for quantity, name in (("delay", f"cell_{out_edge}"), ("out_slew", f"{out_edge}_transition")):
             index_1, index_2, values = grid.table(quantity)
             arc["tables"][name] = {"index_1": index_1, "index_2": index_2, "values": values}
+        arc["tables"].update({f"{name}_{edge}": table for name, table in timing.receiver(grid)[0].items()})
         before = power.state_power(states, {"A": 0 if edge == "rise" else 1})
         after = power.state_power(states, {"A": 1 if edge == "rise" else 0})
         volts = {supply["port"]: supply["volts"] for supply in grid.bench.supplies()}

@@ -86,7 +86,11 @@ def bump(value, low, high):
     return 4 * (value - low) * (high - value) / (high - low) ** 2
 
 
-def grid_of(delay, drivers=None):
+def flat_charge(slew, load):
+    return 2 * FF + 10 * FF * slew / SLEWS[-1] + 0.1 * load
+
+
+def grid_of(delay, drivers=None, charge=flat_charge):
     """A grid on SLEWS x LOADS with test rows and loads at the midpoints, as characterise simulates it."""
     drivers = drivers or ["stage"] * len(SLEWS)
     grid = Grid("rise")
@@ -99,14 +103,15 @@ def grid_of(delay, drivers=None):
     loads = sorted(LOADS + tables.midpoints(LOADS))
     for index, row in enumerate(grid.rows):
         for load in loads:
-            grid.points[(index, load)] = {"delay": delay(row.slew, load), "out_slew": base(row.slew, load)}
+            grid.points[(index, load)] = {"delay": delay(row.slew, load), "out_slew": base(row.slew, load),
+                                          "charge_cap": {"0_50": charge(row.slew, load), "50_80": flat_charge(row.slew, load)}}
     return grid
 
 
 def test_plane_grid_passes():
     found = grid_of(base).check()
 
-    assert len(found) == 2 * (5 * 4 + 4 * 5 + 4 * 4)
+    assert len(found) == 4 * (5 * 4 + 4 * 5 + 4 * 4)
     assert max(score for score, *_ in found) < 1e-6
     assert split(found) == (set(), set())
 
@@ -130,6 +135,19 @@ def test_centre_misses_split_both():
     assert split(found) == ({3}, {0})
 
 
+@pytest.mark.parametrize("height, splits", [(0.95, False), (1.05, True)])
+def test_receiver_charge_splits_only_past_its_whole_bound(height, splits):
+    def charge(slew, load):
+        # at the interval's centre the table's bilinear value lies height times 5% below the point
+        at_centre = flat_charge(slew, load)
+        return at_centre + height * 0.05 * at_centre / (1 - height * 0.05) * bump(slew, SLEWS[2], SLEWS[3]) * (load == 4 * FF)
+
+    found = grid_of(base, charge=charge).check()
+
+    assert split(found) == (({2}, set()) if splits else (set(), set()))
+    assert found[0][1] == "receiver_capacitance1"
+
+
 def test_driver_change_not_tested():
     def delay(slew, load):
         return base(slew, load) + 40 * PS * bump(slew, SLEWS[1], SLEWS[2])
@@ -147,6 +165,9 @@ def test_edge_miss_takes_precedence():
     assert split(found[1:]) == ({1}, {2})
 
 
+CHARGES = {"0_50": 2 * FF, "50_80": 2 * FF}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_check_puts_worst_first(order):
     grid = Grid("fall")
@@ -155,10 +176,10 @@ def test_check_puts_worst_first(order):
     grid.grid_loads = [1 * FF, 3 * FF]
     for row in (0, 1):
         for load in grid.grid_loads:
-            grid.points[(row, load)] = {"delay": 50 * PS, "out_slew": 50 * PS}
+            grid.points[(row, load)] = {"delay": 50 * PS, "out_slew": 50 * PS, "charge_cap": CHARGES}
     tests = [((0, 2 * FF), 53 * PS), ((1, 2 * FF), 56 * PS)]
     for key, delay in tests[::order]:
-        grid.points[key] = {"delay": delay, "out_slew": 50 * PS}
+        grid.points[key] = {"delay": delay, "out_slew": 50 * PS, "charge_cap": CHARGES}
 
     found = grid.check()
 

@@ -123,7 +123,7 @@ def measure(context, timed):
     for edge, grid in timed.grids.items():
         for swing in SWINGS:
             points = [(grid.rows[row].slew, result["charge_cap"][swing]) for (row, load), result in grid.points.items()
-                      if load == timed.reference and "charge_cap" in result]
+                      if load == timed.reference and grid.rows[row].driver == "stage"]
             band[(edge, swing)] = band_mean(points, *RING_BAND)
     liberty = {"rise_capacitance": band[("rise", "20_80")], "fall_capacitance": band[("fall", "20_80")]}
     liberty["capacitance"] = (liberty["rise_capacitance"] + liberty["fall_capacitance"]) / 2

@@ -10,6 +10,8 @@ from .tables import strictly_rising
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+RECEIVER_ORDER = ("receiver_capacitance1_rise", "receiver_capacitance1_fall", "receiver_capacitance2_rise",
+                  "receiver_capacitance2_fall")
 POWER_ORDER = ("rise_power", "fall_power")
 PG_TYPES = {"primary_power", "primary_ground", "backup_power", "backup_ground", "nwell", "pwell"}
 
@@ -116,12 +118,13 @@ def library(name, kit, corner, records):
             for arc in arcs:
                 timing = {"related_pin": arc["pin"], "sense": arc["sense"], "type": arc["timing_type"],
                           "when": arc.get("when", ""), "tables": []}
-                for table_name in TABLE_ORDER:
+                for table_name in TABLE_ORDER + RECEIVER_ORDER:
                     table = arc["tables"].get(table_name)
                     if table is None:
-                        raise UpwaveError(f"{record['cell']}: arc {arc['pin']} to {output} lacks {table_name}")
+                        raise UpwaveError(f"{record['cell']}: arc {arc['pin']} to {output} lacks {table_name}; characterise it again")
                     what = f"{record['cell']} {arc['pin']}->{output} {table_name}"
-                    timing["tables"].append(lookup(table, table_name, what, "delay", templates, seconds, farads, seconds))
+                    kind, unit = ("receiver", farads) if table_name in RECEIVER_ORDER else ("delay", seconds)
+                    timing["tables"].append(lookup(table, table_name, what, kind, templates, seconds, farads, unit))
                 entry["timings"].append(timing)
                 for port in power_ports:
                     by_edge = arc.get("internal_power", {}).get(port)

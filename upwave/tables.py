@@ -10,6 +10,8 @@ SWINGS = {"20_80": (0.2, 0.8), "0_50": (0.0, 0.5), "50_80": (0.5, 0.8)}
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 MAX_ROUNDS = 3
+CHARGE_FLOOR = 0.1e-15
+RECEIVER_SWINGS = {"receiver_capacitance1": "0_50", "receiver_capacitance2": "50_80"}
 PASSES_PER_DECK = 60
 
 
@@ -35,9 +37,9 @@ def bilinear(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def miss(simulated, interpolated, fraction=0.5):
+def miss(simulated, interpolated, fraction=0.5, floor=BOUND_PS * 1e-12):
     """How far past its share of the specification's bound an interpolated value lies (> 1 is a miss)."""
-    allowed = fraction * max(BOUND_PCT / 100 * abs(simulated), BOUND_PS * 1e-12)
+    allowed = fraction * max(BOUND_PCT / 100 * abs(simulated), floor)
     return abs(interpolated - simulated) / allowed
 
 
@@ -54,7 +56,9 @@ def point_measures(tag, vdd, edge, out_edge, charges=True):
         for share, volts in marks.items():
             measures.append(crossing(f"{tag}t{int(share * 100)}", "a0", volts, edge, after))
         measures.append((f"{tag}v0", f"find v(a0) at={after:.9g}"))
-        spans = {"20_80": (f"$&{tag}t20", f"$&{tag}t80"), "0_50": (f"{after:.9g}", f"$&{tag}t50"),
+        # ngspice's integ takes a start between two samples at the values of the interval after them, which read
+        # a resistor row's 0-50% charge up to 15% high, so that swing integrates from the analysis start, at rest
+        spans = {"20_80": (f"$&{tag}t20", f"$&{tag}t80"), "0_50": ("0", f"$&{tag}t50"),
                  "50_80": (f"$&{tag}t50", f"$&{tag}t80")}
         for swing, (start, end) in spans.items():
             measures.append((f"{tag}q{swing.replace('_', '')}", f"integ i(vam0) from={start} to={end}"))
@@ -135,6 +139,7 @@ class Grid:
         self.points = {}
         self.grid_rows = []
         self.grid_loads = []
+        self.unreached = []
 
     def row_index(self, row):
         for index, known in enumerate(self.rows):
@@ -172,15 +177,30 @@ class Grid:
                 continue
             yield row, load, slew, interval_1, interval_2, result
 
+    def charge_table(self, swing):
+        rows = sorted(self.grid_rows, key=lambda index: self.rows[index].slew)
+        index_2 = sorted(self.grid_loads)
+        values = [[self.points[(row, load)]["charge_cap"][swing] for load in index_2] for row in rows]
+        return [self.rows[index].slew for index in rows], index_2, values
+
     def check(self, fraction=0.5):
-        """[(miss, quantity, slew, load, simulated, interpolated, interval_1, interval_2)], worst first."""
+        """[(miss, quantity, slew, load, simulated, interpolated, interval_1, interval_2)], worst first.
+
+        The receiver capacitances are split only where they miss their whole bound, since they are held to it
+        by the capacitance check and not by signoff."""
         found = []
         tables = {quantity: self.table(quantity) for quantity in ("delay", "out_slew")}
+        charges = {quantity: (swing, self.charge_table(swing)) for quantity, swing in RECEIVER_SWINGS.items()}
         for row, load, slew, interval_1, interval_2, result in self.test_points():
             for quantity, (index_1, index_2, values) in tables.items():
                 interpolated = bilinear(index_1, index_2, values, slew, load)
                 found.append((miss(result[quantity], interpolated, fraction), quantity, slew, load,
                               result[quantity], interpolated, interval_1, interval_2))
+            for quantity, (swing, (index_1, index_2, values)) in charges.items():
+                interpolated = bilinear(index_1, index_2, values, slew, load)
+                simulated = result["charge_cap"][swing]
+                found.append((miss(simulated, interpolated, 1.0, CHARGE_FLOOR), quantity, slew, load,
+                              simulated, interpolated, interval_1, interval_2))
         found.sort(key=lambda item: -item[0])
         return found
 

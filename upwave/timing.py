@@ -5,7 +5,7 @@ import numpy as np
 from . import logic, power, tables
 from .bench import UNSHAPED, opposite
 from .edges import EDGES, Calibration, check_index, edge_pass, edge_start, resistors_at_loads, shares
-from .tables import Grid, geometric, midpoints, point_measures, point_result, slowest
+from .tables import RECEIVER_SWINGS, Grid, geometric, midpoints, point_measures, point_result, slowest
 
 FIRST_SLEW = 5e-12
 SLEW_POINTS = 7
@@ -75,12 +75,32 @@ def characterise(context, pin, output, sense, sides):
             tables.strictly_rising(index_1, f"{context.where} {name} index_1")
             tables.strictly_rising(index_2, f"{context.where} {name} index_2")
             arc["tables"][name] = {"index_1": index_1, "index_2": index_2, "values": values}
+        receiver_tables, arc.setdefault("charge_points", {})[edge] = receiver(grid)
+        arc["tables"].update({f"{name}_{edge}": table for name, table in receiver_tables.items()})
         waveform_rows = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
         pin_record.setdefault("waveforms", {})[edge] = {
             "index_1": [grid.rows[index].slew for index in waveform_rows], "index_2": shares(),
             "values": [grid.rows[index].times for index in waveform_rows],
             "drivers": [grid.rows[index].driver for index in waveform_rows]}
     return Timed(pin, edges_out, grids, settle, loads, reference, max_cap, arc, pin_record)
+
+
+def receiver(grid):
+    """Receiver tables of one input edge on its delay grid, and the pin charge of every point on and between
+    the grid's points, which the tables are checked against."""
+    index_1, index_2, _ = grid.table("delay")
+    rows = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
+    receiver_tables = {name: {"index_1": index_1, "index_2": index_2,
+                              "values": [[grid.points[(row, load)]["charge_cap"][swing] for load in index_2] for row in rows]}
+                       for name, swing in RECEIVER_SWINGS.items()}
+
+    def point(row, load, on_grid):
+        return {"slew": grid.rows[row].slew, "load": load, "driver": grid.rows[row].driver, "on_grid": on_grid,
+                "charge_cap": dict(grid.points[(row, load)]["charge_cap"])}
+
+    points = [point(row, load, True) for row in rows for load in index_2]
+    points += [point(row, load, False) for row, load, *_ in grid.test_points()]
+    return receiver_tables, points
 
 
 def calibrated_grids(context, pin, sides, loads, reference, settle):
@@ -147,7 +167,8 @@ def refined(context, grids, pin, edges_out, settle):
             if quantity not in worst:
                 worst[quantity] = {"error_of_bound": score, "slew": slew, "load": load, "simulated": simulated,
                                    "interpolated": interpolated}
-        report.append({"edge": edge, "test_points": len(found) // 2, "rows": len(grid.grid_rows),
+        report.append({"edge": edge, "test_points": len(found) // 4, "rows": len(grid.grid_rows),
+                       "unreached": grid.unreached,
                        "loads": len(grid.grid_loads), "worst": worst, "index_spread": index_spread(grid)})
     return report
 
@@ -208,7 +229,7 @@ def simulate(context, grids, pin, edges_out, row_sets, loads_by, settle):
             chunk = entries[start:start + tables.PASSES_PER_DECK]
             passes = []
             for index, (edge, number, row, load) in enumerate(chunk):
-                measures = point_measures(f"g{index}", vdd, edge, edges_out[edge], charges=(kind == "stage"))
+                measures = point_measures(f"g{index}", vdd, edge, edges_out[edge])
                 value = ohms[(edge, number, load)] if kind == "resistor" else row.value
                 one = edge_pass(bench, kind, edge, value, load, row.slew, settle(load), measures)
                 one.measures += power.energy_measures(f"g{index}", bench, edge_start(), one.stop, edges_out[edge])
@@ -220,7 +241,7 @@ def simulate(context, grids, pin, edges_out, row_sets, loads_by, settle):
 
     for (kind, bench, chunk, stops), values in zip(plans, context.runner.run(decks, step="tables")):
         for index, ((edge, row_number, row, load), stop) in enumerate(zip(chunk, stops)):
-            result = point_result(values, f"g{index}", vdd, edge, charges=(kind == "stage"))
+            result = point_result(values, f"g{index}", vdd, edge)
             check_index(row, load, result["in_slew"], f"{context.where} pin {pin}")
             result["energy"] = power.energy_result(values, f"g{index}", bench, edge_start(), stop)
             grids[edge].points[(row_number, load)] = result
@@ -248,9 +269,12 @@ def refine(context, grids, pending, pin, edges_out, settle):
             grid.grid_loads.append(middle)
             load_plan.setdefault(edge, []).extend([(low + middle) / 2, (middle + high) / 2])
 
+    # a test row that its driver does not reach leaves that sub-interval without slew test points, and is reported
     rows = {}
     for edge, wanted in new_targets.items():
-        rows.update(grids[edge].calibration.run({edge: wanted}))
+        calibration = grids[edge].calibration
+        rows.update(calibration.run({edge: wanted}, strict=False))
+        grids[edge].unreached += calibration.misses
     row_sets, loads_by = {}, {}
     for edge, grid in grids.items():
         for row in rows.get(edge, []):

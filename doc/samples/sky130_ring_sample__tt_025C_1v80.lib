@@ -48,10 +48,10 @@ library ("sky130_ring_sample__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
-    lu_table_template ("delay_template_14x11") {
+    lu_table_template ("delay_template_13x11") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
     power_lut_template ("power_template_12x11") {
@@ -60,10 +60,22 @@ library ("sky130_ring_sample__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
-    power_lut_template ("power_template_14x11") {
+    power_lut_template ("power_template_13x11") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    }
+    lu_table_template ("receiver_template_12x11") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    }
+    lu_table_template ("receiver_template_13x11") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
     normalized_driver_waveform ("driver_waveform_template") {
@@ -85,7 +97,7 @@ library ("sky130_ring_sample__tt_025C_1v80") {
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "lpflow_clkinvkapwr_1_A_fall";
-        index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.26994, 1.5");
+        index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
         index_2 ("0, 0.01, 0.03, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.97, 0.99, 1");
         values ("0, 9.135e-05, 0.00027405, 0.00039765, 0.00063795, 0.00100215, 0.00139055, 0.00187415, 0.00250945, 0.00335525, 0.00445975, 0.00600225, 0.00864855, 0.01137835, 0.01351765, 0.01928895, 0.0221746", \
 "0, 0.00014275, 0.00042825, 0.00062025, 0.00100685, 0.00180105, 0.00271765, 0.00386795, 0.00539105, 0.00739645, 0.00998425, 0.01362475, 0.02000095, 0.02703425, 0.03301335, 0.07433815, 0.09500055", \
@@ -99,7 +111,6 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "0, 0.008953, 0.026859, 0.043878, 0.086163, 0.171904, 0.25952, 0.349219, 0.441424, 0.536807, 0.637346, 0.75165, 0.916575, 1.065825, 1.170525, 1.389465, 1.498935", \
 "0, 0.0121525, 0.0364575, 0.0600015, 0.1190005, 0.2388315, 0.3612205, 0.4865775, 0.6154295, 0.7487275, 0.8891885, 1.048639, 1.278999, 1.486899, 1.632299, 1.9385, 2.0916", \
 "0, 0.015358, 0.046074, 0.076207, 0.151943, 0.30576, 0.462976, 0.62398, 0.789449, 0.960632, 1.140982, 1.345632, 1.640882, 1.907192, 2.094892, 2.487882, 2.684377", \
-"0, 0.018583, 0.055749, 0.092511, 0.185019, 0.372938, 0.564942, 0.761556, 0.963672, 1.172742, 1.392902, 1.642872, 2.003272, 2.328732, 2.557602, 3.037952, 3.278127", \
 "0, 0.021828, 0.065484, 0.10889, 0.218175, 0.44009, 0.666876, 0.899192, 1.137942, 1.384912, 1.645012, 1.940092, 2.368782, 2.749832, 3.019942, 3.586582, 3.869902");
     }
 
@@ -168,8 +179,8 @@ library ("sky130_ring_sample__tt_025C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("delay_template_14x11") {
-                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.26994, 1.5");
+                cell_rise ("delay_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
                     index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
                     values ("0.018819, 0.0230501, 0.0285559, 0.0339619, 0.0486748, 0.0632573, 0.103495, 0.143642, 0.254378, 0.365107, 0.975577", \
 "0.0234489, 0.0282978, 0.0342822, 0.0399344, 0.0549543, 0.0696722, 0.110046, 0.150285, 0.26102, 0.37176, 0.981949", \
@@ -183,11 +194,10 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "0.122516, 0.144029, 0.168402, 0.189125, 0.234771, 0.271357, 0.350862, 0.415069, 0.561155, 0.687717, 1.31489", \
 "0.146469, 0.172098, 0.201381, 0.225895, 0.281012, 0.325185, 0.419633, 0.494275, 0.659775, 0.798782, 1.44911", \
 "0.168131, 0.197157, 0.230184, 0.258396, 0.321413, 0.372259, 0.480016, 0.565028, 0.74878, 0.900336, 1.57902", \
-"0.187964, 0.219985, 0.256447, 0.287871, 0.358014, 0.414505, 0.535196, 0.629354, 0.831018, 0.994489, 1.70426", \
 "0.206794, 0.24114, 0.280917, 0.315121, 0.391755, 0.453587, 0.585688, 0.68861, 0.907576, 1.08275, 1.82454");
                 }
-                rise_transition ("delay_template_14x11") {
-                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.26994, 1.5");
+                rise_transition ("delay_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
                     index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
                     values ("0.0135289, 0.0189247, 0.0264185, 0.033948, 0.0547064, 0.0755598, 0.132855, 0.190196, 0.348258, 0.506263, 1.37711", \
 "0.0154695, 0.0208584, 0.0282118, 0.0355857, 0.0560624, 0.0766888, 0.133905, 0.191219, 0.349232, 0.507134, 1.37863", \
@@ -201,7 +211,6 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "0.0839786, 0.0975907, 0.112427, 0.125272, 0.153896, 0.177709, 0.235041, 0.288462, 0.428763, 0.569316, 1.39157", \
 "0.103565, 0.119888, 0.13813, 0.153364, 0.187404, 0.21522, 0.278528, 0.334661, 0.477765, 0.6171, 1.41762", \
 "0.121087, 0.139673, 0.161115, 0.17896, 0.217735, 0.249276, 0.318136, 0.377454, 0.525025, 0.666264, 1.45227", \
-"0.137455, 0.158161, 0.182115, 0.202139, 0.245805, 0.280225, 0.356531, 0.419543, 0.571929, 0.714969, 1.49235", \
 "0.153359, 0.175992, 0.201837, 0.223376, 0.2721, 0.310161, 0.392191, 0.458771, 0.61831, 0.763289, 1.53718");
                 }
                 cell_fall ("delay_template_12x11") {
@@ -236,12 +245,78 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "0.113032, 0.132894, 0.155386, 0.174731, 0.218586, 0.254647, 0.336003, 0.40494, 0.573644, 0.729883, 1.58906", \
 "0.14298, 0.166684, 0.193619, 0.21674, 0.269054, 0.312334, 0.407288, 0.485736, 0.669818, 0.833686, 1.68579");
                 }
+                receiver_capacitance1_rise ("receiver_template_12x11") {
+                    index_1 ("0.00500004, 0.0127947, 0.0131895, 0.0334708, 0.0865974, 0.155261, 0.224071, 0.401915, 0.57974, 0.809804, 1.03987, 1.5");
+                    index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
+                    values ("0.002551589, 0.002684089, 0.002789189, 0.002866122, 0.002961722, 0.003003267, 0.0030378, 0.003067911, 0.003074111, 0.003081478, 0.003090478", \
+"0.002647122, 0.002754533, 0.002854544, 0.002911611, 0.003001156, 0.003043356, 0.003090733, 0.003115111, 0.003127844, 0.0031349, 0.003144156", \
+"0.002707378, 0.002782933, 0.002859756, 0.002914633, 0.003002144, 0.003045967, 0.003096189, 0.003116344, 0.003135422, 0.003142856, 0.0031519", \
+"0.002903789, 0.002933956, 0.002968978, 0.002997967, 0.003051122, 0.003081944, 0.0031214, 0.003137856, 0.003155533, 0.003161933, 0.003170789", \
+"0.003071367, 0.003074678, 0.003081056, 0.003087844, 0.003104411, 0.003117411, 0.003139078, 0.003150322, 0.003163322, 0.003168467, 0.003176167", \
+"0.003154411, 0.003147467, 0.003142967, 0.003141411, 0.003141767, 0.003144789, 0.003153733, 0.003159011, 0.003168522, 0.003171678, 0.003178722", \
+"0.003199444, 0.003187144, 0.003177356, 0.003171778, 0.003164744, 0.003162711, 0.0031639, 0.003166956, 0.0031716, 0.003174411, 0.003179378", \
+"0.003272267, 0.003254078, 0.003236933, 0.003224989, 0.003205478, 0.003194978, 0.003182967, 0.003180411, 0.003179422, 0.003179667, 0.003181289", \
+"0.003312978, 0.003292144, 0.003273333, 0.003259767, 0.003235256, 0.003220911, 0.003201489, 0.003192867, 0.003185622, 0.003183978, 0.003183167", \
+"0.003349856, 0.003323689, 0.003302822, 0.003288356, 0.003262233, 0.003245811, 0.003220344, 0.003208133, 0.003194367, 0.003189967, 0.003184911", \
+"0.003381678, 0.003348933, 0.003323911, 0.003308333, 0.003281444, 0.003263956, 0.003235678, 0.003220911, 0.0032031, 0.003195878, 0.003187233", \
+"0.003436267, 0.003391556, 0.003357922, 0.003337911, 0.003307222, 0.003289667, 0.003259244, 0.003241511, 0.003217389, 0.0032069, 0.003191511");
+                }
+                receiver_capacitance1_fall ("receiver_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
+                    index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
+                    values ("0.0021642, 0.002201411, 0.002228533, 0.0022582, 0.002282656, 0.002291633, 0.0022898, 0.002307233, 0.002303544, 0.002300878, 0.002303189", \
+"0.002203178, 0.002237489, 0.002266367, 0.002280056, 0.0023017, 0.002312067, 0.002323578, 0.002333567, 0.002332244, 0.002335033, 0.002337467", \
+"0.002234456, 0.002255467, 0.002274367, 0.002286967, 0.002307111, 0.002316978, 0.002329389, 0.002334011, 0.002338933, 0.002340722, 0.002343467", \
+"0.002238222, 0.002258356, 0.002276644, 0.002288556, 0.002308222, 0.002318222, 0.002330111, 0.002335, 0.002340067, 0.002341733, 0.002344322", \
+"0.002296622, 0.002304567, 0.0023128, 0.002319, 0.002330078, 0.0023364, 0.002345367, 0.002349433, 0.002353778, 0.0023555, 0.002357967", \
+"0.002335011, 0.002336978, 0.002339367, 0.0023413, 0.002345278, 0.002348233, 0.002353067, 0.002355667, 0.002358944, 0.002360378, 0.002362556", \
+"0.002351567, 0.002351244, 0.002351489, 0.002351789, 0.002352978, 0.002354044, 0.002356289, 0.0023578, 0.002360078, 0.002361278, 0.002363111", \
+"0.002359989, 0.002358778, 0.002357978, 0.002357611, 0.002357378, 0.002357611, 0.002358467, 0.002359289, 0.002360867, 0.002361644, 0.002363244", \
+"0.002372044, 0.0023698, 0.002367544, 0.002366311, 0.002364167, 0.002363311, 0.002362589, 0.002362344, 0.002362311, 0.002362589, 0.002363433", \
+"0.002378911, 0.002376233, 0.002373667, 0.002371889, 0.002368733, 0.002367233, 0.002365322, 0.002364633, 0.002363756, 0.0023635, 0.002363611", \
+"0.0023847, 0.002381811, 0.002378967, 0.002376911, 0.002373033, 0.002370978, 0.002368189, 0.002366889, 0.002365311, 0.0023647, 0.002364", \
+"0.002388511, 0.002385656, 0.002382678, 0.002380367, 0.002376278, 0.002374, 0.002370533, 0.002368867, 0.002366722, 0.002365811, 0.002364411", \
+"0.002393667, 0.0023909, 0.002387878, 0.002385589, 0.002381178, 0.0023784, 0.002374078, 0.002371722, 0.002369, 0.002367633, 0.002365444");
+                }
+                receiver_capacitance2_rise ("receiver_template_12x11") {
+                    index_1 ("0.00500004, 0.0127947, 0.0131895, 0.0334708, 0.0865974, 0.155261, 0.224071, 0.401915, 0.57974, 0.809804, 1.03987, 1.5");
+                    index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
+                    values ("0.002721019, 0.002723111, 0.0027265, 0.002719722, 0.002686519, 0.002664167, 0.002634426, 0.002623074, 0.002609981, 0.002603796, 0.002597704", \
+"0.003053833, 0.002920056, 0.002819093, 0.002756685, 0.002669204, 0.002627389, 0.002579593, 0.002562611, 0.002543574, 0.00253763, 0.002528852", \
+"0.002910648, 0.002853852, 0.002797148, 0.002751019, 0.002675815, 0.002635907, 0.00258837, 0.002568315, 0.002550389, 0.002544574, 0.002535963", \
+"0.003088352, 0.00297363, 0.002876056, 0.002809407, 0.002705648, 0.002650815, 0.002585926, 0.002559926, 0.002533093, 0.002523148, 0.002509852", \
+"0.003507537, 0.003251167, 0.003064056, 0.002954407, 0.002804259, 0.002727352, 0.002633278, 0.002591907, 0.002548481, 0.002532241, 0.002507259", \
+"0.00381687, 0.003650722, 0.00335613, 0.003188574, 0.002947722, 0.002833648, 0.002695963, 0.002641167, 0.002575167, 0.002550278, 0.002513074", \
+"0.003763981, 0.003770093, 0.003639148, 0.003419778, 0.003103963, 0.002950833, 0.002766315, 0.002687407, 0.002602333, 0.002568185, 0.002520241", \
+"0.003646352, 0.003676333, 0.003703759, 0.003709889, 0.003475167, 0.003234741, 0.002943148, 0.002816093, 0.002674093, 0.002620611, 0.002538704", \
+"0.003579093, 0.003615944, 0.003645722, 0.003668204, 0.003672907, 0.003497407, 0.003105667, 0.002935, 0.002743111, 0.002669796, 0.002559037", \
+"0.003515963, 0.003563, 0.003599352, 0.003622167, 0.0036635, 0.00366037, 0.003301759, 0.003085148, 0.002831111, 0.002729944, 0.002582315", \
+"0.003462981, 0.003520593, 0.003563389, 0.003589056, 0.00363413, 0.003659648, 0.003497167, 0.003224407, 0.002917759, 0.002793037, 0.002607111", \
+"0.003372889, 0.003448648, 0.003503796, 0.003540037, 0.003591537, 0.003621204, 0.003650556, 0.003497, 0.003082333, 0.002910778, 0.002652963");
+                }
+                receiver_capacitance2_fall ("receiver_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
+                    index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
+                    values ("0.002842296, 0.00285837, 0.002874852, 0.002879574, 0.002889852, 0.002896037, 0.002898889, 0.002900481, 0.002902907, 0.002902981, 0.002904537", \
+"0.002979778, 0.002936963, 0.002917167, 0.002907778, 0.002896148, 0.002891889, 0.002886944, 0.002884889, 0.002886315, 0.002882444, 0.00288187", \
+"0.002868389, 0.00287213, 0.00287963, 0.002882722, 0.00288163, 0.002883556, 0.002880815, 0.002880833, 0.002881463, 0.002883333, 0.002882259", \
+"0.002877907, 0.0028775, 0.002881222, 0.002881722, 0.002885037, 0.002884907, 0.002882167, 0.002884722, 0.002880444, 0.00288137, 0.002883889", \
+"0.003068296, 0.003010815, 0.002971222, 0.002949704, 0.002922704, 0.002912315, 0.00289613, 0.002890056, 0.002885593, 0.002883481, 0.002880352", \
+"0.003506315, 0.003323704, 0.003195315, 0.003124648, 0.003030556, 0.002986037, 0.002937352, 0.002919185, 0.002898111, 0.002890556, 0.002882667", \
+"0.003975389, 0.003677093, 0.003464444, 0.003339741, 0.003166352, 0.003088037, 0.00299637, 0.002959648, 0.002921833, 0.002905537, 0.002887796", \
+"0.00432163, 0.004009593, 0.003699648, 0.003534333, 0.003296074, 0.00318587, 0.00305487, 0.003000574, 0.002945204, 0.002923093, 0.002892648", \
+"0.004449185, 0.004431241, 0.00429287, 0.0040195, 0.003603444, 0.003422148, 0.003197537, 0.003103315, 0.003001815, 0.00296137, 0.002907611", \
+"0.004448148, 0.004451833, 0.004442704, 0.004379444, 0.003889019, 0.003633648, 0.003331889, 0.003201963, 0.003058037, 0.003002148, 0.002921481", \
+"0.004447833, 0.004448111, 0.004452574, 0.004451222, 0.004293759, 0.003904796, 0.00349713, 0.003324278, 0.003127315, 0.00305313, 0.002940852", \
+"0.004444833, 0.004448815, 0.004450222, 0.004452722, 0.004428444, 0.004228444, 0.003646944, 0.003438889, 0.003197704, 0.003100778, 0.002960148", \
+"0.004440259, 0.004443241, 0.00444937, 0.004446981, 0.004454, 0.004440333, 0.00397337, 0.003652241, 0.003331093, 0.003193389, 0.0029945");
+                }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "KAPWR";
-                rise_power ("power_template_14x11") {
-                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.26994, 1.5");
+                rise_power ("power_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
                     index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
                     values ("0.009705834, 0.009825478, 0.009926129, 0.009913037, 0.009936023, 0.009937228, 0.009943122, 0.009906716, 0.009886288, 0.00983418, 0.009480135", \
 "0.009524592, 0.00969541, 0.009779969, 0.009846797, 0.009899303, 0.009915268, 0.009920082, 0.009879356, 0.009864688, 0.00979638, 0.009481935", \
@@ -255,7 +330,6 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "0.009715302, 0.009638332, 0.009569837, 0.009525497, 0.009461183, 0.009443128, 0.009445422, 0.009519356, 0.009846688, 0.00993138, 0.008934735", \
 "0.01016539, 0.01004286, 0.009930629, 0.009853637, 0.009720743, 0.009649228, 0.009585462, 0.009584516, 0.009729688, 0.00995838, 0.009910335", \
 "0.01064916, 0.01048698, 0.01033311, 0.0102248, 0.01002962, 0.009915088, 0.009760242, 0.009679915, 0.009758488, 0.00997278, 0.01022174", \
-"0.0111582, 0.01095559, 0.01076205, 0.0106244, 0.01037198, 0.01021479, 0.009976242, 0.009866035, 0.009861088, 0.00989718, 0.01043054", \
 "0.01168344, 0.01144364, 0.01121295, 0.01104506, 0.01073666, 0.01053969, 0.0102286, 0.01007934, 0.009952888, 0.00999258, 0.01056734");
                 }
                 fall_power ("power_template_12x11") {
@@ -278,8 +352,8 @@ library ("sky130_ring_sample__tt_025C_1v80") {
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPB";
-                rise_power ("power_template_14x11") {
-                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.26994, 1.5");
+                rise_power ("power_template_13x11") {
+                    index_1 ("0.00500005, 0.0118237, 0.0121911, 0.0129438, 0.0334619, 0.0865686, 0.155373, 0.22407, 0.401908, 0.579746, 0.80981, 1.03987, 1.5");
                     index_2 ("0.0005, 0.001378562, 0.002589713, 0.003800865, 0.00714016, 0.01047945, 0.0196863, 0.02889315, 0.05427757, 0.07966198, 0.2196379");
                     values ("-0.0004373299, -0.0004431332, -0.0001793112, -0.0004386926, -0.0004372239, -0.0004389232, -0.000184839, -0.000439388, -0.0002240438, -0.0001883198, -0.000188899", \
 "-0.0004428128, -0.0003224108, -0.000441776, -0.0003271395, -0.0003292167, -0.0003303976, -0.0003303744, -0.0004402628, -0.0003322058, -0.0003326006, -0.0003331528", \
@@ -293,7 +367,6 @@ library ("sky130_ring_sample__tt_025C_1v80") {
 "-0.0004307487, -0.0004309594, -0.0004306337, -0.0004303368, -0.0004300599, -0.0004300871, -0.0004312395, -0.0004321812, -0.000436907, -0.0004377609, -0.000430764", \
 "-0.0004309945, -0.0004312161, -0.0004309192, -0.0004307591, -0.000429863, -0.0004298093, -0.0004300438, -0.0004308308, -0.0004337386, -0.0004371198, -0.0004355392", \
 "-0.0004309956, -0.0004315033, -0.0004311147, -0.000430573, -0.0004299992, -0.0004301524, -0.000430279, -0.0004303785, -0.000431967, -0.0004357208, -0.0004369736", \
-"-0.0004308742, -0.0004314648, -0.0004311211, -0.0004308783, -0.0004301713, -0.0004299142, -0.0004296754, -0.0004300053, -0.0004312088, -0.0004332454, -0.0004376088", \
 "-0.0004309058, -0.0004314082, -0.0004311996, -0.0004309586, -0.0004303758, -0.0004300197, -0.0004297378, -0.0004302406, -0.0004307493, -0.0004321128, -0.0004377399");
                 }
                 fall_power ("power_template_12x11") {
