@@ -3,7 +3,7 @@ VENV = .venv
 RUN = $(VENV)/bin/python
 UPWAVE = $(RUN) -m upwave.cli
 
-.PHONY: library test bench extract signoff study pending clean
+.PHONY: library test bench extract check signoff histograms study pending clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,8 +22,15 @@ test: $(VENV)/installed
 bench: $(VENV)/installed
 	$(UPWAVE) bench $(BENCH)
 
+check: library
+	$(UPWAVE) check csm
+	$(UPWAVE) check capacitance
+
 signoff:
 	signoff run signoff/sky130_ring.toml
+
+histograms:
+	$(UPWAVE) histograms
 
 # the kit median of every corner on both model sets; the reference check fails where a corner misses,
 # which the study reports rather than stops on

@@ -157,11 +157,11 @@ def test_held_output_playback_reproduces_its_row(sky130):
     held = 0.9
     # the row's slope, inside the table's ends, which table2d already counts as outside
     low, high = grid[0] + 0.1, grid[-1] - 0.1
-    time = csm.RAMP * (high - low) / (grid[-1] - grid[0])
+    time = (high - low) * csm.RAMP_PER_VOLT
     first, last = (csm.START + (volts - low) / (high - low) * time for volts in (0.0, 1.8))
     found = {}
     for name, netlist in (("netlist", bench.cell.netlist), ("model", playback)):
-        body = header(bench, netlist) + (f"\nva0 a0 0 {csm.ramp(low, high, time=time)}\nvy0 y0 0 {held}"
+        body = header(bench, netlist) + (f"\nva0 a0 0 {csm.ramp(low, high, time)}\nvy0 y0 0 {held}"
                                          f"\nx0 {csm.dut_nodes(bench, 0, 'A', 'Y')} {CELL}")
         control = (f"tran 0.5p {csm.START + time:.6g} 0 1p\n"
                    f"meas tran pushed integ i(vy0) from={first:.6g} to={last:.6g}\n"
@@ -271,3 +271,64 @@ def test_current_sweep_in_the_other_order_fails():
 def test_short_current_sweep_fails():
     with pytest.raises(UpwaveError, match="points"):
         csm.current_table([[0.0] * 15] * 4, [0.0, 0.5, 1.0, 1.5])
+
+
+# charge rows from known tables
+
+def synthetic_rows(grid):
+    """Columns as the charge deck writes them, for Q_pin = 2 V_A + 0.5 V_A V_Y + V_Y and
+    Q_out = 3 V_Y - 0.5 V_A V_Y - 0.7 V_A (fC), with a current of 1 mA/V times (V_A - 2 V_Y)."""
+    time = np.linspace(0.0, csm.START + csm.ramp_time(grid) + 5e-12, 4001)
+    volts = csm.ramp_volts(time, grid)
+    slope = np.gradient(volts, time)
+
+    def current(pin, out):
+        return 1e-3 * (pin - 2 * out)
+
+    columns = [list(time), list(volts)]
+    copies = [(volts, np.full_like(time, held), slope, 0.0) for held in grid]
+    copies += [(np.full_like(time, held), volts, 0.0, slope) for held in (grid[0], grid[-1])]
+    for pin, out, pin_rate, out_rate in copies:
+        drawn_pin = 1e-15 * ((2 + 0.5 * out) * pin_rate + (0.5 * pin + 1) * out_rate)
+        drawn_out = 1e-15 * ((3 - 0.5 * pin) * out_rate + (-0.5 * out - 0.7) * pin_rate)
+        columns += [list(-drawn_pin), list(current(pin, out) - drawn_out)]
+    table = np.array([[current(pin, out) for out in grid] for pin in grid])
+    return columns, table
+
+
+def test_charge_rows_give_known_tables():
+    grid = [0.0, 0.5, 1.0, 1.5, 2.0]
+    columns, table = synthetic_rows(grid)
+
+    q_pin, q_out, closure = csm.charge_tables(columns, grid, table)
+
+    def pin_charge(pin, out):
+        return 1e-15 * (2 * pin + 0.5 * pin * out + out)
+
+    def out_charge(pin, out):
+        return 1e-15 * (3 * out - 0.5 * pin * out - 0.7 * pin)
+
+    for pin, out in ((0.25, 1.75), (1.75, 0.25), (1.9, 1.6), (0.6, 1.9)):
+        for found, known in ((q_pin, pin_charge), (q_out, out_charge)):
+            measured = csm.lookup(grid, found, pin, out) - csm.lookup(grid, found, 0.0, 0.0)
+            assert measured == pytest.approx(known(pin, out) - known(0.0, 0.0), abs=0.01e-15)
+    assert abs(closure["pin"]["worst"]) < 0.01e-15
+    assert abs(closure["output"]["worst"]) < 0.01e-15
+
+
+def test_charge_rows_with_the_output_current_read_as_drawn_fail_closure():
+    grid = [0.0, 0.5, 1.0, 1.5, 2.0]
+    columns, table = synthetic_rows(grid)
+
+    _, _, closure = csm.charge_tables(columns, grid, -table)
+
+    with pytest.raises(UpwaveError, match="closing column"):
+        csm.check_closure(closure, "cell")
+
+
+def test_charge_rows_of_another_width_fail():
+    grid = [0.0, 0.5, 1.0, 1.5, 2.0]
+    columns, table = synthetic_rows(grid)
+
+    with pytest.raises(UpwaveError, match="columns"):
+        csm.charge_tables(columns[:-2], grid, table)

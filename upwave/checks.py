@@ -32,34 +32,32 @@ def item(case, quantity, found, reference, percent, floor):
             "passed": used <= 1.0}
 
 
-def timing_items(results, form="model"):
-    """Delay and output slew of each case's model against its netlist."""
+def judged(results, form, keys, percent, floor):
+    """Items of each case's form against its netlist, for each (quantity, path) in keys."""
     if not results:
         raise UpwaveError("no playback result to judge")
     found = []
     for result in results:
-        for quantity in TIMING:
+        for quantity, path in keys:
             try:
-                value, reference = result[form][quantity], result["netlist"][quantity]
+                value, reference = result[form], result["netlist"]
+                for key in path:
+                    value, reference = value[key], reference[key]
             except (KeyError, TypeError):
                 raise UpwaveError(f"case {result.get('name', '?')}: no {quantity} in its {form} or netlist result") from None
-            found.append(item(result["name"], quantity, value, reference, TIMING_PCT, TIMING_FLOOR))
+            found.append(item(result["name"], quantity, value, reference, percent, floor))
     return found
+
+
+def timing_items(results, form="model"):
+    """Delay and output slew of each case's model against its netlist."""
+    return judged(results, form, [(quantity, (quantity,)) for quantity in TIMING], TIMING_PCT, TIMING_FLOOR)
 
 
 def charge_items(results, form="model"):
     """Each swing's charge over swing volts of each case's model against its netlist."""
-    if not results:
-        raise UpwaveError("no playback result to judge")
-    found = []
-    for result in results:
-        for swing in SWINGS:
-            try:
-                value, reference = result[form]["charge_cap"][swing], result["netlist"]["charge_cap"][swing]
-            except (KeyError, TypeError):
-                raise UpwaveError(f"case {result.get('name', '?')}: no {swing} charge in its {form} or netlist result") from None
-            found.append(item(result["name"], f"capacitance {swing}", value, reference, CAPACITANCE_PCT, CAPACITANCE_FLOOR))
-    return found
+    return judged(results, form, [(f"capacitance {swing}", ("charge_cap", swing)) for swing in SWINGS],
+                  CAPACITANCE_PCT, CAPACITANCE_FLOOR)
 
 
 def worst(items, quantity=None):
@@ -74,15 +72,15 @@ def worst(items, quantity=None):
     return best
 
 
-def in_table(results, low, high):
-    """Every model playback's pin and output stayed inside the table, strictly."""
+def in_table(results, low, high, form="model"):
+    """Every playback's pin and output stayed inside the table, strictly; table2d takes its ends as outside."""
     outside = []
     for result in results:
         for node in ("pin", "out"):
             try:
-                least, most = result["model"][f"{node}_min"], result["model"][f"{node}_max"]
+                least, most = result[form][f"{node}_min"], result[form][f"{node}_max"]
             except (KeyError, TypeError):
-                raise UpwaveError(f"case {result.get('name', '?')}: the model playback has no extremes of its {node}") from None
+                raise UpwaveError(f"case {result.get('name', '?')}: the {form} playback has no extremes of its {node}") from None
             if not low < number(least, "extreme") <= number(most, "extreme") < high:
                 outside.append(f"{result['name']} {node} {least:.3f} to {most:.3f} V")
     return outside

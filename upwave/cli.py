@@ -9,7 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import UpwaveError, extract, kit as kits, liberty, ngspice, pending, reports, store
+from . import UpwaveError, checks, extract, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, store
+from . import csm as csm_module
 from .characterise import DRIVER, Characterisation, save
 from .store import write_atomic
 
@@ -48,7 +49,55 @@ def config(path):
             raise UpwaveError(f"{path}: the sample's cell and corner must be among the library's")
     data.setdefault("extracted", data["cells"])
     data.setdefault("study", data["corners"])
+    if "csm" in data:
+        check_csm(path, data)
     return data
+
+
+CSM_KEYS = ("cells", "corners", "drivers", "cases")
+CSM_OPTIONAL = ("margin", "left_out")
+
+
+def check_csm(path, data):
+    csm = data["csm"]
+    if not isinstance(csm, dict):
+        raise UpwaveError(f"{path}: csm is not a table")
+    missing = [key for key in CSM_KEYS if key not in csm]
+    if missing:
+        raise UpwaveError(f"{path}: csm lacks {', '.join(missing)}")
+    stray = [key for key in csm if key not in CSM_KEYS + CSM_OPTIONAL]
+    if stray:
+        raise UpwaveError(f"{path}: csm has unknown key {', '.join(stray)} (known: {', '.join(CSM_KEYS + CSM_OPTIONAL)})")
+    margin = csm.setdefault("margin", {})
+    if not isinstance(margin, dict) or any(isinstance(volts, bool) or not isinstance(volts, (int, float)) or not volts > 0
+                                           for volts in margin.values()):
+        raise UpwaveError(f"{path}: csm.margin is not a table of corners, each with a voltage above 0")
+    stray = [corner for corner in margin if corner not in csm["corners"]]
+    if stray:
+        raise UpwaveError(f"{path}: csm.margin {', '.join(stray)} is not among the model's corners")
+    left_out = csm.setdefault("left_out", {})
+    if not isinstance(left_out, dict) or not all(isinstance(reason, str) and reason for reason in left_out.values()):
+        raise UpwaveError(f"{path}: csm.left_out is not a table of CELL/CORNER keys, each with its reason")
+    for key in ("cells", "corners", "drivers"):
+        names = csm[key]
+        if not isinstance(names, list) or not names or not all(isinstance(item, str) and item for item in names):
+            raise UpwaveError(f"{path}: csm.{key} is not a list of names")
+        if len(set(names)) != len(names):
+            raise UpwaveError(f"{path}: csm.{key} names one entry twice")
+    if not isinstance(csm["cases"], str) or not csm["cases"].endswith(".toml"):
+        raise UpwaveError(f"{path}: csm.cases is not the path of a TOML case file")
+    for key, among in (("cells", "cells"), ("corners", "corners")):
+        stray = [name for name in csm[key] if name not in data[among]]
+        if stray:
+            raise UpwaveError(f"{path}: csm.{key} {', '.join(stray)} is not among the library's {among}")
+    # the playback drivers must be cells that characterisation never saw
+    used = [name for name in csm["drivers"] if name in data["cells"] or name == DRIVER]
+    if used:
+        raise UpwaveError(f"{path}: csm.drivers {', '.join(used)} is used by characterisation")
+    known = {f"{cell}/{corner}" for cell in csm["cells"] for corner in csm["corners"]}
+    stray = [key for key in left_out if key not in known]
+    if stray:
+        raise UpwaveError(f"{path}: csm.left_out {', '.join(stray)} is not a CELL/CORNER of the model")
 
 
 def records_folder(arguments, corner_name):
@@ -69,7 +118,8 @@ def chosen(arguments, data, key="cells"):
 
 def run_extract(arguments, data):
     kit = kits.load(data["kit"])
-    names = list(dict.fromkeys(chosen(arguments, data, "extracted") + [DRIVER]))
+    drivers = data["csm"]["drivers"] if "csm" in data else []
+    names = list(dict.fromkeys(chosen(arguments, data, "extracted") + [DRIVER] + drivers))
     for name in names:
         extract.extract(kit, name, Path(arguments.build) / "extracted", log=log, cache=Path(arguments.build) / "cache" / "extract")
 
@@ -206,6 +256,8 @@ def run_library(arguments, data):
     run_characterise(arguments, data)
     run_liberty(arguments, data)
     run_reports(arguments, data)
+    if "csm" in data and not arguments.cells and not arguments.corner:
+        run_csm(arguments, data)
 
 
 def cpu_seconds():
@@ -224,7 +276,8 @@ def run_bench(arguments, data):
     for name, action in (("extract", lambda: run_extract(arguments, data)),
                          ("characterise", lambda: characterise_all(arguments, data, runner)),
                          ("liberty", lambda: run_liberty(arguments, data)),
-                         ("reports", lambda: run_reports(arguments, data))):
+                         ("reports", lambda: run_reports(arguments, data)),
+                         ("csm", lambda: run_csm(arguments, data, runner) if "csm" in data else None)):
         step_start, step_cpu = time.monotonic(), cpu_seconds()
         action()
         steps.append((name, time.monotonic() - step_start, cpu_seconds() - step_cpu))
@@ -269,6 +322,192 @@ def run_corners(arguments, data):
     log(f"corner study -> {target}")
 
 
+def csm_jobs(arguments, data):
+    if "csm" not in data:
+        raise UpwaveError(f"{arguments.config} has no [csm] table")
+    corners = arguments.corner or data["csm"]["corners"]
+    names = arguments.cells or data["csm"]["cells"]
+    stray = [name for name in names if name not in data["csm"]["cells"]] + [
+        corner for corner in corners if corner not in data["csm"]["corners"]]
+    if stray:
+        raise UpwaveError(f"{', '.join(stray)} is not among the current-source model's cells and corners")
+    return [(corner, name) for corner in corners for name in names]
+
+
+def csm_folder(arguments, data, corner, name):
+    """Written models under build/csm; a model left out goes to build/study/csm."""
+    left_out = f"{name}/{corner}" in data["csm"]["left_out"]
+    return Path(arguments.build) / ("study/csm" if left_out else "csm") / corner
+
+
+def run_csm(arguments, data, runner=None):
+    """Current and charge tables of each single-stage cell of [csm], with their playback subcircuits."""
+    kit = kits.load(data["kit"])
+    runner = runner or ngspice.Runner(arguments.build, log=log)
+
+    def one(job):
+        corner_name, name = job
+        character = Characterisation(runner, kit, kit.corner(corner_name), name,
+                                     extracted=Path(arguments.build) / "extracted", log=log)
+        cell = character.cell
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            raise UpwaveError(f"{cell.short}: the current-source model is built for cells of one input and one output")
+        model = csm_module.build(runner, character.bench, character.where, cell.inputs[0], cell.outputs[0],
+                                 data["csm"]["margin"].get(corner_name, csm_module.MARGIN))
+        folder = csm_folder(arguments, data, corner_name, name)
+        other = Path(arguments.build) / ("csm" if "study" in folder.parts else "study/csm") / corner_name
+        for stale in other.glob(f"{name}.*"):
+            stale.unlink()
+        target = csm_module.write(model, folder)
+        log(f"csm {cell.short} at {corner_name}: {len(model['grid'])} points an axis -> {target}")
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        for future in [pool.submit(one, job) for job in csm_jobs(arguments, data)]:
+            future.result()
+    stats = runner.stats
+    log(f"ngspice: {stats.processes} runs, {stats.hits} cached")
+    if getattr(arguments, "cached", False) and stats.processes:
+        raise UpwaveError(f"{stats.processes} decks ran, where every deck was expected in the cache")
+
+
+def playback_file(arguments, corner, name):
+    return Path(arguments.build) / "csm" / "playback" / corner / f"{name}.json"
+
+
+def run_check_csm(arguments, data):
+    """Every model and its constant-capacitor form played back on the unseen cases beside the netlist; the gate."""
+    kit = kits.load(data["kit"])
+    runner = ngspice.Runner(arguments.build, log=log)
+    extracted = Path(arguments.build) / "extracted"
+    cases = playback.load_cases(data["csm"]["cases"], data["csm"]["cells"], data["csm"]["drivers"])
+    jobs = csm_jobs(arguments, data)
+    models, plans = {}, []
+    for corner_name, name in jobs:
+        path = csm_folder(arguments, data, corner_name, name) / f"{name}.json"
+        if not path.is_file():
+            raise UpwaveError(f"{name} at {corner_name} has no model {path}; run upwave csm first")
+        models[(corner_name, name)] = json.loads(path.read_text())
+        folder = path.parent
+        for form, dut in (("netlist", extracted / f"{name}.spice"), ("model", folder / f"{name}.sp"),
+                          ("constant", folder / f"{name}.constant.sp")):
+            plans.append((corner_name, name, form, dut))
+
+    def one(plan):
+        corner_name, name, form, dut = plan
+        corner = kit.corner(corner_name)
+        mine = playback.for_cell(cases, name)
+        netlists = [extracted / f"{name}.spice"] + [extracted / f"{driver}.spice" for driver in data["csm"]["drivers"]]
+        include = playback.models(kit, corner, arguments.build, netlists)
+        return playback.run(runner, kit, corner, name, dut, mine, include, extracted)
+
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        found = dict(zip(plans, pool.map(one, plans)))
+
+    verdicts, playbacks, misses = [], [], []
+    for corner_name, name in jobs:
+        model = models[(corner_name, name)]
+        record_path = records_folder(arguments, corner_name) / f"{name}.json"
+        if not record_path.is_file():
+            raise UpwaveError(f"{name} at {corner_name} has no characterisation record {record_path} for the Liberty column")
+        record = json.loads(record_path.read_text())
+        results = {form: found[(corner_name, name, form, dut)] for (corner, cell, form, dut) in plans
+                   if (corner, cell) == (corner_name, name)}
+        arc = f"{model['pin']}-{model['output']}"
+        merged = []
+        for index, netlist in enumerate(results["netlist"]):
+            case = {key: value for key, value in netlist.items() if key in playback.Case.__dataclass_fields__}
+            figures = {form: {key: value for key, value in results[form][index].items() if key not in case}
+                       for form in ("netlist", "model", "constant")}
+            figures["liberty"] = checks.table_values(record, model["pin"], case["edge"], figures["netlist"]["in_slew"],
+                                                     case["load"])
+            merged.append({**case, **figures})
+        low, high = model["grid"][0], model["grid"][-1]
+        beyond = {entry.split()[0] for entry in checks.in_table(merged, low, high, "constant")}
+        for case in merged:
+            case["constant"]["inside"] = case["name"] not in beyond
+        playback_record = {"cell": name, "corner": corner_name, "arc": arc, "grid": [model["grid"][0], model["grid"][-1]],
+                           "cases": merged}
+        write_atomic(playback_file(arguments, corner_name, name), json.dumps(playback_record, indent=1))
+        playbacks.append(playback_record)
+
+        outside = checks.in_table(merged, low, high, "netlist")
+        if outside:
+            raise UpwaveError(f"{name} at {corner_name}: the netlist goes past the model's table ({'; '.join(outside)}); "
+                              "widen csm.margin")
+        outside = checks.in_table(merged, low, high, "model")
+        if outside:
+            raise UpwaveError(f"{name} at {corner_name}: the model left its table in {'; '.join(outside)}")
+        inside = [case for case in merged if case["name"] not in beyond]
+        worst = {form: {quantity: checks.worst(checks.timing_items(cases_of, form), quantity) for quantity in checks.TIMING}
+                 for form, cases_of in (("model", merged), ("constant", inside), ("liberty", merged))}
+        passed = all(entry["passed"] for entry in worst["model"].values())
+        key = f"{name}/{corner_name}"
+        left_out = key in data["csm"]["left_out"]
+        verdict = "pass" if passed else "miss"
+        if left_out:
+            verdict = "left out, " + verdict
+        words = "; ".join(checks.describe(entry, "s") for entry in worst["model"].values())
+        if not passed and not left_out:
+            misses.append(f"{key} {arc}: {words}")
+        verdicts.append({"cell": name, "corner": corner_name, "arc": arc, "cases": len(merged), "worst": worst,
+                         "verdict": verdict, "constant_beyond": sorted(beyond)})
+        log(f"check csm {key} {arc}: {verdict}, {words}")
+
+    text = reports.csm_text([models[job] for job in jobs], playbacks, verdicts)
+    target = write_atomic(Path(arguments.build) / "reports" / "csm.md", text)
+    log(f"check csm: report -> {target}")
+    if misses:
+        raise UpwaveError("the current-source model misses 5% or 2 ps: " + " | ".join(misses))
+
+
+def run_check(arguments, data):
+    {"csm": run_check_csm, "capacitance": run_check_capacitance}[arguments.gate](arguments, data)
+
+
+def run_check_capacitance(arguments, data):
+    """The receiver tables of every written library against direct charge measurement, and each model's pin charge
+    against the netlist's in every unseen case."""
+    libraries = sorted((Path(arguments.build) / "lib").glob("*/*.lib"))
+    items, text = receiver.compared(arguments.build, libraries)
+    misses = [item for item in items if not item.passed]
+    failures = [receiver.miss_line(misses, items)] if misses else []
+
+    rows = []
+    for corner_name, name in csm_jobs(arguments, data):
+        path = playback_file(arguments, corner_name, name)
+        if not path.is_file():
+            raise UpwaveError(f"{name} at {corner_name} has no playback {path}; run upwave check csm first")
+        found = json.loads(path.read_text())
+        charges = checks.charge_items(found["cases"])
+        worst = checks.worst(charges)
+        key = f"{name}/{corner_name}"
+        left_out = key in data["csm"]["left_out"]
+        verdict = ("left out, " if left_out else "") + ("pass" if worst["passed"] else "miss")
+        if not worst["passed"] and not left_out:
+            failures.append(f"{key} pin charge {checks.describe(worst, 'F')}")
+        rows.append([name.split("__", 1)[-1], corner_name, len(found["cases"]), worst["case"], worst["quantity"],
+                     f"{worst['reference'] * 1e15:.3f}", f"{worst['error'] * 1e15:+.4f}", f"{worst['percent']:+.2f}%",
+                     f"{worst['share']:.2f}", verdict])
+    text += ("\n\nEach model's pin charge over each swing against the netlist's in the unseen cases of "
+             "`upwave check csm`, held to 5% or 0.1 fF, whichever is larger; the worst point of each model:\n\n"
+             + reports.table(["cell", "corner", "cases", "worst case", "swing", "netlist fF", "error fF", "error",
+                              "of bound", "verdict"], rows) + "\n")
+    target = write_atomic(Path(arguments.build) / "reports" / "capacitance.md", "# Capacitance check\n\n" + text)
+    log(f"check capacitance: {len(items)} receiver points, {len(rows)} models -> {target}")
+    if failures:
+        raise UpwaveError("; ".join(failures))
+
+
+def run_histograms(arguments, data):
+    folder = Path(arguments.build) / "datasheets" / "histograms"
+    paths = sorted((Path(arguments.build) / "csm" / "playback").glob("*/*.json"))
+    if not paths:
+        raise UpwaveError("no playback result under build/csm/playback; run upwave check csm first")
+    written = plots.playback_histograms(paths, folder)
+    written += plots.signoff_histograms(Path(arguments.build) / "signoff" / data["name"] / "report.json", folder)
+    log(f"histograms: {len(written)} figures -> {folder}")
+
+
 def run_pending(arguments, data):
     rows = pending.read(arguments.file)
     print(pending.show(rows))
@@ -295,14 +534,23 @@ def main(argv=None):
             step.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
         step.add_argument("--model-form", choices=("devices", "section", "lib"), default="devices",
                           help="load the section cut down to the devices used (default), the whole section, or by .lib")
+    model = steps.add_parser("csm", help="current and charge tables of the [csm] cells and their playback subcircuits")
+    model.add_argument("cells", nargs="*", help="cells (default: those of [csm])")
+    model.add_argument("--corner", action="append", help="corner (default: those of [csm])")
+    model.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
+    check = steps.add_parser("check", help="the project's own gates: csm (playback) or capacitance")
+    check.add_argument("gate", choices=("csm", "capacitance"))
+    check.add_argument("cells", nargs="*", help="cells (default: those of [csm])")
+    check.add_argument("--corner", action="append", help="corner (default: those of [csm])")
+    steps.add_parser("histograms", help="error histograms of the playback and of signoff's arc runs under build/datasheets")
     study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set, and the cells each library left out")
     study.add_argument("--sets", nargs="+", default=["combined", "discrete"], help="model sets (default combined discrete)")
-    check = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
-    check.add_argument("--file", default="signoff/pending")
+    listed = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
+    listed.add_argument("--file", default="signoff/pending")
     arguments = parser.parse_args(argv)
     actions = {"extract": run_extract, "characterise": run_characterise, "liberty": run_liberty,
                "reports": run_reports, "library": run_library, "bench": run_bench, "corners": run_corners,
-               "pending": run_pending}
+               "pending": run_pending, "csm": run_csm, "check": run_check, "histograms": run_histograms}
     try:
         data = config(arguments.config) if arguments.step != "pending" else {}
         if arguments.step != "pending":

@@ -11,7 +11,7 @@ from .store import write_atomic
 
 STEP = 0.05
 MARGIN = 0.6
-RAMP = 300e-12
+RAMP_PER_VOLT = 100e-12
 START = 50e-12
 MAX_STEP = 1e-12
 LEAST_POINTS = 4
@@ -40,7 +40,11 @@ def voltage_grid(vdd, margin=MARGIN, step=STEP):
     return grid
 
 
-def ramp(low, high, start=START, time=RAMP):
+def ramp_time(grid):
+    return (grid[-1] - grid[0]) * RAMP_PER_VOLT
+
+
+def ramp(low, high, time, start=START):
     return f"pwl(0 {low:.6g} {start:.9g} {low:.6g} {start + time:.9g} {high:.6g} {start + time + 1e-9:.9g} {high:.6g})"
 
 
@@ -79,14 +83,15 @@ def charge_deck(bench, where, pin, output, grid):
     """Rows: the output held at each grid value and the pin ramped across the table; then two columns, the
     pin held at its lowest and highest value and the output ramped."""
     low, high = grid[0], grid[-1]
-    copies = [Copy(index, f"row {index}: {output} held at {volts:.6g} V", ramp(low, high), f"{volts:.6g}",
+    time = ramp_time(grid)
+    copies = [Copy(index, f"row {index}: {output} held at {volts:.6g} V", ramp(low, high, time), f"{volts:.6g}",
                    dut_nodes(bench, index, pin, output)) for index, volts in enumerate(grid)]
     for held in (low, high):
         index = len(copies)
-        copies.append(Copy(index, f"column: {pin} held at {held:.6g} V", f"{held:.6g}", ramp(low, high),
+        copies.append(Copy(index, f"column: {pin} held at {held:.6g} V", f"{held:.6g}", ramp(low, high, time),
                            dut_nodes(bench, index, pin, output)))
     vectors = ["v(a0)"] + [f"i({source}{copy.id})" for copy in copies for source in ("va", "vy")]
-    stop = START + RAMP + 5e-12
+    stop = START + time + 5e-12
     analysis = f"tran {MAX_STEP / 2:.4g} {stop:.6g} 0 {MAX_STEP:.4g}"
     points = int(4 * stop / MAX_STEP)
     return deck(bench, f"charge rows of {where}, {pin} and {output}", copies, analysis, "time",
@@ -112,12 +117,12 @@ def cumulative(time, current):
 
 def at_grid(time, values, grid):
     """values sampled where the ramp crosses each grid voltage."""
-    times = START + (np.asarray(grid) - grid[0]) / (grid[-1] - grid[0]) * RAMP
+    times = START + (np.asarray(grid) - grid[0]) * RAMP_PER_VOLT
     return np.interp(times, time, values)
 
 
 def ramp_volts(time, grid):
-    return np.interp(time, [0.0, START, START + RAMP], [grid[0], grid[0], grid[-1]])
+    return np.interp(time, [0.0, START, START + ramp_time(grid)], [grid[0], grid[0], grid[-1]])
 
 
 def charge_tables(columns, grid, current):
@@ -233,7 +238,7 @@ def build(runner, bench, where, pin, output, margin=MARGIN):
     found = figures(grid, q_pin, q_out, bench.vdd)
     return {"cell": bench.cell.name, "corner": bench.corner.name, "vdd": bench.vdd, "temp": bench.corner.temp,
             "ports": bench.cell.ports, "pin": pin, "output": output, "side": bench.side, "grid": grid,
-            "ramp": RAMP, "current": current.tolist(), "charge_pin": q_pin.tolist(), "charge_output": q_out.tolist(),
+            "ramp": ramp_time(grid), "current": current.tolist(), "charge_pin": q_pin.tolist(), "charge_output": q_out.tolist(),
             "closure": closure, "figures": found, "constant": constant(found)}
 
 
@@ -258,9 +263,12 @@ def subcircuit(model, files, constant_form=False):
         raise UpwaveError(f"{model['cell']} has no VGND port to hold the model's voltages against")
     pin, output = model["pin"], model["output"]
     name = model["cell"]
+    # the constant form is a report column: a case that takes it past the table is marked in the report from
+    # its measured extremes, rather than stopping every other case of its deck
+    verbose = 0 if constant_form else 1
     lines = [f".subckt {name} {' '.join(ports)}",
              f"acurrent %vd({pin} {ground}) %vd({output} {ground}) %id({ground} {output}) {name}_current",
-             f".model {name}_current table2d (offset=0 gain=1 order=2 verbose=1 file=\"{files['current']}\")"]
+             f".model {name}_current table2d (offset=0 gain=1 order=2 verbose={verbose} file=\"{files['current']}\")"]
     if constant_form:
         caps = model["constant"]
         lines += [f"cpin {pin} {ground} {caps['pin']:.6g}", f"coutput {output} {ground} {caps['output']:.6g}",

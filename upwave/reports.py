@@ -212,3 +212,66 @@ def corner_study(corners, reports, left_out, left_out_lists, bound=10.0):
     out += ["Cells left out of the study libraries, and not judged in their medians", ""]
     out += [table(["models", "corner", "cell", "reason"], missed) if missed else "No cell is left out of any study library.", ""]
     return "\n".join(out)
+
+
+def csm_text(models, playbacks, verdicts):
+    """The current-source model report: tables, figures, and each arc's playback against the netlist."""
+    out = ["# Current-source model", "",
+           "Made by `upwave check csm`. Each model holds the output current and the charge drawn into the pin and the "
+           "output, as tables over pin and output voltage. Capacitances are charge over swing (fF): the pin's with "
+           "the output held at the rail it starts from, the output's with the pin held at the rail it ends at, and "
+           "each Miller term the charge put on one node by a swing of the other.", ""]
+    rows = []
+    for model in models:
+        closure = model["closure"]
+        rows.append([model["cell"].split("__", 1)[-1], model["corner"], f"{model['grid'][0]:g} to {model['grid'][-1]:g}",
+                     len(model["grid"]), f"{closure['pin']['worst'] * 1e15:+.3f} ({closure['pin']['bound'] * 1e15:.2f})",
+                     f"{closure['output']['worst'] * 1e15:+.3f} ({closure['output']['bound'] * 1e15:.2f})"])
+    out += ["Tables and their closing column, worst miss and bound (fC):", "",
+            table(["cell", "corner", "volts", "points an axis", "pin charge", "output charge"], rows), ""]
+    rows = []
+    for model in models:
+        figures = model["figures"]
+        for edge in ("rise", "fall"):
+            out_edge = "fall" if edge == "rise" else "rise"
+            for swing in SWING_ORDER:
+                rows.append([model["cell"].split("__", 1)[-1], model["corner"], edge, swing.replace("_", "-") + "%",
+                             ff(figures["input"][f"{edge}_{swing}"]), ff(figures["miller_pin_to_output"][f"{edge}_{swing}"]),
+                             ff(figures["output"][f"{out_edge}_{swing}"]),
+                             ff(figures["miller_output_to_pin"][f"{out_edge}_{swing}"])])
+    out += ["Equivalent capacitances (fF); the output columns are for the output edge that the pin edge causes:", "",
+            table(["cell", "corner", "pin edge", "swing", "pin", "Miller, pin swing at output", "output",
+                   "Miller, output swing at pin"], rows), ""]
+    out += ["Constant capacitors of the report column (fF), from the 20-80% figures:", "",
+            table(["cell", "corner", "pin to ground", "output to ground", "pin to output"],
+                  [[model["cell"].split("__", 1)[-1], model["corner"], ff(model["constant"]["pin"]),
+                    ff(model["constant"]["output"]), ff(model["constant"]["miller"])] for model in models]), ""]
+    out += ["Worst error of each arc over the unseen cases, against the extracted netlist in the same driver chain "
+            "(bound 5% or 2 ps, whichever is larger). The model column is gated; the constant capacitors and the "
+            "Liberty tables (read at the netlist's pin slew and the case's load) are reported only.", "",
+            table(["cell", "corner", "arc", "cases", "model delay", "model slew", "constant delay", "constant slew",
+                   "Liberty delay", "Liberty slew", "verdict"],
+                  [[verdict["cell"].split("__", 1)[-1], verdict["corner"], verdict["arc"], verdict["cases"],
+                    *[worst_text(verdict["worst"][form][quantity]) for form in ("model", "constant", "liberty")
+                      for quantity in ("delay", "out_slew")], verdict["verdict"]] for verdict in verdicts]), ""]
+    for playback in playbacks:
+        rows = []
+        for case in playback["cases"]:
+            netlist = case["netlist"]
+            rows.append([case["name"], case["driver"].split("__", 1)[-1], case["edge"], ps(netlist["in_slew"]),
+                         ff(case["load"]), ps(netlist["delay"]),
+                         *[f"{percent(case[form]['delay'], netlist['delay'])}" for form in ("model", "constant", "liberty")],
+                         ps(netlist["out_slew"]),
+                         *[f"{percent(case[form]['out_slew'], netlist['out_slew'])}" for form in ("model", "constant", "liberty")]])
+        out += [f"## {playback['cell'].split('__', 1)[-1]} at {playback['corner']}", "",
+                table(["case", "driver", "pin edge", "pin slew ps", "load fF", "delay ps", "model", "constant", "Liberty",
+                       "output slew ps", "model", "constant", "Liberty"], rows), ""]
+    return "\n".join(out)
+
+
+def percent(found, reference):
+    return f"{100 * (found - reference) / reference:+.2f}%"
+
+
+def worst_text(entry):
+    return f"{entry['error'] * 1e12:+.2f} ps ({entry['percent']:+.2f}%)"

@@ -1,0 +1,382 @@
+# input edges that characterisation never used, for playing back lpflow_clkinvkapwr_1 and _8 in upwave.playback
+# ramp_ps is the whole ramp into the driver's input; a resistor case is a 1 ps step through ohms
+# slew_grid and load_grid place the pin slew and the load on the index of the tt table of the output edge
+# (build/char/tt_025C_1v80/CELL.json); tests/cases/csm/check_unseen.py checks them and each target_ps to 1%
+# each cell plays back as one deck a corner: 18 cases on clkinvkapwr_1 take 1.5 to 2.5 s of ngspice on one core, 19 on _8 4 to 6 s
+
+# clkinvkapwr_1, each kit driver
+[[case]]
+name = "clkinvkapwr_1-inv_1-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 20
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-inv_1-fall-15fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 400
+edge = "fall"
+load_ff = 15
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-inv_4-rise-40fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 300
+edge = "rise"
+load_ff = 40
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-inv_4-fall-2fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 20
+edge = "fall"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-buf_2-rise-120fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 50
+edge = "rise"
+load_ff = 120
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-buf_2-fall-9fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 9
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-clkinv_2-rise-25fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 1200
+edge = "rise"
+load_ff = 25
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-clkinv_2-fall-65fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 100
+edge = "fall"
+load_ff = 65
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-nand2_1-rise-1fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 50
+edge = "rise"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-nand2_1-fall-35fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 35
+slew_grid = "between"
+load_grid = "between"
+
+# clkinvkapwr_1, resistor-limited edges
+[[case]]
+name = "clkinvkapwr_1-resistor-rise-3fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "resistor"
+ohms = 10000
+edge = "rise"
+load_ff = 3
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-resistor-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "resistor"
+ohms = 60000
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+# clkinvkapwr_1, slow pin edges from an extra pin capacitor
+[[case]]
+name = "clkinvkapwr_1-clkinv_2-rise-4.5fF-pin50fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 200
+edge = "rise"
+load_ff = 4.5
+pin_ff = 50
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_1-inv_1-fall-50fF-pin100fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 50
+edge = "fall"
+load_ff = 50
+pin_ff = 100
+slew_grid = "between"
+load_grid = "between"
+
+# clkinvkapwr_1, beyond the grid
+[[case]]
+name = "clkinvkapwr_1-resistor-rise-0.3fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "resistor"
+ohms = 100
+edge = "rise"
+load_ff = 0.3
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "clkinvkapwr_1-resistor-fall-0.25fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "resistor"
+ohms = 300
+edge = "fall"
+load_ff = 0.25
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "clkinvkapwr_1-inv_4-fall-240fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 5
+edge = "fall"
+load_ff = 240
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "clkinvkapwr_1-inv_1-rise-240fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 100
+edge = "rise"
+load_ff = 240
+slew_grid = "between"
+load_grid = "above"
+
+# clkinvkapwr_8, each kit driver
+[[case]]
+name = "clkinvkapwr_8-inv_1-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 20
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-inv_1-fall-90fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 800
+edge = "fall"
+load_ff = 90
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-inv_4-rise-150fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 600
+edge = "rise"
+load_ff = 150
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-inv_4-fall-25fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 20
+edge = "fall"
+load_ff = 25
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-buf_2-rise-350fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 50
+edge = "rise"
+load_ff = 350
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-buf_2-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 800
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-clkinv_2-rise-700fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 400
+edge = "rise"
+load_ff = 700
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-clkinv_2-fall-40fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 50
+edge = "fall"
+load_ff = 40
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-nand2_1-rise-3fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 50
+edge = "rise"
+load_ff = 3
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-nand2_1-fall-60fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 400
+edge = "fall"
+load_ff = 60
+slew_grid = "between"
+load_grid = "between"
+
+# clkinvkapwr_8, resistor-limited edges
+[[case]]
+name = "clkinvkapwr_8-resistor-rise-230fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "resistor"
+ohms = 1000
+edge = "rise"
+load_ff = 230
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkinvkapwr_8-resistor-fall-10fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "resistor"
+ohms = 12000
+edge = "fall"
+load_ff = 10
+slew_grid = "between"
+load_grid = "between"
+
+# clkinvkapwr_8, beyond the grid
+[[case]]
+name = "clkinvkapwr_8-resistor-rise-0.3fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "resistor"
+ohms = 100
+edge = "rise"
+load_ff = 0.3
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "clkinvkapwr_8-resistor-fall-1800fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "resistor"
+ohms = 100
+edge = "fall"
+load_ff = 1800
+slew_grid = "below"
+load_grid = "above"
+
+# the design review's row 38, lpflow_clkinvkapwr_8 A to Y at tt; generated: the ramps were found by
+# tests/cases/csm/find_row38.py on the netlists that `upwave extract` wrote at commit 7319db2, with ngspice-45
+# as stated, input rising behind clkinv_2, a and b cannot reach their pin slew: no ramp gives less than 79.74 ps
+# at 44.22 fF or 86.02 ps at 16.65 fF, so they keep the ramp nearest the target and give no target_ps
+[[case]]
+name = "clkinvkapwr_8-row38a"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 106.7
+edge = "rise"
+load_ff = 44.22
+
+[[case]]
+name = "clkinvkapwr_8-row38b"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 106.7
+edge = "rise"
+load_ff = 16.65
+
+[[case]]
+name = "clkinvkapwr_8-row38c"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 734.4
+edge = "fall"
+load_ff = 1.16
+target_ps = 264
+
+# a and b with the pin falling, which reaches the review's pin slews
+[[case]]
+name = "clkinvkapwr_8-row38a-fall"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 111.3
+edge = "fall"
+load_ff = 44.22
+target_ps = 73.3
+
+[[case]]
+name = "clkinvkapwr_8-row38b-fall"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 109.0
+edge = "fall"
+load_ff = 16.65
+target_ps = 76.4
