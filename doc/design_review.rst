@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, and rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, and rows 45 to 49 from the runs of the current-source model and the receiver tables. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 4
      - Miller capacitance from the held output's charge counts the channel current: 2.2 fF for 0.83 fF of coupling at 50 ps, growing with swing time.
      - high
-     - Subtract the time integral of the table current along the same input waveform, and check one point against the extracted coupling.
-     - not built yet: the current-source model (``upwave:review:4``)
+     - The output charge is taken net of the current table along the same waveform, and one Miller term is checked against the extracted A-to-Y coupling with each device's gate-drain overlap and drain share of channel charge from an operating point (clkinvkapwr_1 at tt, Y at 0 V: -0.933 fF from the table, -0.895 fF by hand).
+     - tests/test_csm.py: test_miller_term_against_overlap_and_coupling, test_constant_capacitors_give_their_charge_tables
    * - 5
      - The two capacitance methods differ by 19 to 24% on clkinvkapwr_1 pin A (rising, 5 fF load) when one straight line is fitted over 10 to 500 ps.
      - high
@@ -50,8 +50,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 8
      - A table2d over 0 to 2 V returns its edge value at 2.5 V and -1 V without a message, and the output overshoots the rails by up to 0.48 V.
      - medium
-     - Sweep 0.6 V past both rails and make every playback measure each table input's extremes.
-     - not built yet: the current-source model (``upwave:review:8``)
+     - Tables run 0.75 V past the rails at tt and 0.7 V at ss (csm.margin in library.toml), past the 0.71 V that the unseen cases reach. Every model playback runs table2d with ``verbose=1``, whose message fails the run, and measures the extremes of pin and output, and a playback of the netlist that goes past the table fails with a request to widen it.
+     - tests/test_csm.py: test_playback_out_of_its_table_fails; tests/test_checks.py: test_playback_leaving_its_table_is_named
    * - 9
      - Stale cache: a refit writes new data files under the same names, and the combined model library is only .include lines.
      - medium
@@ -65,8 +65,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 11
      - receiver_capacitance2 had no measurement.
      - medium
-     - The 50-80% swing is measured by both methods already (build/reports). receiver_capacitance1 and receiver_capacitance2 are written with the current-source model.
-     - not built yet in the Liberty (``upwave:review:11``)
+     - Every timing point integrates the pin's charge over the 0-50% and 50-80% swings, and each timing group carries receiver_capacitance1 and receiver_capacitance2 tables for both edges on the arc's own grid, refined where they miss. ``upwave check capacitance`` holds them to 5% or 0.1 fF on and between their points.
+     - tests/test_receiver.py; ``upwave check capacitance`` in ``.ci/run``
    * - 12
      - Sequential calibration would take about 95 minutes on two cores, and a ``make test`` that needs a built library would characterise twice.
      - medium
@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 13
      - The current-source model counts the Miller charge twice: the effective input capacitance is measured with the output free to move, so it already holds Miller charge, and the separate Miller part adds it again (about 30% too much on clkinvkapwr_1 pin A). Neither the capacitance check nor an inverter's own playback shows it.
      - high
-     - The capacitances to ground are fitted with the Miller part, and at the output the table current, taken out. The charge drawn by the played-back model is checked, and a chain of models is played back against transistors.
-     - not built yet: the current-source model (``upwave:review:13``)
+     - The charge of each node is one table over pin and output voltage, so the Miller charge is held once, and the output's is taken net of the table current. The charge drawn by the played-back model is held to the netlist's in every unseen case. A chain of models comes with the two-stage cells.
+     - ``upwave check capacitance`` (single-stage cells); the chain not built yet (``upwave:review:13``)
    * - 14
      - The ring check averages both trips, so a path that is 24% slow and one that is 17% fast give a correct mean.
      - medium
@@ -200,8 +200,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 38
      - Input waveform shape beyond what the table's index carries. In a draw of 108 off-grid points at tt (seed 20261220), each driven by a kit cell that characterisation never uses, three points on lpflow_clkinvkapwr_8 A to Y at 44 fF or less behind a weak driver miss 5% or 2 ps (worst nand2_1, 264.0 ps, 1.16 fF, fall: -7.81% delay, -18.38% slew), and the same three miss at ss.
      - high
-     - The current-source model with its swing-dependent charge tables, played back on such drivers. Until the arc passes, the three points stand as case rows.
-     - not built yet: the current-source model (``upwave:review:38``); the three points as ``upwave:case:unseen-*`` rows on signoff/pending
+     - The current-source model, played back on such drivers. Behind clkinv_2 the stated pin slews are reached only with the pin falling (the nearest with the pin rising is 79.7 and 86.0 ps), so both are cases. The model is within 1.1% at all five points at tt and ss, and the Liberty tables still miss at three (build/reports/csm.md), which stand as case rows.
+     - the row-38 cases of tests/cases/csm/unseen.toml in ``upwave check csm``; ``upwave:case:unseen-*`` rows on signoff/pending
    * - 39
      - Stage errors cancel within a ring trip: where lpflow_clkinvkapwr_1 drives lpflow_clkinvkapwr_8, OpenSTA puts the _8 stage 8 to 14% fast and the _1 stage 10 to 12% slow, while the trip stays within 7%.
      - medium
@@ -210,8 +210,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 40
      - Constant capacitances in the current-source model were worse than the NLDM table behind the weak drivers of row 38, up to +24.3% delay and +69.7% slew, because the Miller term is not reciprocal (-7.09 fF at Y for a swing of A, -3.88 fF at A for a swing of Y).
      - high
-     - Each pin's charge is a table over input and output voltage, from transient rows with the output held and the input ramped, the output charge net of the current table. The constant form is kept as a report column.
-     - not built yet: the current-source model (``upwave:review:40``)
+     - Each pin's charge is a table over input and output voltage, from transient rows with the output held and the input ramped, the output charge net of the current table. The constant form is kept as a report column (worst +27.4% delay and +67.6% slew on clkinvkapwr_8 at tt).
+     - ``upwave check csm``, with the constant column in build/reports/csm.md
    * - 41
      - The internal node of a two-stage cell is counted by both stages: on lpflow_clkbufkapwr_4 at tt the chained node carries about 28.7 fC where the cell has 14.3 fC, and the extra 7.9 fF moves A to X fall from 149.5 to 219.3 ps.
      - high
@@ -225,13 +225,38 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 43
      - The current table counts current pushed out of the cell, the charges count charge drawn in. With Y held at 0.9 V on lpflow_clkinvkapwr_8 the right drawn charge is -17.56 fC, and the other reading gives +3.18 fC.
      - medium
-     - Q_out = -integral of (pushed current - table current) dt, stated once with its sign convention.
-     - not built yet: the current-source model (``upwave:review:43``)
+     - Q_out = -integral of (pushed current - table current) dt, stated once with its sign convention in upwave/csm.py and doc/method.rst.
+     - tests/test_csm.py: test_held_output_playback_reproduces_its_row
    * - 44
      - ngspice 45's table2d at its default order 3 exits with a segmentation fault on 2x2 and 3x3 tables.
      - low
-     - Tables of at least four points an axis, or order 2 for smaller ones. The runner already fails on the crash.
-     - not built yet: the current-source model (``upwave:review:44``)
+     - Tables of at least four points an axis, and order 2. The runner already fails on the crash.
+     - tests/test_csm.py: test_tables_of_fewer_than_four_points_are_refused, test_table_file_axes
+   * - 45
+     - ngspice's ``meas integ`` that starts between two samples takes the values of the interval after them: a resistor row's 0-50% charge, integrated from 5 ps before a 1 ps step, read 5 to 15% high on clkinvkapwr_1 at tt.
+     - medium
+     - The 0-50% swing integrates from the start of the analysis, with the pin at rest. The 0-50% figures of resistor rows moved by up to 8.4% and stage rows by up to 1.4%, and the written pin capacitances did not move.
+     - tests/test_receiver.py
+   * - 46
+     - The same ``integ`` over the ammeter's samples read a sub-picosecond edge's 0-50% charge 70% high in playback (3.99 fF against 2.35 fF at a 0.01 ps step limit).
+     - medium
+     - Playback reads the pin's charge from an integrating node (1 V a femtocoulomb) that ngspice steps with its own error control. The default and the 0.01 ps runs then agree within 0.01 fF.
+     - the capacitance columns of build/reports/capacitance.md
+   * - 47
+     - At ss the output charge's closing column misses its rows by 0.43 fC (clkinvkapwr_1) and 1.33 fC (clkinvkapwr_8) once the table reaches 0.75 V past a rail, where the drain junctions conduct; a smaller step, a tighter reltol and other interpolations do not move it.
+     - medium
+     - The table runs 0.7 V past the rails at ss, which holds the closure and the unseen cases; a run that goes further fails.
+     - ``upwave csm``; the closure columns of build/reports/csm.md
+   * - 48
+     - Refinement split intervals on delay and slew only, so four points of inputiso1p_1 SLEEP receiver_capacitance2 at ss missed by up to -5.15%.
+     - medium
+     - The receiver tables take part in refinement, split where they miss their whole bound.
+     - tests/test_tables.py: test_receiver_charge_splits_only_past_its_whole_bound
+   * - 49
+     - The clkinvkapwr_1 model at tt draws 0.111 fF (+5.41%) more 0-50% charge than the netlist behind a 1.18 ps resistor edge into 0.25 fF, below the first 5 ps index. A twice finer grid moves it by 0.1%.
+     - medium
+     - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing.
+     - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.

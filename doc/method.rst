@@ -74,9 +74,9 @@ Procedures
      - ``leakage``, ``internal``
      - the leakage of every input state by supply port; each arc's internal energy tables by port
    * - timing.py
-     - 313
+     - 333
      - ``characterise``, ``ramp_shift``
-     - an arc's delay and slew tables, side states, max_capacitance, probe and refinement report, the pin's fastest edges and driver waveforms, and the grids that the later procedures extend; the shift against a straight ramp
+     - an arc's delay, slew and receiver tables with the charge measurements behind them, side states, max_capacitance, probe and refinement report, the pin's fastest edges and driver waveforms, and the grids that the later procedures extend; the shift against a straight ramp
    * - capacitance.py
      - 162
      - ``measure``, ``isolated``
@@ -89,6 +89,18 @@ Procedures
      - 112
      - ``Characterisation.run``
      - the whole record
+   * - csm.py
+     - 302
+     - ``build``, ``write``
+     - the current-source model of a single-stage arc: its tables, closure, figures and playback subcircuits
+   * - playback.py
+     - 352
+     - ``run``
+     - a model's or a netlist's figures on each unseen case
+   * - receiver.py
+     - 289
+     - ``compared``
+     - the receiver tables of a written library against the measured pin charge
 
 The procedures were split out of one class without changing a deck or a figure. Two builds of the six cells at all three corners from empty build folders, one at commit df169d2 and one at commit 335ebad, run side by side on two cores each, wrote Liberty files identical to the byte at every corner (tt sha256 19a49527...f9b4a7), and took 942 s and 955 s. An earlier pair of builds at tt alone, of df169d2 and of the split tree before the environment key, gave the same tt file, and records that differ only in the ``kind`` entry that the split adds.
 
@@ -194,25 +206,25 @@ A probe drives the pin with the unshaped stage into 15 loads from 0.5 fF to 5 pF
 Capacitance
 -----------
 
-Charge integration integrates the current into the pin between two crossings of the stage-driven edge, with C = dQ/dV, for the 20-80%, 0-50% and 50-80% swings of both edges. The 0-50% swing starts at rest, before the edge begins.
+Charge integration integrates the current into the pin between two crossings of the stage-driven edge, with C = dQ/dV, for the 20-80%, 0-50% and 50-80% swings of both edges. The 0-50% swing integrates from the start of the analysis, with the pin at rest, because ngspice's ``meas integ`` that starts between two samples takes the values of the interval after them (design review row 45). Every point of the timing tables, resistor rows included, carries these charges.
 
 The series-resistor method steps an ideal source through each resistor and takes C from that resistor's own charge time, t / (R ln k), with ln 4 for 20-80%, ln 2 for 0-50% (from the step) and ln 2.5 for 50-80%. The methods are compared at the first, middle and last load of the first grid. At each of these loads one resistor is calibrated to 10 ps and one to the pin slew of each stage row up to 600 ps, as that row reaches the pin at that load, because the pin slew of a row moves with the load through the Miller charge. Below the fastest stage edge the charge is integrated on the resistor-driven edge itself. A slow resistor edge into a two-stage cell does not reach every slew: where the first stage switches, it kicks the pin back, and the 20-80% slew jumps (lpflow_clkbufkapwr_4 pin A at 0.5 fF, falling: 493 ps at 146 kOhm, 659 ps at 155 kOhm). A stage row whose pin slew lies in such a gap has no series-resistor value, and the report lists it with the slew that the last resistor reached. Each row of the spread table in build/reports/CELL.CORNER.md gives both pin slews, and a summary gives the spread by edge, swing and load, over every row and over the ring band.
 
-.. list-table:: series resistor against charge integration at tt, matched pin slew and load (slews within 3.7%), all nine pins, from ``.ci/run`` at commit a711009
+.. list-table:: series resistor against charge integration at tt, matched pin slew and load, all nine pins, from the build of this tree on the 8-core machine (issue 16)
    :header-rows: 1
 
    * - swing
      - every row
      - ring band (10 to 100 ps)
    * - 0-50%, rise
-     - -5.8 to +4.9%
-     - -5.8 to +1.7%
+     - -3.7 to +4.9%
+     - -3.7 to +1.7%
    * - 0-50%, fall
-     - -5.7 to +2.3%
-     - -5.7 to +2.0%
+     - -0.1 to +2.3%
+     - -0.1 to +2.1%
    * - 20-80%, rise
      - -6.5 to +24.5%
-     - -5.8 to +22.4%
+     - -5.9 to +22.4%
    * - 20-80%, fall
      - -1.3 to +41.3%
      - -1.3 to +31.9%
@@ -223,7 +235,7 @@ The series-resistor method steps an ideal source through each resistor and takes
      - -5.5 to +44.9%
      - -1.0 to +31.7%
 
-The methods agree within 5.8% on the 0-50% swing. On the 20-80% and 50-80% swings the series resistor reads up to 45% more than charge integration on the fall edge and up to 28% more on the rise edge. The largest spreads of the inverters lie at the lightest load (0.5 fF) and on edges slower than the ring band. The two-stage cells add large spreads at their heaviest load on the slowest rows (lpflow_clkbufkapwr_4 pin A, falling at 580 ps and 565 fF), where the first stage switches inside the pin's swing.
+The methods agree within 4.9% on the 0-50% swing at tt, 3.8% at ss and 13.3% at ff (a resistor row slower than the ring band). On the 20-80% and 50-80% swings the series resistor reads up to 45% more than charge integration on the fall edge and up to 28% more on the rise edge. The largest spreads of the inverters lie at the lightest load (0.5 fF) and on edges slower than the ring band. The two-stage cells add large spreads at their heaviest load on the slowest rows (lpflow_clkbufkapwr_4 pin A, falling at 580 ps and 565 fF), where the first stage switches inside the pin's swing.
 
 The Liberty's rise_capacitance and fall_capacitance are the mean charge-integration values of the 20-80% swing over stage rows from 10 to 100 ps at the calibration load, the band that the rings use. capacitance is their mean. The data pin of an isolation cell is measured again with isolation asserted (its driver's domain off), on the same stage rows, and the Liberty carries the larger of the two values of each figure. The report gives both.
 
@@ -254,9 +266,96 @@ build/lib/CORNER/sky130_ring__CORNER.lib holds the header read from the kit Libe
    * - input pin
      - related_power_pin, related_ground_pin, capacitance, rise_capacitance, fall_capacitance, driver_waveform_rise and driver_waveform_fall, ``isolation_cell_data_pin`` or ``isolation_cell_enable_pin``
    * - output pin
-     - function, power_down_function (``(!KAPWR+VGND)`` or ``(!VPWR+VGND)``), max_capacitance, a timing group for each arc with related_pin, timing_sense, timing_type, ``when`` and the four NLDM tables, and an internal_power group for each arc and each power or nwell port with related_pin, related_pg_pin, ``when``, rise_power and fall_power over input_transition_time and total_output_net_capacitance
+     - function, power_down_function (``(!KAPWR+VGND)`` or ``(!VPWR+VGND)``), max_capacitance, a timing group for each arc with related_pin, timing_sense, timing_type, ``when``, the four NLDM tables and receiver_capacitance1_rise, _fall and receiver_capacitance2_rise, _fall, and an internal_power group for each arc and each power or nwell port with related_pin, related_pg_pin, ``when``, rise_power and fall_power over input_transition_time and total_output_net_capacitance
+
+The receiver tables share the grid of the delay table of their input edge. receiver_capacitance1 is the pin's charge over the 0-50% swing divided by that swing, the delay threshold, and receiver_capacitance2 over the 50-80% swing, the upper slew threshold, each measured at that grid point. Refinement also splits an interval where a receiver table misses 5% or 0.1 fF at its midpoint (design review row 48). OpenSTA 3.1.0 and Yosys read the written libraries with no warning.
 
 Energies are in the unit of the capacitive load unit times the voltage unit squared (pJ in the kit's header), and leakage in its leakage_power_unit. VPB's groups carry the nwell's share; signoff sums every port of a state or arc.
+
+Current-source model
+--------------------
+
+The current-source model of a single-stage cell (lpflow_clkinvkapwr_1 and _8, library.toml ``[csm]``) holds three tables over the pin voltage V_A and the output voltage V_Y, in 50 mV steps from the margin below ground to the margin above the supply (0.75 V at tt, 67 points an axis; 0.7 V at ss, 61 points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - deck
+     - sign
+   * - I(V_A, V_Y)
+     - nested ``.dc`` of the pin and output sources in one model load, the pin inner
+     - current pushed out of the output
+   * - Q_A(V_A, V_Y)
+     - transient rows in one deck of copies: each row holds the output at one grid value and ramps the pin across the table at 100 ps a volt; a column with the pin held at its lowest value sets each row's offset
+     - charge drawn into the pin, the integral of the pin current
+   * - Q_Y(V_A, V_Y)
+     - the same rows and column
+     - charge drawn into the output, Q_Y = -integral of (pushed current - I) dt along the same waveform, so the channel current is counted once
+
+A second column, the pin held at its highest value, closes each table: its charge against the rows' ends must agree within 1% of the table's span or 0.1 fC, whichever is larger, or the build fails. At ss the output column misses from 0.75 V past a rail, where the drain junctions conduct, which sets the ss margin (design review row 47). The unseen cases take lpflow_clkinvkapwr_1's output 0.71 V past the rail at tt, which sets the tt margin.
+
+The figures of build/reports/csm.md are read from the tables by bilinear interpolation: the equivalent pin capacitance dQ_A/dV_A over each swing of both edges with the output held at the rail it starts from, the output's dQ_Y/dV_Y with the pin held at the rail it ends at, and both Miller terms, dQ_Y/dV_A and dQ_A/dV_Y, which differ (on lpflow_clkinvkapwr_8 at tt -8.24 fF at the output for a rising pin's 20-80% swing, -3.48 fF at the pin for a rising output's). A model of constant capacitors from the 20-80% figures is kept as a report column.
+
+build/csm/CORNER/CELL.sp is a subcircuit with the cell's port order. The current is an XSPICE ``table2d`` element pushing I into the output. Each charge drives an auxiliary node through a second ``table2d``, 1 V a femtocoulomb, whose 1 fF capacitor into a 0 V source gives dQ/dt, and an F source draws that current from its pin. Every element runs at order 2 with ``verbose=1``, so a voltage that leaves its table prints a message on which the run fails, and tables of fewer than four points an axis are refused, because table2d crashes on them at its default order. build/csm/CORNER/CELL.json holds the tables and figures, and the .table files are the table2d inputs. A model left out by ``csm.left_out`` goes to build/study/csm instead.
+
+Playback
+^^^^^^^^
+
+``upwave check csm`` plays back each model, its constant form and the extracted netlist on the cases of tests/cases/csm/unseen.toml, one deck of copies per cell, corner and form, in the same driver chain: a ramp into a kit cell that characterisation never uses (inv_1, inv_4, buf_2, clkinv_2, nand2_1 with B high) or a 1 ps step through a resistor, an optional pin capacitor, a 0 V ammeter, the cell and its load. The cases lie between and beyond the Liberty grid at tt in slew and load, take both edges, and hold the five points of design review row 38. Delay and output slew of the model are held to the netlist's within 5% or 2 ps. The pin's charge over each swing is read from an integrating node, and ``upwave check capacitance`` holds the model's to the netlist's within 5% or 0.1 fF (design review row 46). Each playback measures the extremes of pin and output, and a netlist that goes past the table fails with a request to widen the margin. The report also gives the Liberty tables, read at the netlist's pin slew and the case's load.
+
+.. list-table:: worst playback error against the netlist over the unseen cases, 18 and 19 cases a cell (bound 5% or 2 ps), from the build of this tree on the 8-core machine (issue 16)
+   :header-rows: 1
+
+   * - cell, corner
+     - model delay
+     - model slew
+     - constant delay
+     - constant slew
+     - Liberty delay
+     - Liberty slew
+     - model pin charge
+   * - clkinvkapwr_1, tt
+     - -1.47%
+     - -0.92%
+     - +10.73%
+     - +23.48%
+     - -9.77%
+     - -19.50%
+     - +5.41% (0-50%), left out
+   * - clkinvkapwr_8, tt
+     - -0.68%
+     - -1.09%
+     - +27.43%
+     - +67.62%
+     - +8.74%
+     - -17.37%
+     - +4.05%
+   * - clkinvkapwr_1, ss
+     - -0.92%
+     - -0.61%
+     - +9.57%
+     - +19.66%
+     - -13.73%
+     - -21.94%
+     - +4.53%
+   * - clkinvkapwr_8, ss
+     - -0.61%
+     - -0.57%
+     - +20.59%
+     - +61.55%
+     - +7.26%
+     - -13.71%
+     - +3.62%
+
+The model's delays and slews use at most 0.23 of their bound. Its pin charge misses on lpflow_clkinvkapwr_1 at tt behind a 1.18 ps resistor edge into 0.25 fF, below the first index of 5 ps, so that model is left out of build/csm and stands on signoff/pending (design review row 49).
+
+Capacitance check
+^^^^^^^^^^^^^^^^^
+
+``upwave check capacitance`` reads each written library with liberty-parser and holds every receiver table to the pin charge that characterisation measured at that point, on every grid point and at every interval midpoint that refinement simulated, to 5% or 0.1 fF. It reports rise_capacitance and fall_capacitance against the 20-80% charge of stage-driven edges from 10 to 100 ps into loads up to the arc's calibration load, the band that the rings use, without a bound. At tt the single values lie up to 18.6% below the charge at the lightest loads. The check then holds each model's pin charge to the netlist's in every unseen case. Both results go to build/reports/capacitance.md.
+
+``upwave histograms`` draws, under build/datasheets/histograms, the playback error of each model arc and the Liberty's error against signoff's own runs (report.json), a PNG an arc with its worst point named.
 
 Corners
 -------
@@ -342,9 +441,9 @@ The Liberty step writes a corner to build/lib and build/study/MODELS only when e
 Parts not built yet
 -------------------
 
-The current-source model, the ring check and the parts listed in signoff/pending are not built yet. Two rules from the second reading of the plan bind them when they are.
+The current-source model of the two-stage and isolation cells, the ring check and the parts listed in signoff/pending are not built yet. Two rules from the second reading of the plan bind them when they are.
 
-* The input and output capacitances of the current-source model are measured with the output free to move, so they hold Miller charge already. Those capacitances to ground are fitted with the Miller part, and at the output the table current, taken out, and the charge drawn by the played-back model is checked against the transistor netlist, with a chain of models played back as well as a single stage.
+* A chain of models is played back against the transistor netlist as well as a single stage, so that charge counted on both sides of a boundary shows.
 * The ring check compares each OpenSTA trip with the matching high or low time at the opened net of the ngspice ring, and holds the worse of the two to 10%, besides the half-period.
 
 Results
