@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, and rows 45 to 49 from the runs of the current-source model and the receiver tables. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, and rows 45 to 50 from the runs of the current-source model and the receiver tables. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,11 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing.
      - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
+   * - 50
+     - Behind the unseen cases' drivers the Liberty tables miss 5% or 2 ps in 8 to 15 of 36 to 38 delay and slew figures of each cell and corner, most between grid points (worst -21.9% output slew behind a 265 ps resistor edge at ss), where the review's draw found 3 of 108. The 20-80% slew at the pin does not fix the edge's shape, which the library's driver waveform fixes for the tables.
+     - high
+     - The current-source model, within 1.5% at every one of these cases. The Liberty figures are reported beside it and stand as a case row.
+     - the Liberty column of build/reports/csm.md; ``upwave:case:liberty-behind-kit-drivers`` on signoff/pending
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.
