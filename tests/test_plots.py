@@ -115,6 +115,18 @@ def test_playback_record_reads_both_forms(tmp_path):
     assert constant["output slew"][0].percent == pytest.approx(5.0)
 
 
+def test_constant_form_past_its_table_is_left_out_of_its_histogram(tmp_path):
+    past = case("resistor-rise-0.3fF", (20 * PS, 10 * PS), (20 * PS, 10 * PS), (90 * PS, 50 * PS))
+    past["constant"]["inside"] = False
+    path = playback_file(tmp_path, "A-Y", [case("inv_1-rise-10fF", (30 * PS, 20 * PS), (31 * PS, 20 * PS), (33 * PS, 21 * PS)),
+                                           past])
+
+    _, _, _, model, constant = plots.playback_record(path)
+
+    assert len(model["delay"]) == 2
+    assert [found.label for found in constant["delay"]] == ["inv_1-rise-10fF"]
+
+
 def test_playback_missing_file_fails(tmp_path):
     with pytest.raises(UpwaveError, match="is missing"):
         plots.playback_histograms([tmp_path / "absent.json"], tmp_path / "plots")

@@ -425,11 +425,6 @@ def run_check_csm(arguments, data):
         beyond = {entry.split()[0] for entry in checks.in_table(merged, low, high, "constant")}
         for case in merged:
             case["constant"]["inside"] = case["name"] not in beyond
-        playback_record = {"cell": name, "corner": corner_name, "arc": arc, "grid": [model["grid"][0], model["grid"][-1]],
-                           "cases": merged}
-        write_atomic(playback_file(arguments, corner_name, name), json.dumps(playback_record, indent=1))
-        playbacks.append(playback_record)
-
         outside = checks.in_table(merged, low, high, "netlist")
         if outside:
             raise UpwaveError(f"{name} at {corner_name}: the netlist goes past the model's table ({'; '.join(outside)}); "
@@ -437,6 +432,9 @@ def run_check_csm(arguments, data):
         outside = checks.in_table(merged, low, high, "model")
         if outside:
             raise UpwaveError(f"{name} at {corner_name}: the model left its table in {'; '.join(outside)}")
+        playback_record = {"cell": name, "corner": corner_name, "arc": arc, "grid": [low, high], "cases": merged}
+        write_atomic(playback_file(arguments, corner_name, name), json.dumps(playback_record, indent=1))
+        playbacks.append(playback_record)
         inside = [case for case in merged if case["name"] not in beyond]
         worst = {form: {quantity: checks.worst(checks.timing_items(cases_of, form), quantity) for quantity in checks.TIMING}
                  for form, cases_of in (("model", merged), ("constant", inside), ("liberty", merged))}

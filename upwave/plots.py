@@ -147,6 +147,9 @@ def playback_record(path):
         if not isinstance(name, str) or not name:
             raise UpwaveError(f"{path}: case {index + 1} has no name")
         for form in forms:
+            # a case that took the constant form past its table is marked so by the playback check
+            if form == "constant" and case[form].get("inside") is False:
+                continue
             for key, quantity in PLAYBACK.items():
                 where = f"{path}: case {name}"
                 try:

@@ -248,7 +248,8 @@ def csm_text(models, playbacks, verdicts):
                     ff(model["constant"]["output"]), ff(model["constant"]["miller"])] for model in models]), ""]
     out += ["Worst error of each arc over the unseen cases, against the extracted netlist in the same driver chain "
             "(bound 5% or 2 ps, whichever is larger). The model column is gated; the constant capacitors and the "
-            "Liberty tables (read at the netlist's pin slew and the case's load) are reported only.", "",
+            "Liberty tables (read at the netlist's pin slew and the case's load) are reported only. A case that takes "
+            "the constant form past its table is left out of that column.", "",
             table(["cell", "corner", "arc", "cases", "model delay", "model slew", "constant delay", "constant slew",
                    "Liberty delay", "Liberty slew", "verdict"],
                   [[verdict["cell"].split("__", 1)[-1], verdict["corner"], verdict["arc"], verdict["cases"],
@@ -260,13 +261,19 @@ def csm_text(models, playbacks, verdicts):
             netlist = case["netlist"]
             rows.append([case["name"], case["driver"].split("__", 1)[-1], case["edge"], ps(netlist["in_slew"]),
                          ff(case["load"]), ps(netlist["delay"]),
-                         *[f"{percent(case[form]['delay'], netlist['delay'])}" for form in ("model", "constant", "liberty")],
+                         *[figure(case, form, "delay") for form in ("model", "constant", "liberty")],
                          ps(netlist["out_slew"]),
-                         *[f"{percent(case[form]['out_slew'], netlist['out_slew'])}" for form in ("model", "constant", "liberty")]])
+                         *[figure(case, form, "out_slew") for form in ("model", "constant", "liberty")]])
         out += [f"## {playback['cell'].split('__', 1)[-1]} at {playback['corner']}", "",
                 table(["case", "driver", "pin edge", "pin slew ps", "load fF", "delay ps", "model", "constant", "Liberty",
                        "output slew ps", "model", "constant", "Liberty"], rows), ""]
     return "\n".join(out)
+
+
+def figure(case, form, quantity):
+    if case[form].get("inside") is False:
+        return "past its table"
+    return percent(case[form][quantity], case["netlist"][quantity])
 
 
 def percent(found, reference):
