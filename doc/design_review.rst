@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Kit median at ss and ff: 10.9% and 12.8% with the combined models, 5.6% and 6.7% with the discrete-corner models that the kit's ss and ff tables follow.
      - high
      - No fix inside signoff's models. A corner that misses is left out of the written library and listed with its measured median. The corner study builds the library on both model sets and takes each median with ``signoff run --only reference`` on signoff/sky130_ring_study.toml.
-     - the corner study (doc/method.rst, Corners): with the combined models tt 6.34%, ss 8.31% and ff 13.09%, on the discrete ones 4.69%, 5.72% and 5.98%; ff stands on signoff/pending with its median
+     - the corner study (doc/method.rst, Corners): with the combined models tt 6.31%, ss 8.26% and ff 13.33%, on the discrete ones 4.36%, 5.63% and 6.02% (``.ci/run`` at commit bfb38fa and ``make study`` at commit 91cbdcb); ff stands on signoff/pending with its median
    * - 3
      - Edge shape moves delay at equal 20-80% slew: clkinvkapwr_1 at tt goes from 9.9% to 10.7% median against the kit with a same-family edge.
      - high

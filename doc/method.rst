@@ -382,29 +382,29 @@ Corners
      - ff
      - 1.95
      - -40
-     - left out, kit median 13.09%
+     - left out, kit median 13.33%
 
 Each corner has its own header, read from the kit Liberty of that corner, which must give the corner's voltage and temperature. Its own fastest edges, calibrated rows, grids and max_capacitance come from its own runs. Every corner of library.toml is characterised, and its Liberty is written under build/study/combined/CORNER. Only the corners that are not in library.toml's ``left_out`` table are written to build/lib and named in signoff/sky130_ring.toml. A corner is left out when signoff's median error against the kit's tables of that corner misses the specification's 10%, and it then stands on signoff/pending with its median.
 
 The kit's ss and ff tables follow the discrete-corner models of libs.tech/ngspice, while signoff simulates the continuous-corner models of libs.tech/combined. ``make study`` builds the same library on the discrete models under build/study/discrete and takes the median of both libraries at every corner with ``signoff run --only reference`` on signoff/sky130_ring_study.toml, a configuration of its own with ``-D models=combined`` or ``discrete``. ``upwave corners`` writes the table below to build/reports/corners.md.
 
-.. list-table:: kit median error of delays and slews, signoff reference (bound 10%); the combined column from ``.ci/run`` at commit acce2db, the discrete column from ``make study`` at the same commit
+.. list-table:: kit median error of delays and slews, signoff reference (bound 10%); the combined column from ``.ci/run`` on a clean clone at commit bfb38fa, the discrete column from ``make study`` at commit 91cbdcb, whose combined column is the same
    :header-rows: 1
 
    * - corner
      - combined models (furthest cell)
      - discrete models (furthest cell)
    * - tt_025C_1v80
-     - 6.34% (lpflow_inputiso1p_1 11.2%)
-     - 4.69% (lpflow_clkinvkapwr_1 7.9%)
+     - 6.31% (lpflow_inputiso1p_1 11.2%)
+     - 4.36% (lpflow_clkinvkapwr_1 7.9%)
    * - ss_100C_1v60
-     - 8.31% (lpflow_clkbufkapwr_4 10.5%)
-     - 5.72% (lpflow_clkinvkapwr_1 12.6%)
+     - 8.26% (lpflow_clkbufkapwr_4 10.5%)
+     - 5.63% (lpflow_clkinvkapwr_1 12.6%)
    * - ff_n40C_1v95
-     - 13.09% (lpflow_inputiso1p_1 25.3%)
-     - 5.98% (lpflow_clkinvkapwr_8 10.6%)
+     - 13.33% (lpflow_inputiso1p_1 25.1%)
+     - 6.02% (lpflow_clkinvkapwr_8 9.98%)
 
-The discrete models give 4.69 to 5.98% at every corner, ff included, so the ff miss comes from the model set and not from the method. The discrete library is a study only: it is not written to build/lib, and signoff's direct runs, which use the combined models, do not judge it.
+The discrete models give 4.36 to 6.02% at every corner, ff included, so the ff miss comes from the model set and not from the method. In that study lpflow_isobufsrc_2 is left out of the discrete tt library, because its A to X fall receiver_capacitance1 still misses 1.69 times its bound at 6.0 ps and 1.83 fF after the last round of refinement, so the discrete tt median is of five cells. The discrete library is a study only: it is not written to build/lib, and signoff's direct runs, which use the combined models, do not judge it.
 
 Build and cache
 ---------------
@@ -458,8 +458,8 @@ The figures below come from the build and ``signoff run`` at commit 265079f on a
      - tt_025C_1v80
      - ss_100C_1v60
    * - kit median error (signoff reference)
-     - 6.34% of 2902 entries
-     - 8.31% of 2630 entries
+     - 6.31% of 2882 entries (``.ci/run`` at commit bfb38fa)
+     - 8.26% of 2644 entries (the same run)
    * - signoff arcs (delays, slews, capacitance, leakage, energy)
      - every item passes
      - every item passes
@@ -736,7 +736,7 @@ signoff's arcs check passes 235 of 235 items over both corners, and its logic ch
 
 The VPWR of the kapwr cells reaches no device and draws no current at DC. At both written corners, signoff's own leakage of each state that it runs, summed over its sources at gmin 1e-15, lies within 5.2% of these sums (the largest part on the smallest leakage, 0.056 pW of lpflow_clkinvkapwr_1 with A low, which moves most with gmin), and its rise-plus-fall energy of each cell within 1.0%.
 
-.. list-table:: median error against the kit's tables by cell (signoff reference, from models/reference.CORNER.csv)
+.. list-table:: median error against the kit's tables by cell (signoff reference, from models/reference.CORNER.csv of ``.ci/run`` at commit bfb38fa)
    :header-rows: 1
 
    * - cell
@@ -744,9 +744,9 @@ The VPWR of the kapwr cells reaches no device and draws no current at DC. At bot
      - ss_100C_1v60
      - largest table median at tt / ss
    * - lpflow_clkinvkapwr_1
-     - 10.21%
+     - 10.06%
      - 10.42%
-     - cell_rise 19.2% / cell_rise 13.7%
+     - cell_rise 19.0% / cell_rise 13.7%
    * - lpflow_clkinvkapwr_8
      - 3.02%
      - 7.20%
@@ -761,11 +761,11 @@ The VPWR of the kapwr cells reaches no device and draws no current at DC. At bot
      - cell_fall 9.6% / cell_rise 9.8%
    * - lpflow_inputiso1p_1
      - 11.21%
-     - 5.72%
+     - 5.23%
      - rise_transition 16.6% / fall_transition 16.2%
    * - lpflow_inputiso0n_1
      - 6.41%
      - 7.86%
      - rise_transition 11.2% / fall_transition 18.9%
 
-Where a cell's tables part from the kit's, ours are the slower, and the median shift against a straight ramp explains at most 4.7% of it. signoff judges the median of each corner, 6.34% at tt and 8.31% at ss (bound 10%), and the tables agree with its direct runs at every point it simulates.
+Where a cell's tables part from the kit's, ours are the slower, and the median shift against a straight ramp explains at most 4.7% of it. signoff judges the median of each corner, 6.31% at tt and 8.26% at ss (bound 10%), and the tables agree with its direct runs at every point it simulates.

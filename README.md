@@ -33,12 +33,12 @@ Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the cou
 
 ## Results
 
-The library holds the six ring cells, lpflow_clkinvkapwr_1 and _8, lpflow_clkbufkapwr_4, lpflow_isobufsrc_2, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, with timing, leakage and internal energy by supply port, at tt_025C_1v80 and ss_100C_1v60. ff_n40C_1v95 is characterised but left out of build/lib, because signoff's median error against the kit's ff tables is 13.09%, above the specification's 10%. The kit's ss and ff tables follow the kit's discrete-corner models while signoff simulates the combined ones, and on the discrete models the same method gives 5.98% at ff. The figures come from `.ci/run` on a clean clone at commit acce2db (8 cores), which builds the library afresh, builds it again with nothing changed, and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open (the ff corner and the parts not built yet).
+The library holds the six ring cells, lpflow_clkinvkapwr_1 and _8, lpflow_clkbufkapwr_4, lpflow_isobufsrc_2, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, with timing, leakage and internal energy by supply port, at tt_025C_1v80 and ss_100C_1v60. ff_n40C_1v95 is characterised but left out of build/lib, because signoff's median error against the kit's ff tables is 13.33%, above the specification's 10%. The kit's ss and ff tables follow the kit's discrete-corner models while signoff simulates the combined ones, and on the discrete models the same method gives 6.02% at ff (`make study` at commit 91cbdcb). The other figures come from `.ci/run` on a clean clone at commit bfb38fa (two cores), which builds the library afresh, builds it again with nothing changed, and runs `signoff run signoff/sky130_ring.toml` whole. Its last line is SIGNOFF OPEN, with only the rows of signoff/pending open (the ff corner and the parts not built yet).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| kit median error, combined models (signoff reference; bound 10%) | 6.34% | 8.31% | 13.09%, left out |
-| kit median error, discrete-corner models (corner study, `make study`) | 4.69% | 5.72% | 5.98% |
+| kit median error, combined models (signoff reference; bound 10%) | 6.31% | 8.26% | 13.33%, left out |
+| kit median error, discrete-corner models (corner study, `make study`) | 4.36% | 5.63% | 6.02% |
 | signoff arcs: delays, slews, capacitance, leakage and energy | all pass | all pass | not judged |
 | worst signoff arc point, as a share of its bound | 0.60 (1.88 ps, 3.0%, lpflow_clkinvkapwr_8 cell_rise) | 0.75 (1.50 ps, 6.9%, lpflow_clkinvkapwr_1 rise_transition at a resistor row) | |
 
