@@ -88,11 +88,10 @@ def characterise(context, pin, output, sense, sides):
 def receiver(grid):
     """Receiver tables of one input edge on its delay grid, and the pin charge of every point on and between
     the grid's points, which the tables are checked against."""
-    index_1, index_2, _ = grid.table("delay")
-    rows = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
-    receiver_tables = {name: {"index_1": index_1, "index_2": index_2,
-                              "values": [[grid.points[(row, load)]["charge_cap"][swing] for load in index_2] for row in rows]}
+    receiver_tables = {name: dict(zip(("index_1", "index_2", "values"), grid.charge_table(swing)))
                        for name, swing in RECEIVER_SWINGS.items()}
+    rows = sorted(grid.grid_rows, key=lambda index: grid.rows[index].slew)
+    index_2 = sorted(grid.grid_loads)
 
     def point(row, load, on_grid):
         return {"slew": grid.rows[row].slew, "load": load, "driver": grid.rows[row].driver, "on_grid": on_grid,
