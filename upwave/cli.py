@@ -9,7 +9,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import UpwaveError, checks, extract, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, store
+from . import UpwaveError, checks, extract, header, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, sdf, store
+from . import ring as rings_module
+from . import sta as sta_module
 from . import csm as csm_module
 from .characterise import DRIVER, Characterisation, save
 from .store import write_atomic
@@ -277,7 +279,9 @@ def run_bench(arguments, data):
                          ("characterise", lambda: characterise_all(arguments, data, runner)),
                          ("liberty", lambda: run_liberty(arguments, data)),
                          ("reports", lambda: run_reports(arguments, data)),
-                         ("csm", lambda: run_csm(arguments, data, runner) if "csm" in data else None)):
+                         ("csm", lambda: run_csm(arguments, data, runner) if "csm" in data else None),
+                         ("rings", lambda: run_rings(argparse.Namespace(**{**vars(arguments), "cells": [], "corner": None}),
+                                                     data, runner) if "rings" in data else None)):
         step_start, step_cpu = time.monotonic(), cpu_seconds()
         action()
         steps.append((name, time.monotonic() - step_start, cpu_seconds() - step_cpu))
@@ -459,7 +463,8 @@ def run_check_csm(arguments, data):
 
 
 def run_check(arguments, data):
-    {"csm": run_check_csm, "capacitance": run_check_capacitance}[arguments.gate](arguments, data)
+    {"csm": run_check_csm, "capacitance": run_check_capacitance, "sta": run_check_sta,
+     "rings": run_check_rings}[arguments.gate](arguments, data)
 
 
 def run_check_capacitance(arguments, data):
@@ -492,6 +497,182 @@ def run_check_capacitance(arguments, data):
                               "of bound", "verdict"], rows) + "\n")
     target = write_atomic(Path(arguments.build) / "reports" / "capacitance.md", "# Capacitance check\n\n" + text)
     log(f"check capacitance: {len(items)} receiver points, {len(rows)} models -> {target}")
+    if failures:
+        raise UpwaveError("; ".join(failures))
+
+
+# rings
+
+def ring_setup(arguments, data):
+    if "rings" not in data or not isinstance(data["rings"], dict) or not isinstance(data["rings"].get("cases"), str):
+        raise UpwaveError(f"{arguments.config} has no [rings] table with the folder of its cases")
+    kit = kits.load(data["kit"])
+    signed = [corner for corner in data["corners"] if corner not in data["left_out"]]
+    corners = arguments.corner or signed
+    stray = [corner for corner in corners if corner not in signed]
+    if stray:
+        raise UpwaveError(f"{', '.join(stray)} is not a corner of the written library")
+    names = getattr(arguments, "cells", None) or None
+    return kit, corners, rings_module.load_all(data["rings"]["cases"], kit, names)
+
+
+def ring_folder(arguments, corner):
+    return Path(arguments.build) / "rings" / corner
+
+
+def written_library(arguments, data, corner):
+    path = library_file(arguments.build, corner, data["name"], "lib")
+    if not path.is_file():
+        raise UpwaveError(f"no written library {path}; run upwave library first")
+    return path
+
+
+def thresholds(corner):
+    attributes = header.read(corner)["attributes"]
+    return {"delay": float(attributes["input_threshold_pct_rise"]) / 100,
+            "lower": float(attributes["slew_lower_threshold_pct_rise"]) / 100,
+            "upper": float(attributes["slew_upper_threshold_pct_rise"]) / 100}
+
+
+def run_rings(arguments, data, runner=None):
+    """Verilog, SPEF and SDF of every ring and its opened copy at each corner, and the ngspice ring."""
+    kit, corners, cases = ring_setup(arguments, data)
+    runner = runner or ngspice.Runner(arguments.build, log=log)
+    extracted = Path(arguments.build) / "extracted"
+    decks, plans = [], []
+    for corner_name in corners:
+        corner = kit.corner(corner_name)
+        if corner.techlef is None:
+            raise UpwaveError(f"kit {kit.name} gives corner {corner_name} no techlef for the wires")
+        cell_names = sorted({name for case in cases for name in case.cells})
+        library = sdf.read_liberty(written_library(arguments, data, corner_name), cell_names)
+        folder = ring_folder(arguments, corner_name)
+        levels = thresholds(corner)
+        include = playback.models(kit, corner, arguments.build, [extracted / f"{name}.spice" for name in cell_names])
+        for case in cases:
+            prediction, written = rings_module.write_views(case, corner, kit, library, corner.techlef, folder)
+            inverting = {row["instance"]: row["out_edge"] != row["in_edge"] for row in prediction.stages}
+            half = sum(prediction.trips.values()) / 2
+            record = {"ring": case.name, "corner": corner_name, "views": written, "passes": prediction.passes,
+                      "slews": prediction.slews, "loads": prediction.loads, "stages": prediction.stages,
+                      "trips": prediction.trips, "iopaths": prediction.iopaths, "interconnects": prediction.interconnects}
+            write_atomic(folder / f"{case.name}.prediction.json", json.dumps(record, indent=1))
+            decks.append(rings_module.truth_deck(case, kit, corner, written["closed"]["spef"], extracted, include, half,
+                                                 levels, inverting))
+            plans.append((corner_name, case, inverting))
+            log(f"rings {case.name} at {corner_name}: views -> {folder}, the tables give a half-period of {half * 1e12:.1f} ps")
+    results = runner.run(decks, step="rings")
+    for (corner_name, case, inverting), values in zip(plans, results):
+        where = f"ring {case.name} at {corner_name}"
+        found = rings_module.truth(values, case, inverting, where)
+        found |= {"ring": case.name, "corner": corner_name, "points": values["n0"]}
+        write_atomic(ring_folder(arguments, corner_name) / f"{case.name}.sim.json", json.dumps(found, indent=1))
+        log(f"rings {case.name} at {corner_name}: ngspice high {found['high'] * 1e12:.2f} ps, low {found['low'] * 1e12:.2f} ps")
+    stats = runner.stats
+    log(f"ngspice: {stats.processes} runs, {stats.hits} cached")
+
+
+def ring_record(arguments, corner, case, kind):
+    path = ring_folder(arguments, corner) / f"{case.name}.{kind}.json"
+    if not path.is_file():
+        raise UpwaveError(f"ring {case.name} at {corner} has no {path}; run upwave rings first")
+    return json.loads(path.read_text())
+
+
+def time_ring(arguments, case, corner_name, libraries, library, prediction, label, with_sdf=True):
+    """One OpenSTA run of the opened ring: with the SDF, or from the Liberty and SPEF alone."""
+    opened = prediction["views"]["opened"]
+    first = case.stages[0]
+    caps = library[first.cell].capacitance[first.input]
+    loads = {rings_module.output_port(case): (caps["rise"], caps["fall"])}
+    loads |= {rings_module.fanout_port(fanout): (fanout.load, fanout.load) for fanout in case.fanouts}
+    start = {edge: prediction["slews"][f"{first.instance}:{edge}"] for edge in rings_module.EDGES}
+    return sta_module.run(ring_folder(arguments, corner_name) / "sta", f"{case.name}.{label}", libraries, opened["verilog"],
+                          opened["top"], rings_module.input_port(case), rings_module.output_port(case), start, loads,
+                          rings_module.watched(case), case.controls, opened["spef"], opened["sdf"] if with_sdf else None)
+
+
+def run_check_sta(arguments, data):
+    """OpenSTA reads every opened ring's Liberty, netlist, SPEF and SDF with no error, warning or black box."""
+    kit, corners, cases = ring_setup(arguments, data)
+    failures = []
+    for corner_name in corners:
+        path = written_library(arguments, data, corner_name)
+        library = sdf.read_liberty(path, sorted({name for case in cases for name in case.cells}))
+        for case in cases:
+            prediction = ring_record(arguments, corner_name, case, "prediction")
+            name = f"{case.name} at {corner_name}"
+            sdf.check(Path(prediction["views"]["opened"]["sdf"]).read_text(), case.instances)
+            record, problems = {}, []
+            for label, with_sdf in (("sdf", True), ("liberty", False)):
+                found = time_ring(arguments, case, corner_name, [path], library, prediction, label, with_sdf)
+                problems += sta_module.problems(found, f"{name} ({label})", rings_module.bare_drivers(case))
+                record[label] = found
+            if not problems:
+                problems += rings_module.sdf_applied(record["sdf"], prediction["trips"], name)
+            write_atomic(ring_folder(arguments, corner_name) / f"{case.name}.sta.json", json.dumps(record, indent=1))
+            failures += problems
+            log(f"check sta {name}: " + ("; ".join(problems) if problems else "no error, warning or black box; "
+                                         "both trips are the SDF's sums"))
+    if failures:
+        raise UpwaveError("OpenSTA: " + " | ".join(failures))
+
+
+PENDING = "signoff/pending"
+STAGE_ROW = "upwave:case:ring-stages:"
+
+
+def stage_rows_listed(results, path):
+    """Every ring and corner with a stage past its bound stands on signoff/pending, and no other."""
+    missed = {f"{STAGE_ROW}{entry['ring']}/{entry['corner']}" for entry in results
+              if not all(item["passed"] for item in entry["sdf"]["stages"])}
+    checked = {f"{STAGE_ROW}{entry['ring']}/{entry['corner']}" for entry in results}
+    listed = {key for key, _ in pending.read(path) if key.startswith(STAGE_ROW)}
+    problems = [f"{key} has a stage past {rings_module.STAGE_PCT:g}% and no row on {path}" for key in sorted(missed - listed)]
+    problems += [f"{key} stands on {path} but no stage misses" for key in sorted((listed & checked) - missed)]
+    return problems
+
+
+def run_check_rings(arguments, data):
+    """Each OpenSTA trip of every ring against the ngspice ring's high or low time, and each stage beside it."""
+    kit, corners, cases = ring_setup(arguments, data)
+    results, failures = [], []
+    for corner_name in corners:
+        corner = kit.corner(corner_name)
+        cell_names = sorted({name for case in cases for name in case.cells})
+        kit_library = sdf.read_liberty(corner.liberty, cell_names)
+        for case in cases:
+            prediction = ring_record(arguments, corner_name, case, "prediction")
+            simulated = ring_record(arguments, corner_name, case, "sim")
+            timed = ring_record(arguments, corner_name, case, "sta")
+            edges = {(row["instance"], row["in_edge"]): row["out_edge"] for row in prediction["stages"]}
+            name = f"{case.name} at {corner_name}"
+            problems = [line for label in ("sdf", "liberty")
+                        for line in sta_module.problems(timed[label], f"{name} ({label})", rings_module.bare_drivers(case))]
+            problems = problems or rings_module.sdf_applied(timed["sdf"], prediction["trips"], name)
+            if problems:
+                raise UpwaveError("; ".join(problems) + "; run upwave check sta on the views of upwave rings")
+            kit_found = time_ring(arguments, case, corner_name, [corner.liberty], kit_library, prediction, "kit", False)
+            kit_problems = sta_module.problems(kit_found, f"{name} (kit Liberty)", rings_module.bare_drivers(case))
+            entry = {"ring": case.name, "corner": corner_name, "simulated": simulated, "sums": prediction["trips"],
+                     "kit_problems": kit_problems}
+            for label, found in (("sdf", timed["sdf"]), ("liberty", timed["liberty"]), ("kit", kit_found)):
+                if label == "kit" and kit_problems:
+                    continue
+                trip_items, stage_items = rings_module.compared(name, simulated, found, case, edges)
+                entry[label] = {"trips": trip_items, "stages": stage_items}
+            worst = checks.worst(entry["sdf"]["trips"])
+            if not worst["passed"]:
+                failures.append(f"{name}: the {worst['case'].split()[-2]} trip is {worst['percent']:+.2f}% off the ngspice ring, "
+                                f"past {rings_module.TRIP_PCT:g}%")
+            results.append(entry)
+            log(f"check rings {name}: high {simulated['high'] * 1e12:.2f} ps, low {simulated['low'] * 1e12:.2f} ps; "
+                + ", ".join(f"{item['case'].split()[-2]} trip {item['found'] * 1e12:.2f} ps ({item['percent']:+.2f}%)"
+                            for item in entry["sdf"]["trips"]))
+    failures += stage_rows_listed(results, PENDING)
+    write_atomic(Path(arguments.build) / "rings" / "rings.json", json.dumps(results, indent=1))
+    target = write_atomic(Path(arguments.build) / "reports" / "rings.md", reports.rings_text(results))
+    log(f"check rings: report -> {target}")
     if failures:
         raise UpwaveError("; ".join(failures))
 
@@ -536,9 +717,12 @@ def main(argv=None):
     model.add_argument("cells", nargs="*", help="cells (default: those of [csm])")
     model.add_argument("--corner", action="append", help="corner (default: those of [csm])")
     model.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
-    check = steps.add_parser("check", help="the project's own gates: csm (playback) or capacitance")
-    check.add_argument("gate", choices=("csm", "capacitance"))
-    check.add_argument("cells", nargs="*", help="cells (default: those of [csm])")
+    ring_step = steps.add_parser("rings", help="Verilog, SPEF and SDF of each ring case and its ngspice ring under build/rings")
+    ring_step.add_argument("cells", nargs="*", help="rings (default: every case of [rings])")
+    ring_step.add_argument("--corner", action="append", help="corner (default: those of the written library)")
+    check = steps.add_parser("check", help="the project's own gates: csm (playback), capacitance, sta or rings")
+    check.add_argument("gate", choices=("csm", "capacitance", "sta", "rings"))
+    check.add_argument("cells", nargs="*", help="cells of [csm] or rings of [rings] (default: all)")
     check.add_argument("--corner", action="append", help="corner (default: those of [csm])")
     steps.add_parser("histograms", help="error histograms of the playback and of signoff's arc runs under build/datasheets")
     study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set, and the cells each library left out")
@@ -548,7 +732,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     actions = {"extract": run_extract, "characterise": run_characterise, "liberty": run_liberty,
                "reports": run_reports, "library": run_library, "bench": run_bench, "corners": run_corners,
-               "pending": run_pending, "csm": run_csm, "check": run_check, "histograms": run_histograms}
+               "pending": run_pending, "csm": run_csm, "check": run_check, "histograms": run_histograms,
+               "rings": run_rings}
     try:
         data = config(arguments.config) if arguments.step != "pending" else {}
         if arguments.step != "pending":

@@ -20,6 +20,7 @@ class Corner:
     vdd: float
     temp: float
     liberty: Path
+    techlef: Path = None
 
 
 @dataclass
@@ -94,7 +95,8 @@ def load(name, folder=KITS):
     for corner, entry in data.get("corners", {}).items():
         try:
             kit.corners[corner] = Corner(corner, entry["section"], float(entry["vdd"]), float(entry["temp"]),
-                                         expand(entry["liberty"], name))
+                                         expand(entry["liberty"], name),
+                                         expand(entry["techlef"], name) if "techlef" in entry else None)
         except KeyError as error:
             raise UpwaveError(f"kit {name}: corner {corner} lacks {error.args[0]}") from None
     return kit

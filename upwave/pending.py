@@ -3,7 +3,7 @@ from pathlib import Path
 from . import UpwaveError
 
 SIGNOFF_ACCURACY = {"reference", "arcs"}
-OWN_ACCURACY = {"csm", "capacitance-gate", "rings"}
+OWN_ACCURACY = {"csm", "capacitance-gate", "rings", "sta"}
 NOT_BUILT = "not built yet"
 
 

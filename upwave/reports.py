@@ -282,3 +282,50 @@ def percent(found, reference):
 
 def worst_text(entry):
     return f"{entry['error'] * 1e12:+.2f} ps ({entry['percent']:+.2f}%)"
+
+
+def trip_cell(entry, label, edge):
+    if label not in entry:
+        return "not timed"
+    item = next(item for item in entry[label]["trips"] if item["case"].endswith(f"{edge} trip"))
+    return f"{ps(item['found'])} ({item['percent']:+.2f}%)"
+
+
+def rings_text(results, bound=10.0):
+    """Trips and stages of every ring against the ngspice ring."""
+    rows = []
+    for entry in results:
+        simulated = entry["simulated"]
+        for edge, time_name in (("rise", "high"), ("fall", "low")):
+            rows.append([entry["ring"], entry["corner"], f"{edge} at the opened net", ps(simulated[time_name]),
+                         trip_cell(entry, "sdf", edge), ps(entry["sums"][edge]), trip_cell(entry, "liberty", edge),
+                         trip_cell(entry, "kit", edge)])
+    text = ["# Ring check", "",
+            "Each trip around an opened ring, from OpenSTA, against the matching high or low time of the opened net in "
+            f"the ngspice ring, held to {bound:g}%. The gate is the run with the written Liberty, SPEF and SDF. The "
+            "written Liberty with the SPEF alone (OpenSTA's own delay calculation) and the kit's shipped Liberty with the "
+            "SPEF are given for comparison only. The sum of the SDF delays around the loop is the writer's own figure.", "",
+            table(["ring", "corner", "trip", "ngspice ps", "OpenSTA with SDF", "SDF sum ps", "OpenSTA, Liberty and SPEF",
+                   "OpenSTA, kit Liberty"], rows), ""]
+    stage_rows, misses = [], []
+    for entry in results:
+        timed = {item["case"] + " " + item["quantity"]: item for item in entry["sdf"]["stages"]}
+        for row in entry["simulated"]["stages"]:
+            key = f"{entry['ring']} at {entry['corner']} {row['instance']} {row['in_edge']}"
+            delay, slew = timed[f"{key} delay"], timed[f"{key} out_slew"]
+            stage_rows.append([entry["ring"], entry["corner"], row["instance"], row["cell"].split("__", 1)[-1],
+                               row["in_edge"], ps(row["delay"]), f"{delay['percent']:+.2f}%", ps(row["out_slew"]),
+                               f"{slew['percent']:+.2f}%"])
+            for item in (delay, slew):
+                if not item["passed"]:
+                    misses.append(item)
+    text += [f"Each stage along the trips, cell delay from its input pin to its output pin and output slew at its output "
+             f"pin, OpenSTA with SDF against the ngspice ring's mean over the six periods after the sixth:", "",
+             table(["ring", "corner", "stage", "cell", "input", "ngspice delay ps", "delay error", "ngspice slew ps",
+                    "slew error"], stage_rows), ""]
+    text.append(f"Stages past {bound:g}%: " + (", ".join(f"{item['case']} {item['quantity']} {item['percent']:+.2f}%"
+                                                        for item in misses) or "none") + ".")
+    kit_problems = [line for entry in results for line in entry["kit_problems"]]
+    if kit_problems:
+        text += ["", "The kit's Liberty could not time: " + "; ".join(kit_problems) + "."]
+    return "\n".join(text) + "\n"
