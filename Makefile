@@ -3,7 +3,7 @@ VENV = .venv
 RUN = $(VENV)/bin/python
 UPWAVE = $(RUN) -m upwave.cli
 
-.PHONY: library test bench extract check signoff histograms study pending clean
+.PHONY: library test bench extract check rings signoff histograms study pending clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,9 +22,14 @@ test: $(VENV)/installed
 bench: $(VENV)/installed
 	$(UPWAVE) bench $(BENCH)
 
-check: library
+check: library rings
 	$(UPWAVE) check csm
 	$(UPWAVE) check capacitance
+	$(UPWAVE) check sta
+	$(UPWAVE) check rings
+
+rings: library
+	$(UPWAVE) rings
 
 signoff:
 	signoff run signoff/sky130_ring.toml
