@@ -7,6 +7,7 @@ from . import UpwaveError, cells, checks, ngspice, sdf, spef, wires
 from . import sta as sta_module
 from .bench import OPTIONS, opposite, supply_node
 from .cells import supply_volts
+from .store import write_atomic
 
 EDGES = ("rise", "fall")
 # 20-80% time of one pole, in time constants
@@ -414,20 +415,20 @@ def opened_interconnects(ring, prediction):
 def write_views(ring, corner, kit, library, techlef, folder):
     """Verilog, SPEF and SDF of the closed ring and of its opened copy, and the prediction they come from."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    closed = networks(ring, techlef)
-    prediction = predict(ring, library, closed)
-    written = {}
+    written, prediction = {}, None
     for opened in (False, True):
         top, text = verilog(ring, opened)
         suffix = ".open" if opened else ""
-        built = networks(ring, techlef, opened) if opened else closed
-        interconnects = opened_interconnects(ring, prediction) if opened else prediction.interconnects
         files = {"verilog": folder / f"{ring.name}{suffix}.v", "spef": folder / f"{ring.name}{suffix}.spef",
                  "sdf": folder / f"{ring.name}{suffix}.sdf"}
-        files["verilog"].write_text(text)
-        files["spef"].write_text(spef.write(top, built, spef_ports(ring, opened)))
-        files["sdf"].write_text(sdf.write(top, prediction.iopaths, interconnects))
+        write_atomic(files["verilog"], text)
+        write_atomic(files["spef"], spef.write(top, networks(ring, techlef, opened), spef_ports(ring, opened)))
+
+        # the delays come from the closed ring's SPEF as written, which the ngspice ring reads too
+        if prediction is None:
+            prediction = predict(ring, library, list(spef.read_file(files["spef"]).values()))
+        interconnects = opened_interconnects(ring, prediction) if opened else prediction.interconnects
+        write_atomic(files["sdf"], sdf.write(top, prediction.iopaths, interconnects))
         written["opened" if opened else "closed"] = {"top": top, **{key: str(path) for key, path in files.items()}}
     return prediction, written
 
