@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, and rows 45 to 50 from the runs of the current-source model and the receiver tables. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, rows 45 to 50 from the runs of the current-source model and the receiver tables, and rows 51 to 53 from the runs of the rings. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 10
      - OpenSTA on a closed ring breaks the loop inside the first stage and drops its delay.
      - medium
-     - Write an opened copy of each ring for STA and report port to port for both edges.
-     - not built yet: the ring check (``upwave:review:10``)
+     - Each ring has an opened copy: the opened net becomes an input port at the first stage and an output port at the far end of the net's RC, loaded by the first stage's pin capacitance, with SPEF and SDF from the same net data. OpenSTA reports port to port for both edges after closing the input slew on the output's.
+     - ``upwave check sta`` and ``upwave check rings`` in ``.ci/run``; tests/test_rings.py (a copy with one stage dropped misses)
    * - 11
      - receiver_capacitance2 had no measurement.
      - medium
@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 14
      - The ring check averages both trips, so a path that is 24% slow and one that is 17% fast give a correct mean.
      - medium
-     - Each OpenSTA trip is also compared with the matching high or low time at the opened net of the ngspice ring, and the worse of the two is held to 10%.
-     - not built yet: the ring check (``upwave:review:14``)
+     - The trip that starts with a rise at the opened net is held to that net's high time in the ngspice ring, and the other to its low time, each to 10%. The half-period is not judged on its own.
+     - ``upwave check rings``; tests/test_rings.py (10.5% fails and 9.5% passes, the worst trip picked in both orders)
    * - 15
      - Model load. Every deck named its corner with ``.lib "…/combined/sky130.lib.spice" tt``, and ngspice parses all 19 sections of that file to use one: a one-resistor ``op`` deck took 6.8 to 10.3 s, and loads were about 45% of the build's ngspice CPU.
      - high
@@ -110,8 +110,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 20
      - A ring that uses a cell missing from the Liberty. OpenSTA builds a black box, warns, finds no path and exits 0, so a check that reads its exit status passes a ring that was never timed.
      - medium
-     - The ring check fails on a black box, on any warning and on a trip with no path.
-     - not built yet: the ring check (``upwave:review:20``)
+     - ``upwave check sta`` fails on any line that OpenSTA starts with Warning or Error, on a black box, on an unfinished run, on a trip with no path or more than one, and on an SDF whose instances differ from the netlist.
+     - tests/test_rings.py (a ring of lpflow_clkinvkapwr_16, which the Liberty lacks; an SDF with a missing instance)
    * - 21
      - Magic writes a coupling below its last printed digit as ``C5 A X 0`` (three such lines in lpflow_inputiso1p_1). The deck check refuses a zero capacitor, so the cell's truth-table deck never ran.
      - medium
@@ -205,8 +205,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 39
      - Stage errors cancel within a ring trip: where lpflow_clkinvkapwr_1 drives lpflow_clkinvkapwr_8, OpenSTA puts the _8 stage 8 to 14% fast and the _1 stage 10 to 12% slow, while the trip stays within 7%.
      - medium
-     - The ring check reports each stage's delay and slew against the ngspice ring beside each trip, and a stage past 10% stands as a case row.
-     - not built yet: the ring check (``upwave:review:39``)
+     - build/reports/rings.md gives each stage's cell delay and output slew against the ngspice ring beside the trips. 28 of 272 stage figures lie past 10% (worst -25.94% output slew on inv1_drives_inv8 at ss), while every trip is within 4.55%. A ring and corner with a stage past 10% must stand on signoff/pending as a case row, and a row under which nothing misses must go, or the check fails.
+     - ``upwave check rings``; the ``upwave:case:ring-stages:*`` rows of signoff/pending
    * - 40
      - Constant capacitances in the current-source model were worse than the NLDM table behind the weak drivers of row 38, up to +24.3% delay and +69.7% slew, because the Miller term is not reciprocal (-7.09 fF at Y for a swing of A, -3.88 fF at A for a swing of Y).
      - high
@@ -308,4 +308,18 @@ Each change below was applied to a copy of the tree at commit 94fcc3e, and tests
      - test_liberty_power_groups_of_kapwr_cell_name_kapwr
    * - the opposite enable level reported as asserted
      - test_isolation_from_truth_table (all three isolation cells)
-
+   * - 51
+     - OpenSTA's JSON path report prints arrivals to four significant digits, 0.1 ps on a 400 ps trip, and ignores ``-digits``. A check of the trip against the SDF's own sum could not see an SDF delay that OpenSTA did not take below that step.
+     - medium
+     - The trip is read from the path end and each pin's arrival and slew from its properties, to 1 fs. ``upwave check sta`` holds each trip with the SDF to the sum of the SDF delays around the loop within 0.01 ps.
+     - the ``sdf_edges_swapped`` fault (IOPATH rise and fall exchanged), caught by ``upwave check sta``; tests/test_rings.py
+   * - 52
+     - The kit's minimum, nominal and maximum technology LEF files give the same area and edge capacitance on every layer and differ only in sheet resistance (met1 0.105, 0.125 and 0.145 ohm a square), so the ss corner's wires differ from tt's only in resistance.
+     - low
+     - None in the wire model: the files are used as the kit gives them, nominal at tt, maximum at ss, minimum at ff, and doc/method.rst says so.
+     - tests/test_wires.py (the three files read, resistance in order, capacitance equal)
+   * - 53
+     - A ring's stage slews from the Liberty lie below the ngspice ring's (median -5.7%, from -25.9% to +1.6% over the 136 stage slews) even where the trips agree, because the measured slew at a stage's output carries the Miller kick of its receiver, which the characterisation load, a capacitor, does not have.
+     - medium
+     - None in NLDM tables, which hold one capacitance a pin. The stages past 10% stand on signoff/pending (row 39).
+     - the stage table of build/reports/rings.md

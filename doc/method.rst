@@ -101,6 +101,26 @@ Procedures
      - 289
      - ``compared``
      - the receiver tables of a written library against the measured pin charge
+   * - wires.py
+     - 254
+     - ``layers``, ``network``, ``elmore``
+     - a layer's width, sheet resistance and area and edge capacitance from the technology LEF; a net's RC in pi sections; Elmore delays
+   * - spef.py
+     - 199
+     - ``write``, ``read``
+     - SPEF of a ring's nets, and the same nets read back for the ngspice ring
+   * - sdf.py
+     - 530
+     - ``read_liberty``, ``through``, ``write``, ``check``
+     - a Liberty cell's combinational arcs and pin capacitances, a delay and slew as OpenSTA interpolates them, SDF writing, reading and its instances against a netlist
+   * - ring.py
+     - 652
+     - ``load``, ``write_views``, ``truth_deck``, ``truth``, ``compared``
+     - a ring case, its Verilog, SPEF and SDF and those of its opened copy, the ngspice ring and its measurements, and the trips and stages against it
+   * - sta.py
+     - 170
+     - ``run``, ``problems``
+     - one OpenSTA run of an opened ring and the reasons it cannot stand
 
 The procedures were split out of one class without changing a deck or a figure. Two builds of the six cells at all three corners from empty build folders, one at commit df169d2 and one at commit 335ebad, run side by side on two cores each, wrote Liberty files identical to the byte at every corner (tt sha256 19a49527...f9b4a7), and took 942 s and 955 s. An earlier pair of builds at tt alone, of df169d2 and of the split tree before the environment key, gave the same tt file, and records that differ only in the ``kind`` entry that the split adds.
 
@@ -357,6 +377,68 @@ Capacitance check
 
 ``upwave histograms`` draws, under build/datasheets/histograms, the playback error of each model arc and the Liberty's error against signoff's own runs (report.json), a PNG an arc with its worst point named.
 
+Rings
+-----
+
+Each ring of the test chip is a case file under tests/cases/rings. It lists the stages in loop order with the net each reads and drives, the controls of a gated stage at the level that lets the ring run, every net's layer and length, and any extra fanout with its branch length and its own load. The first stage's input net is the opened net. A case whose stages do not close one loop, whose nets are not described exactly once, or whose opened net carries fanout is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - stages
+     - nets
+   * - inv1_chain
+     - seven lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4 as fanout on n4 (8 um branch, 20 fF)
+     - met1, 12 to 30 um
+   * - inv8_chain
+     - five lpflow_clkinvkapwr_8
+     - met2, 60 um, the opened net 120 um
+   * - inv1_drives_inv8
+     - lpflow_clkinvkapwr_1 and _8 in turn, five stages
+     - met1 15 to 25 um, one li1 net of 6 um
+   * - buf4_chain
+     - four lpflow_clkbufkapwr_4 and one lpflow_clkinvkapwr_8
+     - met1 and met2, 30 to 40 um
+   * - gated_isobufsrc_2
+     - lpflow_isobufsrc_2 (SLEEP at 0), three lpflow_clkinvkapwr_1
+     - met1, 15 to 25 um
+   * - gated_inputiso1p_1
+     - lpflow_inputiso1p_1 (SLEEP at 0), three lpflow_clkinvkapwr_1
+     - met1, 15 to 25 um
+   * - gated_inputiso0n_1
+     - lpflow_inputiso0n_1 (SLEEP_B at 1), three lpflow_clkinvkapwr_1
+     - met1, 15 to 25 um
+
+``upwave rings`` writes, for every case at every corner of the written library, the ring's Verilog netlist, SPEF and SDF, the same three for its opened copy, and the ngspice ring, all under build/rings/CORNER.
+
+Wires
+^^^^^
+
+A net's resistance and capacitance come from the kit's technology LEF of the corner (kits/sky130hd.toml ``techlef``: the nominal file at tt, the maximum at ss, the minimum at ff). The layer's minimum width, RESISTANCE RPERSQ, CAPACITANCE CPERSQDIST and EDGECAPACITANCE give R = R_sq L / W and C = L (W C_area + 2 C_edge). The three files differ only in resistance (met1 0.105, 0.125 and 0.145 ohm a square). The trunk runs from the driver's pin to the next stage's pin in pi sections of at most 25 um, and each fanout pin hangs on a branch of its own from that pin. Vias and pin access are not modelled. The SPEF holds ground capacitances only, in fF, with plain names.
+
+SDF
+^^^
+
+Each stage's delay is read from the written Liberty at its own converged input slew and load, by bilinear interpolation with linear extrapolation past the grid, as OpenSTA reads NLDM tables. The load is the net's wire capacitance plus the rise_capacitance or fall_capacitance of every receiving pin for the edge it sees. The slew at a receiving pin is the driver's output slew widened by the wire, sqrt(S^2 + (ln 4 T_E)^2), where T_E is the Elmore delay to that pin. The slews are passed around the loop until none moves by more than 0.01 ps, within 50 passes or the step fails. The timing group of a gated stage is the one whose ``when`` holds at the control levels. INTERCONNECT delays are the Elmore delays from the driver to each pin, with the receiving pin's capacitance for each edge. A fanout cell's IOPATH is read at the slew of its branch and its own load. build/rings/CORNER/RING.prediction.json holds the slews, loads and delays, and the sum of the SDF delays around the loop for each trip.
+
+The ngspice ring
+^^^^^^^^^^^^^^^^
+
+The deck joins the extracted cells through the resistors and capacitors that it reads back from the closed ring's SPEF file, with every supply port (VPWR, KAPWR, VGND, VPB, VNB) from its own source, the controls tied to a source at the supply or to ground, and each fanout output loaded by its capacitor. The first stage's input starts at 0 V (``.ic``). The run lasts fifteen periods of the tables' estimate, and the deck fails unless the first stage's input rises thirteen times, which is twelve whole periods. High and low time are the means over the six periods after the sixth. For each stage and input edge, the delay from its input pin's 50% crossing to its output pin's, and the output's 20-80% slew, are the means over the six windows after the sixth period. The lower level is taken at its first crossing from half a half-period before the output's 50% crossing, and the upper at its first crossing after it. Levels follow the thresholds of the kit Liberty's header.
+
+OpenSTA
+^^^^^^^
+
+OpenSTA cannot time a closed ring (design review row 10), so each ring has an opened copy. The opened net becomes an input port NET_in at the first stage's pin and an output port NET_out at the far end of that net's RC, which the last stage still drives. The output port carries the first stage's rise and fall pin capacitance as its load, so every stage sees the load and wire that it sees in the ring, and every wire delay is counted once. Controls are input ports held by ``set_case_analysis``, and fanout outputs are output ports loaded as in the case. upwave/tcl/ring_sta.tcl reads the Liberty, the opened netlist, its SPEF and, for the gate, its SDF. It sets the input port's transition to the slew at the output port and repeats until that slew moves by less than 0.01 ps, within 20 passes or it fails. It then reports the path from port to port for a rise and a fall at the input. OpenSTA's JSON report rounds arrivals to four digits (0.1 ps on a 400 ps trip), so the trip is read from the path end and each pin's arrival and slew from its properties, to 1 fs.
+
+``upwave check sta`` runs OpenSTA on every opened ring at every corner, once with the SDF and once from the Liberty and SPEF alone. It fails on any line that OpenSTA starts with Warning or Error, on a black box (a cell that the Liberty lacks, row 20), on a run that does not finish, on a trip with no path or more than one, on an SDF whose instances differ from the netlist, and on a trip that differs by more than 0.01 ps from the SDF's own sum, which shows an SDF delay that OpenSTA did not take.
+
+Ring check
+^^^^^^^^^^
+
+``upwave check rings`` compares the trip that starts with a rise at the opened net with that net's high time in the ngspice ring, and the other trip with its low time (row 14). Each trip of the run with the SDF is held to 10% and fails CI when it misses. Beside the trips, build/reports/rings.md gives the sum of the SDF delays, OpenSTA's own delay calculation from the written Liberty and the SPEF, and the kit's shipped Liberty with the same SPEF and opened netlist, for comparison only. It also tabulates each stage's cell delay and output slew against the ngspice ring (row 39). A ring and corner with a stage past 10% must stand on signoff/pending as an ``upwave:case:ring-stages:RING/CORNER`` row, and a row under which no stage misses must go, or the check fails.
+
 Corners
 -------
 
@@ -441,10 +523,7 @@ The Liberty step writes a corner to build/lib and build/study/MODELS only when e
 Parts not built yet
 -------------------
 
-The current-source model of the two-stage and isolation cells, the ring check and the parts listed in signoff/pending are not built yet. Two rules from the second reading of the plan bind them when they are.
-
-* A chain of models is played back against the transistor netlist as well as a single stage, so that charge counted on both sides of a boundary shows.
-* The ring check compares each OpenSTA trip with the matching high or low time at the opened net of the ngspice ring, and holds the worse of the two to 10%, besides the half-period.
+The current-source model of the two-stage and isolation cells, the Verilog views with specify blocks, the Yosys check, the datasheets and the parts listed in signoff/pending are not built yet. A chain of current-source models must be played back against the transistor netlist as well as a single stage, so that charge counted on both sides of a boundary shows.
 
 Results
 -------
@@ -769,3 +848,129 @@ The VPWR of the kapwr cells reaches no device and draws no current at DC. At bot
      - rise_transition 11.2% / fall_transition 18.9%
 
 Where a cell's tables part from the kit's, ours are the slower, and the median shift against a straight ramp explains at most 4.7% of it. signoff judges the median of each corner, 6.31% at tt and 8.26% at ss (bound 10%), and the tables agree with its direct runs at every point it simulates.
+
+The rings below come from ``upwave rings``, ``upwave check sta`` and ``upwave check rings`` on the libraries of this tree, built on the 8-core machine (the same decks and tables as the two-core ``.ci/run``). The worst trip with the SDF is +4.55%, on inv1_drives_inv8 at tt. OpenSTA's own delay calculation from the Liberty and SPEF stays within 5.03%. The kit's shipped Liberty misses 10% in 10 of the 28 trips (worst +25.02%, inv1_drives_inv8 at ss), which shows what the written tables add. 28 of 272 stage figures lie past 10% (21 output slews and 7 delays): 23 in inv1_drives_inv8, where lpflow_clkinvkapwr_1 and _8 drive each other, 4 on the lpflow_clkbufkapwr_4 stage that drives lpflow_clkinvkapwr_8 in buf4_chain, and one slew of -10.01% in gated_isobufsrc_2 at ss. A large receiver draws Miller charge that one pin capacitance cannot hold (design review row 39), and the errors of neighbouring stages cancel within the trips. They stand on signoff/pending by ring and corner.
+
+.. list-table:: rings, ngspice against OpenSTA (trip that starts with a rise / with a fall at the opened net)
+   :header-rows: 1
+
+   * - ring
+     - corner
+     - ngspice high / low ps
+     - OpenSTA with SDF ps
+     - error
+     - OpenSTA, Liberty and SPEF
+     - OpenSTA, kit Liberty
+     - worst stage figure
+   * - buf4_chain
+     - tt_025C_1v80
+     - 530.4 / 604.7
+     - 531.9 / 615.0
+     - +0.28% / +1.71%
+     - -0.10% / +1.33%
+     - +3.47% / -5.48%
+     - x3 rise slew -16.07%
+   * - gated_inputiso0n_1
+     - tt_025C_1v80
+     - 295.5 / 298.4
+     - 296.2 / 301.8
+     - +0.25% / +1.15%
+     - -0.74% / +0.36%
+     - -6.87% / -7.24%
+     - x3 fall slew -6.28%
+   * - gated_inputiso1p_1
+     - tt_025C_1v80
+     - 268.4 / 393.6
+     - 269.6 / 401.0
+     - +0.44% / +1.90%
+     - -0.60% / +1.14%
+     - -7.29% / -9.47%
+     - x2 rise delay +7.05%
+   * - gated_isobufsrc_2
+     - tt_025C_1v80
+     - 301.9 / 325.2
+     - 302.7 / 331.5
+     - +0.25% / +1.95%
+     - -0.73% / +1.15%
+     - -4.12% / -12.80%
+     - x1 rise slew -9.28%
+   * - inv1_chain
+     - tt_025C_1v80
+     - 393.7 / 399.2
+     - 396.6 / 398.8
+     - +0.71% / -0.10%
+     - -0.58% / -1.33%
+     - -6.23% / -6.64%
+     - x4 fall slew -6.76%
+   * - inv1_drives_inv8
+     - tt_025C_1v80
+     - 439.7 / 415.5
+     - 459.7 / 403.2
+     - +4.55% / -2.97%
+     - +2.86% / -5.03%
+     - +10.71% / -10.90%
+     - x0 rise slew -23.66%
+   * - inv8_chain
+     - tt_025C_1v80
+     - 228.7 / 232.3
+     - 235.2 / 235.6
+     - +2.86% / +1.44%
+     - +0.30% / -0.93%
+     - +5.80% / +4.25%
+     - x4 fall slew -9.16%
+   * - buf4_chain
+     - ss_100C_1v60
+     - 872.8 / 930.4
+     - 874.0 / 943.9
+     - +0.14% / +1.46%
+     - -0.24% / +1.08%
+     - +16.81% / +10.91%
+     - x3 fall slew -10.82%
+   * - gated_inputiso0n_1
+     - ss_100C_1v60
+     - 486.8 / 490.4
+     - 487.8 / 493.9
+     - +0.19% / +0.71%
+     - -0.90% / -0.23%
+     - +7.35% / +11.03%
+     - x3 fall slew -7.02%
+   * - gated_inputiso1p_1
+     - ss_100C_1v60
+     - 433.9 / 665.2
+     - 434.6 / 677.2
+     - +0.16% / +1.81%
+     - -1.07% / +1.02%
+     - +4.85% / +12.40%
+     - x3 fall slew -6.99%
+   * - gated_isobufsrc_2
+     - ss_100C_1v60
+     - 493.6 / 536.4
+     - 491.2 / 544.0
+     - -0.49% / +1.42%
+     - -1.60% / +0.51%
+     - +8.85% / +4.78%
+     - x1 rise slew -10.01%
+   * - inv1_chain
+     - ss_100C_1v60
+     - 640.8 / 648.8
+     - 642.4 / 646.1
+     - +0.25% / -0.42%
+     - -1.24% / -1.82%
+     - +5.61% / +4.88%
+     - x4 fall slew -7.74%
+   * - inv1_drives_inv8
+     - ss_100C_1v60
+     - 740.1 / 641.3
+     - 755.8 / 621.4
+     - +2.11% / -3.11%
+     - +0.75% / -4.97%
+     - +25.02% / +2.59%
+     - x2 rise slew -25.94%
+   * - inv8_chain
+     - ss_100C_1v60
+     - 369.8 / 369.8
+     - 373.7 / 368.8
+     - +1.04% / -0.27%
+     - -1.25% / -2.57%
+     - +13.61% / +12.35%
+     - x4 fall slew -8.31%

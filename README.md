@@ -11,6 +11,9 @@ upwave characterises standard cells with ngspice and writes the models that Open
 | current-source model | `upwave csm` | extracted netlists, library.toml `[csm]` | build/csm/CORNER/CELL.sp, .json and .table files (build/study/csm for a model left out) |
 | playback gate | `upwave check csm` | the models, the extracted netlists and kit drivers, tests/cases/csm/unseen.toml | build/csm/playback/CORNER/CELL.json, build/reports/csm.md |
 | capacitance gate | `upwave check capacitance` | build/lib, the records, the playback results | build/reports/capacitance.md |
+| rings | `upwave rings` | tests/cases/rings, build/lib, the extracted netlists, the kit's technology LEF | build/rings/CORNER/RING.v, .spef, .sdf and the opened copy's RING.open.v, .spef, .sdf; RING.prediction.json, RING.sim.json (the ngspice ring) |
+| OpenSTA gate | `upwave check sta` | the opened views and build/lib | build/rings/CORNER/RING.sta.json and the runs under build/rings/CORNER/sta |
+| ring gate | `upwave check rings` | the ngspice rings, the OpenSTA runs, the kit's Liberty, signoff/pending | build/rings/rings.json, build/reports/rings.md |
 | histograms | `upwave histograms` | the playback results, signoff's report.json | build/datasheets/histograms/*.png |
 | sign-off | `signoff run signoff/sky130_ring.toml` | the written Liberty and the extracted netlists | build/signoff/sky130_ring/report.json |
 | corner study | `make study` | both model sets' libraries and the cells left out of each, signoff/sky130_ring_study.toml | build/study/SET/CORNER/*.lib, build/reports/corners.md |
@@ -22,12 +25,12 @@ library.toml names the cells and corners that are built, the corners left out of
 ```
 make library    # makes .venv, installs the Python packages, builds the library and the current-source models
 make test       # unit tests; they need no built library
-make check      # the playback and capacitance gates
+make check      # the playback, capacitance, OpenSTA and ring gates
 ```
 
 `make bench` builds every cell at every corner from an empty cache and prints wall time, CPU time, ngspice runs, model loads, the share of ngspice time spent loading models and measured points a second, for the build, for each build step and deck step, and for each cell and corner. `make bench BENCH=--model-form=section` or `=lib` loads the models as whole sections or by `.lib`, as decks did before. `make signoff` runs the sign-off, `make study` the corner study, and `make pending` prints the open items and fails when an accuracy check stands among them.
 
-The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh and again with nothing changed, runs `upwave check csm` and `upwave check capacitance`, which fail CI on a miss, runs `signoff run` whole, draws the histograms, prints the kit median of every corner from the study configuration's reference check, and prints signoff/pending.
+The tools are used where the machine has them: ngspice (45), Magic, Icarus Verilog (iverilog and vvp), OpenSTA (sta), Yosys, Python 3.11 or newer with venv, and the process kit under $PDK_ROOT (sky130A). The project's sign-off is the installed command `signoff` (`signoff help models`). It simulates the Liberty tables again, reads them with OpenSTA and Yosys, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, corner and part of the specification not built yet. `.ci/run` runs the unit tests, builds the library afresh and again with nothing changed, runs `upwave check csm` and `upwave check capacitance`, writes and simulates the rings and runs `upwave check sta` and `upwave check rings`, each of which fails CI on a miss, runs `signoff run` whole, draws the histograms, prints the kit median of every corner from the study configuration's reference check, and prints signoff/pending.
 
 Runs go through a thread pool with one worker a core (`UPWAVE_JOBS` sets the count) and one ngspice thread a run. Every deck loads the device models from an include file generated from the corner's section of the kit's model library and cut down to the devices it uses, which loads in 0.08 to 0.13 s where the whole section takes 0.22 to 0.55 s and the `.lib` form 6.9 to 9.1 s (two runs of a one-resistor operating-point deck at tt in each form, with the include files of `upwave.kit.model_card` as at commit df169d2, on the 8-core machine with a test run beside them; the three-corner review measured the `.lib` form at 8 to 10 s in two runs of its own). Parsed measurements and the log of every successful run are cached under build/cache, keyed by the deck and the content of every file it reads, down to the model files, and so are extracted netlists, the kit model's truth tables and whole characterisation records, each keyed by everything it is made from. Every key also holds one environment part: ngspice's start-up files, the versions of the tools and Python packages, the digest of the code that reads the tools' output, and the Icarus flags. A second `make library` with nothing changed runs no tool and ends in seconds, and `upwave library --cached` fails if it would run ngspice. Every file is written through a synced partial file and a rename, so a killed build resumes from its cache. A build holds a lock on its build folder, and a second build on the same folder stops with a line that names the first one's process.
 
@@ -45,6 +48,8 @@ The library holds the six ring cells, lpflow_clkinvkapwr_1 and _8, lpflow_clkbuf
 signoff's arcs check passes all 235 items and its logic check 12 of 12, and the planted NMOS length fault is caught. Per-cell figures (capacitance by both methods and with isolation asserted, drive fits, interpolation error, shift against a ramp, leakage by supply port, kit median by cell) are in doc/method.rst and build/reports.
 
 The current-source models of lpflow_clkinvkapwr_1 and _8 at tt and ss hold current and charge tables over pin and output voltage (doc/method.rst, Current-source model). Played back behind kit drivers and resistor edges that characterisation never used, 18 and 19 cases a cell, their delay and output slew stay within 1.5% and 0.23 of the bound of 5% or 2 ps, where a model of constant capacitors misses by up to 27% in delay and 68% in slew and the Liberty tables by up to 14% and 22% at points beyond their grid. The pin charge of each model is held to the netlist's within 5% or 0.1 fF, and lpflow_clkinvkapwr_1 at tt misses by 5.41% behind a 1.18 ps edge, so it is written under build/study/csm and listed on signoff/pending. Every timing group of the six cells carries receiver_capacitance1 and receiver_capacitance2 tables, held to the measured pin charge on and between their points by `upwave check capacitance` (worst 0.98 of the bound over 22352 points). These figures come from the build of this tree on the 8-core machine.
+
+Seven ring oscillators of the test chip (tests/cases/rings: chains of lpflow_clkinvkapwr_1 and of _8, _1 driving _8, lpflow_clkbufkapwr_4 stages, and a ring gated through each isolation cell) are written as Verilog, SPEF and SDF from the kit's wire figures and simulated in ngspice at tt and ss. OpenSTA, reading the written Liberty with each opened ring's SPEF and SDF, predicts every trip within 4.55% of the ngspice ring's high or low time (bound 10%), while the kit's shipped Liberty misses 10% in 10 of the 28 trips (worst +25.0%). 28 of 272 stage delays and slews lie past 10%, most where lpflow_clkinvkapwr_1 and _8 drive each other, and stand on signoff/pending (doc/method.rst, Rings). These figures come from the same build.
 
 ## Build time
 
