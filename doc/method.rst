@@ -432,7 +432,7 @@ OpenSTA
 
 OpenSTA cannot time a closed ring (design review row 10), so each ring has an opened copy. The opened net becomes an input port NET_in at the first stage's pin and an output port NET_out at the far end of that net's RC, which the last stage still drives. The output port carries the first stage's rise and fall pin capacitance as its load, so every stage sees the load and wire that it sees in the ring, and every wire delay is counted once. Controls are input ports held by ``set_case_analysis``, and fanout outputs are output ports loaded as in the case. upwave/tcl/ring_sta.tcl reads the Liberty, the opened netlist, its SPEF and, for the gate, its SDF. It sets the input port's transition to the slew at the output port and repeats until that slew moves by less than 0.01 ps, within 20 passes or it fails. It then reports the path from port to port for a rise and a fall at the input. OpenSTA's JSON report rounds arrivals to four digits (0.1 ps on a 400 ps trip), so the trip is read from the path end and each pin's arrival and slew from its properties, to 1 fs.
 
-``upwave check sta`` runs OpenSTA on every opened ring at every corner, once with the SDF and once from the Liberty and SPEF alone. It fails on any line that OpenSTA starts with Warning or Error, on a black box (a cell that the Liberty lacks, row 20), on a run that does not finish, on a trip with no path or more than one, on an SDF whose instances differ from the netlist, and on a trip that differs by more than 0.01 ps from the SDF's own sum, which shows an SDF delay that OpenSTA did not take.
+``upwave check sta`` runs OpenSTA on every opened ring at every corner, once with the SDF and once from the Liberty and SPEF alone, and reads the closed ring's own netlist, SPEF and SDF once more (upwave/tcl/read_views.tcl). On the closed ring OpenSTA starts its paths at the first stage's output, as row 10 found. The check fails on any line that OpenSTA starts with Warning or Error, on a net of a stage that the SPEF leaves without parasitics, on a black box (a cell that the Liberty lacks, row 20), on a run that does not finish, on a trip with no path or more than one, on an SDF whose instances differ from the netlist, and on a trip that differs by more than 0.01 ps from the SDF's own sum, which shows an SDF delay that OpenSTA did not take.
 
 Ring check
 ^^^^^^^^^^

@@ -368,6 +368,21 @@ def test_sta_garbled_pin(tmp_path, line):
         sta_output(tmp_path, extra=[line])
 
 
+def test_closed_views_read(three, views, folder):
+    closed = views[1]["closed"]
+    found = sta.read_views(folder / "sta", "closed", [SAMPLE], closed["verilog"], closed["top"], closed["spef"],
+                           closed["sdf"], three.controls)
+    assert sta.problems(found, "closed", ring.bare_drivers(three, False)) == []
+
+    stray = Path(closed["spef"]).read_text().replace("*D_NET n1 ", "*D_NET n9 ")
+    (folder / "stray.spef").write_text(stray)
+    found = sta.read_views(folder / "sta", "stray", [SAMPLE], closed["verilog"], closed["top"], folder / "stray.spef",
+                           closed["sdf"], three.controls)
+    reasons = sta.problems(found, "stray", ring.bare_drivers(three, False))
+    assert any("Warning" in line for line in reasons)
+    assert any("no parasitics to the nets of x0/Y" in line for line in reasons)
+
+
 def test_sta_unannotated_net(three, views, library, folder):
     opened = views[1]["opened"]
     parasitics = re.sub(r"\*D_NET n1 .*?\*END\n", "", Path(opened["spef"]).read_text(), flags=re.S)

@@ -610,6 +610,13 @@ def run_check_sta(arguments, data):
                 record[label] = found
             if not problems:
                 problems += rings_module.sdf_applied(record["sdf"], prediction["trips"], name)
+
+            # the closed ring's own views, which OpenSTA reads but cannot time around the loop
+            closed = prediction["views"]["closed"]
+            record["closed"] = sta_module.read_views(ring_folder(arguments, corner_name) / "sta", f"{case.name}.closed",
+                                                     [path], closed["verilog"], closed["top"], closed["spef"],
+                                                     closed["sdf"], case.controls)
+            problems += sta_module.problems(record["closed"], f"{name} (closed)", rings_module.bare_drivers(case, False))
             write_atomic(ring_folder(arguments, corner_name) / f"{case.name}.sta.json", json.dumps(record, indent=1))
             failures += problems
             log(f"check sta {name}: " + ("; ".join(problems) if problems else "no error, warning or black box; "

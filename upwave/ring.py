@@ -613,10 +613,10 @@ def trip_of(found, edge):
     return length
 
 
-def bare_drivers(ring):
-    """Drivers that the opened copy's SPEF leaves without parasitics: the input port, the controls and the fanout
-    outputs, whose loads are set on their ports."""
-    return [input_port(ring), *ring.controls, *(f"{fanout.instance}/{fanout.output}" for fanout in ring.fanouts)]
+def bare_drivers(ring, opened=True):
+    """Drivers that a ring's SPEF leaves without parasitics: the opened copy's input port, the controls and the
+    fanout outputs, whose loads are set on their ports."""
+    return [input_port(ring)] * opened + [*ring.controls, *(f"{fanout.instance}/{fanout.output}" for fanout in ring.fanouts)]
 
 
 def watched(ring):

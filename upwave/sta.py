@@ -7,6 +7,7 @@ from pathlib import Path
 from . import UpwaveError
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "ring_sta.tcl"
+READ_SCRIPT = Path(__file__).resolve().parent / "tcl" / "read_views.tcl"
 SETTLE = 0.01e-12
 PASS_LIMIT = 20
 TIMEOUT = 600
@@ -48,16 +49,8 @@ def run(folder, name, libraries, verilog, top, input_port, output_port, start, l
              f"set rise_report {{{reports['rise'].resolve()}}}", f"set fall_report {{{reports['fall'].resolve()}}}",
              f"source {{{SCRIPT}}}"]
     params.write_text("\n".join(lines) + "\n")
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(params.resolve())],
-                              capture_output=True, text=True, timeout=TIMEOUT, cwd=folder)
-    except FileNotFoundError:
-        raise UpwaveError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise UpwaveError(f"sta {name}: OpenSTA ran past {TIMEOUT} s") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.sta.log").write_text(output)
-    return parse(name, output, done.returncode, reports)
+    output, returncode = sta(params, folder, name)
+    return parse(name, output, returncode, reports)
 
 
 def finite(text, what, name):
@@ -86,6 +79,39 @@ def unannotated(output, name):
     return {"drivers": names, "partial": int(PARTIAL.match(lines[end]).group(1))}
 
 
+def read_views(folder, name, libraries, verilog, top, spef, sdf, controls=None):
+    """OpenSTA reading a closed ring's Liberty, netlist, SPEF and SDF, which it cannot time around the loop."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in [*libraries, verilog, spef, sdf]:
+        if not Path(path).is_file():
+            raise UpwaveError(f"sta {name}: no file {path}")
+    params = folder / f"{name}.params.tcl"
+    lines = [f"set libraries {tcl_list(Path(path).resolve() for path in libraries)}",
+             f"set verilog {{{Path(verilog).resolve()}}}", f"set top {top}",
+             f"set spef {{{Path(spef).resolve()}}}", f"set sdf {{{Path(sdf).resolve()}}}",
+             f"set controls {tcl_list(item for port, level in (controls or {}).items() for item in (port, level))}",
+             f"source {{{READ_SCRIPT}}}"]
+    params.write_text("\n".join(lines) + "\n")
+    output, returncode = sta(params, folder, name)
+    found = parse(name, output, returncode, {})
+    found["timed"] = False
+    return found
+
+
+def sta(params, folder, name):
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(params.resolve())],
+                              capture_output=True, text=True, timeout=TIMEOUT, cwd=folder)
+    except FileNotFoundError:
+        raise UpwaveError("sta (OpenSTA) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise UpwaveError(f"sta {name}: OpenSTA ran past {TIMEOUT} s") from None
+    output = done.stdout + done.stderr
+    (folder / f"{name}.sta.log").write_text(output)
+    return output, done.returncode
+
+
 def parse(name, output, returncode, reports):
     complaints = [match.group(0).strip() for match in COMPLAINT.finditer(output)]
     values, pins = {}, {}
@@ -105,7 +131,7 @@ def parse(name, output, returncode, reports):
     found = {"complaints": complaints, "black_boxes": [line for line in complaints if BLACK_BOX.search(line)],
              "returncode": returncode, "finished": "@@end" in output.split() and returncode == 0, "trips": {},
              "pins": pins, "lengths": {}, "annotation": unannotated(output, name)}
-    if not found["finished"]:
+    if not found["finished"] or not reports:
         return found
     for key in ("passes", "rise_slew", "fall_slew"):
         if key not in values:
@@ -141,7 +167,7 @@ def problems(found, name, unannotated_allowed=None):
     if not found["finished"]:
         reasons.append(f"the run did not finish (exit {found['returncode']})")
     for edge in ("rise", "fall"):
-        if not found["finished"]:
+        if not found["finished"] or not found.get("timed", True):
             continue
         count = len(found["trips"].get(edge, []))
         if count != 1:
