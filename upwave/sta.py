@@ -25,7 +25,8 @@ def tcl_list(items):
 
 def run(folder, name, libraries, verilog, top, input_port, output_port, start, loads, watched, controls=None, spef=None,
         sdf=None):
-    """One OpenSTA run of an opened ring: {trips, slews, passes, log, complaints}.
+    """One OpenSTA run of an opened ring: its complaints, black boxes, annotation, both trips' paths and lengths, each
+    watched pin's arrivals and slews, and the settled input slews.
 
     start is {"rise": seconds, "fall": seconds}, loads {port: (rise farads, fall farads)} and watched the pins whose
     arrivals and slews are printed."""

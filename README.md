@@ -76,3 +76,5 @@ Two benches on two cores, each with the other running on two other cores, took 7
 `.ci/run` on a clean clone at commit acce2db took 4 min 33 s on 8 cores: the build 131 s and the rebuild with nothing changed 5 s, which extracts no cell and runs no ngspice, Magic or Icarus. On two cores (`taskset -c 0,1` and `UPWAVE_JOBS=2`) `.ci/run` on a clean clone at commit 0ebff1c took 10 min 36 s: the unit tests 85 s, the build 487 s, the rebuild 5 s, and the rest `signoff run` and the study's reference check. On the machine of this issue, two-core builds are slower: `.ci/run` on a clean clone at commit 81624e7 took 22 min 9 s (unit tests 224 s, build 919 s, rebuild 10 s), and two builds of every cell and corner from empty folders, run side by side on two cores each, took 942 s at commit df169d2 and 955 s at commit 335ebad, so the procedure modules, the environment key and the synced writes cost about 1%.
 
 The current-source model, the receiver tables and the two gates add about five minutes to the two-core `.ci/run`. On a clean clone at commit 28609f6 it took 25 min 57 s (`taskset -c 0,1`, `UPWAVE_JOBS=2`, empty HOME, nothing else running), against 21 min 11 s at commit 7319db2: the unit tests 262 s against 167 s, the build 1033 s against 918 s (pin charge on every timing point, refinement of the receiver tables and the model tables), the rebuild 16 s against 11 s, and the playback and capacitance gates 25 s, besides signoff's two new faults and the histograms. In `make bench` at commit 355660e, on six workers (cores 2 to 7, with a two-core `.ci/run` beside it), the model step ran 8 ngspice decks in 20 s of wall time and 45 s of CPU, of a build of 465 s and 2157 s CPU.
+
+The rings add about a minute to the two-core `.ci/run`: on a clean clone at commit a6e1a99 it took 29 min 36 s (`taskset -c 0,1`, `UPWAVE_JOBS=2`, empty HOME, nothing else running), with the unit tests 315 s, the build 1111 s, the rebuild 13 s, the playback and capacitance gates 25 s, and the rings 64 s (14 ngspice rings, 42 OpenSTA runs of the views and 14 of the kit's Liberty), besides signoff's new fault. That is at the edge of the planned 30 minutes, and the spread between identical runs on this machine is about 4 minutes.
