@@ -102,8 +102,11 @@ def test_missing_swing_fails():
 
 # table range
 
+SPANS = {"pin": (-0.6, 2.4), "out": (-0.6, 2.4)}
+
+
 def test_playback_inside_its_table_passes():
-    assert checks.in_table([case("a", 1e-10, 1e-10)], -0.6, 2.4) == []
+    assert checks.in_table([case("a", 1e-10, 1e-10)], SPANS) == []
 
 
 @pytest.mark.parametrize("node, value", [("pin_max", 2.4), ("out_min", -0.61)])
@@ -111,7 +114,7 @@ def test_playback_leaving_its_table_is_named(node, value):
     result = case("a", 1e-10, 1e-10)
     result["model"][node] = value
 
-    assert checks.in_table([result], -0.6, 2.4) == [f"a {node[:-4]} {result['model'][node[:-4] + '_min']:.3f} to "
+    assert checks.in_table([result], SPANS) == [f"a {node[:-4]} {result['model'][node[:-4] + '_min']:.3f} to "
                                                     f"{result['model'][node[:-4] + '_max']:.3f} V"]
 
 
@@ -120,7 +123,49 @@ def test_playback_without_extremes_fails():
     del result["model"]["out_max"]
 
     with pytest.raises(UpwaveError, match="extremes"):
-        checks.in_table([result], -0.6, 2.4)
+        checks.in_table([result], SPANS)
+
+
+@pytest.mark.parametrize("node, value, outside", [("pin_max", 2.0, False), ("pin_max", 2.11, True),
+                                                   ("out_max", 2.11, False), ("out_min", -0.61, True)])
+def test_pin_and_output_spans_are_held_apart(node, value, outside):
+    result = case("a", 1e-10, 1e-10)
+    result["model"][node] = value
+
+    assert bool(checks.in_table([result], {"pin": (-0.3, 2.1), "out": (-0.6, 2.4)})) == outside
+
+
+def probed(low, high, name="int1"):
+    result = case("a", 1e-10, 1e-10)
+    result["model"]["probes"] = {name: [low, high]}
+    return result
+
+
+@pytest.mark.parametrize("low, high, outside", [(-0.29, 2.09, False), (-0.31, 1.0, True), (0.0, 2.11, True)])
+def test_internal_node_inside_its_tables(low, high, outside):
+    assert bool(checks.probes_in_table([probed(low, high)], {"int1": (-0.3, 2.1)})) == outside
+
+
+def test_internal_node_probed_by_its_netlist_name():
+    result = probed(0.0, 2.2, "a_27_47#")
+
+    assert checks.probes_in_table([result], {"int1": (-0.3, 2.1)}, names={"int1": "a_27_47#"}) == \
+        ["a int1 0.000 to 2.200 V"]
+
+
+def test_internal_node_not_probed_fails():
+    with pytest.raises(UpwaveError, match="did not probe int1"):
+        checks.probes_in_table([probed(0.0, 1.0, "int2")], {"int1": (-0.3, 2.1)})
+
+
+def test_playback_without_probes_fails():
+    with pytest.raises(UpwaveError, match="no probes"):
+        checks.probes_in_table([case("a", 1e-10, 1e-10)], {"int1": (-0.3, 2.1)})
+
+
+def test_garbled_probe_fails():
+    with pytest.raises(UpwaveError, match="not a number"):
+        checks.probes_in_table([probed(float("nan"), 1.0)], {"int1": (-0.3, 2.1)})
 
 
 # liberty column

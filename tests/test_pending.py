@@ -73,3 +73,31 @@ def test_read_then_check(tmp_path):
 
     with pytest.raises(UpwaveError, match="sky130_ring:reference"):
         pending.check(pending.read(path))
+
+
+# models left out of build/csm
+
+LEFT_OUT = {f"{CELL}.SLEEP/tt_025C_1v80": "delay -12.57%"}
+
+
+def test_left_out_model_listed_passes(tmp_path):
+    from upwave import cli
+    path = write(tmp_path, "upwave:csm-left-out:lpflow_isobufsrc_2.SLEEP/tt_025C_1v80  its delay misses the bound\n")
+
+    assert cli.left_out_listed(LEFT_OUT, path) == []
+
+
+def test_left_out_model_without_its_row_fails(tmp_path):
+    from upwave import cli
+    path = write(tmp_path, "upwave:csm-left-out:lpflow_isobufsrc_2.A/tt_025C_1v80  its slew misses the bound\n")
+
+    problems = cli.left_out_listed(LEFT_OUT, path)
+
+    assert problems == [f"upwave:csm-left-out:lpflow_isobufsrc_2.SLEEP/tt_025C_1v80 is left out by csm.left_out and has no row on {path}",
+                        f"upwave:csm-left-out:lpflow_isobufsrc_2.A/tt_025C_1v80 stands on {path} but csm.left_out does not leave it out"]
+
+
+def test_left_out_rows_without_a_list_fail(tmp_path):
+    from upwave import cli
+    with pytest.raises(UpwaveError, match="is missing"):
+        cli.left_out_listed(LEFT_OUT, tmp_path / "absent")

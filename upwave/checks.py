@@ -72,16 +72,38 @@ def worst(items, quantity=None):
     return best
 
 
-def in_table(results, low, high, form="model"):
-    """Every playback's pin and output stayed inside the table, strictly; table2d takes its ends as outside."""
+def in_table(results, spans, form="model"):
+    """Every playback's pin and output stayed inside its table's span, strictly; table2d takes its ends as outside.
+
+    spans is {"pin": (low, high), "out": (low, high)}."""
     outside = []
     for result in results:
         for node in ("pin", "out"):
+            low, high = spans[node]
             try:
                 least, most = result[form][f"{node}_min"], result[form][f"{node}_max"]
             except (KeyError, TypeError):
                 raise UpwaveError(f"case {result.get('name', '?')}: the {form} playback has no extremes of its {node}") from None
             if not low < number(least, "extreme") <= number(most, "extreme") < high:
+                outside.append(f"{result['name']} {node} {least:.3f} to {most:.3f} V")
+    return outside
+
+
+def probes_in_table(results, axes, form="model", names=None):
+    """Every internal node of axes, probed in each playback, stayed strictly inside the span of the tables that read it.
+
+    names maps a node of axes to the name that the form probed it by, where the two differ."""
+    outside = []
+    for result in results:
+        probes = result.get(form, {}).get("probes") if isinstance(result.get(form), dict) else None
+        if not isinstance(probes, dict):
+            raise UpwaveError(f"case {result.get('name', '?')}: the {form} playback has no probes")
+        probes = {node: probes[probed] for node, probed in (names or {}).items() if probed in probes} | probes
+        for node, (low, high) in axes.items():
+            if node not in probes:
+                raise UpwaveError(f"case {result.get('name', '?')}: the {form} playback did not probe {node}")
+            least, most = (number(value, f"case {result.get('name', '?')} probe {node}") for value in probes[node])
+            if not low < least <= most < high:
                 outside.append(f"{result['name']} {node} {least:.3f} to {most:.3f} V")
     return outside
 

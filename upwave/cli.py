@@ -12,7 +12,7 @@ from pathlib import Path
 from . import UpwaveError, checks, extract, header, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, sdf, store
 from . import ring as rings_module
 from . import sta as sta_module
-from . import csm as csm_module
+from . import arcmodel, cells as cells_module, csm as csm_module
 from .characterise import DRIVER, Characterisation, save
 from .store import write_atomic
 
@@ -57,7 +57,7 @@ def config(path):
 
 
 CSM_KEYS = ("cells", "corners", "drivers", "cases")
-CSM_OPTIONAL = ("margin", "left_out")
+CSM_OPTIONAL = ("margin", "left_out", "chains")
 
 
 def check_csm(path, data):
@@ -70,16 +70,19 @@ def check_csm(path, data):
     stray = [key for key in csm if key not in CSM_KEYS + CSM_OPTIONAL]
     if stray:
         raise UpwaveError(f"{path}: csm has unknown key {', '.join(stray)} (known: {', '.join(CSM_KEYS + CSM_OPTIONAL)})")
-    margin = csm.setdefault("margin", {})
-    if not isinstance(margin, dict) or any(isinstance(volts, bool) or not isinstance(volts, (int, float)) or not volts > 0
-                                           for volts in margin.values()):
-        raise UpwaveError(f"{path}: csm.margin is not a table of corners, each with a voltage above 0")
-    stray = [corner for corner in margin if corner not in csm["corners"]]
-    if stray:
-        raise UpwaveError(f"{path}: csm.margin {', '.join(stray)} is not among the model's corners")
+    for key in ("margin",):
+        margin = csm.setdefault(key, {})
+        if not isinstance(margin, dict) or any(isinstance(volts, bool) or not isinstance(volts, (int, float))
+                                               or not volts > 0 for volts in margin.values()):
+            raise UpwaveError(f"{path}: csm.{key} is not a table of corners, each with a voltage above 0")
+        stray = [corner for corner in margin if corner not in csm["corners"]]
+        if stray:
+            raise UpwaveError(f"{path}: csm.{key} {', '.join(stray)} is not among the model's corners")
+    if "chains" in csm and (not isinstance(csm["chains"], str) or not csm["chains"].endswith(".toml")):
+        raise UpwaveError(f"{path}: csm.chains is not the path of a TOML chain file")
     left_out = csm.setdefault("left_out", {})
     if not isinstance(left_out, dict) or not all(isinstance(reason, str) and reason for reason in left_out.values()):
-        raise UpwaveError(f"{path}: csm.left_out is not a table of CELL/CORNER keys, each with its reason")
+        raise UpwaveError(f"{path}: csm.left_out is not a table of CELL.PIN/CORNER keys, each with its reason")
     for key in ("cells", "corners", "drivers"):
         names = csm[key]
         if not isinstance(names, list) or not names or not all(isinstance(item, str) and item for item in names):
@@ -96,10 +99,10 @@ def check_csm(path, data):
     used = [name for name in csm["drivers"] if name in data["cells"] or name == DRIVER]
     if used:
         raise UpwaveError(f"{path}: csm.drivers {', '.join(used)} is used by characterisation")
-    known = {f"{cell}/{corner}" for cell in csm["cells"] for corner in csm["corners"]}
-    stray = [key for key in left_out if key not in known]
+    stray = [key for key in left_out if key.count("/") != 1 or key.split("/")[1] not in csm["corners"]
+             or key.split("/")[0].rpartition(".")[0] not in csm["cells"] or not key.split("/")[0].rpartition(".")[2]]
     if stray:
-        raise UpwaveError(f"{path}: csm.left_out {', '.join(stray)} is not a CELL/CORNER of the model")
+        raise UpwaveError(f"{path}: csm.left_out {', '.join(stray)} is not a CELL.PIN/CORNER of the model")
 
 
 def records_folder(arguments, corner_name):
@@ -338,35 +341,60 @@ def csm_jobs(arguments, data):
     return [(corner, name) for corner in corners for name in names]
 
 
-def csm_folder(arguments, data, corner, name):
+def arc_jobs(arguments, data):
+    """(corner, cell, pin, side, stages) of every arc of the [csm] cells, from their characterisation records."""
+    found = []
+    for corner, name in csm_jobs(arguments, data):
+        path = records_folder(arguments, corner) / f"{name}.json"
+        if not path.is_file():
+            raise UpwaveError(f"{name} at {corner} has no characterisation record {path}; run upwave characterise first")
+        record = json.loads(path.read_text())
+        for arc in record["arcs"]:
+            sides = [arc["sides"][edge] for edge in ("rise", "fall")]
+            if sides[0] != sides[1]:
+                raise UpwaveError(f"{name} at {corner}: arc from {arc['pin']} sensitises the edges in two side states "
+                                  f"({sides[0]} and {sides[1]}); the model is built for one")
+            found.append((corner, name, arc["pin"], sides[0], record["stages"]))
+    return found
+
+
+def model_key(name, pin, corner):
+    return f"{name}.{pin}/{corner}"
+
+
+def csm_folder(arguments, data, corner, name, pin):
     """Written models under build/csm; a model left out goes to build/study/csm."""
-    left_out = f"{name}/{corner}" in data["csm"]["left_out"]
+    left_out = model_key(name, pin, corner) in data["csm"]["left_out"]
     return Path(arguments.build) / ("study/csm" if left_out else "csm") / corner
 
 
 def run_csm(arguments, data, runner=None):
-    """Current and charge tables of each single-stage cell of [csm], with their playback subcircuits."""
+    """Current and charge tables of every stage of every arc of the [csm] cells, with their playback subcircuits."""
     kit = kits.load(data["kit"])
     runner = runner or ngspice.Runner(arguments.build, log=log)
+    jobs = arc_jobs(arguments, data)
+    known = {model_key(name, pin, corner) for corner, name, pin, _, _ in jobs}
+    stray = [key for key in data["csm"]["left_out"] if key not in known and key.split("/")[1] in (arguments.corner or data["csm"]["corners"])
+             and key.split("/")[0].rpartition(".")[0] in (arguments.cells or data["csm"]["cells"])]
+    if stray:
+        raise UpwaveError(f"csm.left_out {', '.join(stray)} names no arc of the model")
 
     def one(job):
-        corner_name, name = job
+        corner_name, name, pin, side, count = job
         character = Characterisation(runner, kit, kit.corner(corner_name), name,
                                      extracted=Path(arguments.build) / "extracted", log=log)
-        cell = character.cell
-        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
-            raise UpwaveError(f"{cell.short}: the current-source model is built for cells of one input and one output")
-        model = csm_module.build(runner, character.bench, character.where, cell.inputs[0], cell.outputs[0],
-                                 data["csm"]["margin"].get(corner_name, csm_module.MARGIN))
-        folder = csm_folder(arguments, data, corner_name, name)
+        record = arcmodel.build(runner, character.bench, f"{character.where}, {pin}", pin, side,
+                                Path(arguments.build) / "csm" / "copies",
+                                data["csm"]["margin"].get(corner_name, csm_module.MARGIN), count)
+        folder = csm_folder(arguments, data, corner_name, name, pin)
         other = Path(arguments.build) / ("csm" if "study" in folder.parts else "study/csm") / corner_name
-        for stale in other.glob(f"{name}.*"):
+        for stale in other.glob(f"{name}.{pin}.*"):
             stale.unlink()
-        target = csm_module.write(model, folder)
-        log(f"csm {cell.short} at {corner_name}: {len(model['grid'])} points an axis -> {target}")
+        target = arcmodel.write(record, folder)
+        log(f"csm {character.cell.short} {pin} at {corner_name}: {len(record['stages'])} stage models -> {target}")
 
     with ThreadPoolExecutor(max_workers=4) as pool:
-        for future in [pool.submit(one, job) for job in csm_jobs(arguments, data)]:
+        for future in [pool.submit(one, job) for job in jobs]:
             future.result()
     stats = runner.stats
     log(f"ngspice: {stats.processes} runs, {stats.hits} cached")
@@ -374,92 +402,193 @@ def run_csm(arguments, data, runner=None):
         raise UpwaveError(f"{stats.processes} decks ran, where every deck was expected in the cache")
 
 
-def playback_file(arguments, corner, name):
-    return Path(arguments.build) / "csm" / "playback" / corner / f"{name}.json"
+def playback_file(arguments, corner, name, pin):
+    return Path(arguments.build) / "csm" / "playback" / corner / f"{name}.{pin}.json"
 
 
 def run_check_csm(arguments, data):
-    """Every model and its constant-capacitor form played back on the unseen cases beside the netlist; the gate."""
+    """Every arc's model, and the constant-capacitor form of a one-stage arc, played back on the unseen cases beside
+    the netlist; the gate. Then the chains of models against the chains of netlists."""
     kit = kits.load(data["kit"])
     runner = ngspice.Runner(arguments.build, log=log)
     extracted = Path(arguments.build) / "extracted"
     cases = playback.load_cases(data["csm"]["cases"], data["csm"]["cells"], data["csm"]["drivers"])
-    jobs = csm_jobs(arguments, data)
+    jobs = arc_jobs(arguments, data)
     models, plans = {}, []
-    for corner_name, name in jobs:
-        path = csm_folder(arguments, data, corner_name, name) / f"{name}.json"
+    for corner_name, name, pin, _, _ in jobs:
+        folder = csm_folder(arguments, data, corner_name, name, pin)
+        path = folder / f"{name}.{pin}.json"
         if not path.is_file():
-            raise UpwaveError(f"{name} at {corner_name} has no model {path}; run upwave csm first")
-        models[(corner_name, name)] = json.loads(path.read_text())
-        folder = path.parent
-        for form, dut in (("netlist", extracted / f"{name}.spice"), ("model", folder / f"{name}.sp"),
-                          ("constant", folder / f"{name}.constant.sp")):
-            plans.append((corner_name, name, form, dut))
+            raise UpwaveError(f"{name} {pin} at {corner_name} has no model {path}; run upwave csm first")
+        models[(corner_name, name, pin)] = json.loads(path.read_text())
+        forms = [("netlist", extracted / f"{name}.spice"), ("model", folder / f"{name}.{pin}.sp")]
+        if (folder / f"{name}.{pin}.constant.sp").is_file():
+            forms.append(("constant", folder / f"{name}.{pin}.constant.sp"))
+        for form, dut in forms:
+            plans.append((corner_name, name, pin, form, dut))
 
     def one(plan):
-        corner_name, name, form, dut = plan
+        corner_name, name, pin, form, dut = plan
         corner = kit.corner(corner_name)
-        mine = playback.for_cell(cases, name)
+        model = models[(corner_name, name, pin)]
+        mine = [case for case in playback.for_cell(cases, name) if (case.pin or model["ports"][0]) == pin]
+        if not mine:
+            raise UpwaveError(f"no case plays back {name} from {pin}")
         netlists = [extracted / f"{name}.spice"] + [extracted / f"{driver}.spice" for driver in data["csm"]["drivers"]]
         include = playback.models(kit, corner, arguments.build, netlists)
-        return playback.run(runner, kit, corner, name, dut, mine, include, extracted)
+        probes = sorted(model["internal"].values() if form == "model" else model["internal"]) if form != "constant" else ()
+        return playback.run(runner, kit, corner, name, dut, mine, include, extracted, pin=pin, side=model["side"],
+                            probes=probes)
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
         found = dict(zip(plans, pool.map(one, plans)))
 
     verdicts, playbacks, misses = [], [], []
-    for corner_name, name in jobs:
-        model = models[(corner_name, name)]
+    for corner_name, name, pin, _, _ in jobs:
+        model = models[(corner_name, name, pin)]
         record_path = records_folder(arguments, corner_name) / f"{name}.json"
-        if not record_path.is_file():
-            raise UpwaveError(f"{name} at {corner_name} has no characterisation record {record_path} for the Liberty column")
         record = json.loads(record_path.read_text())
-        results = {form: found[(corner_name, name, form, dut)] for (corner, cell, form, dut) in plans
-                   if (corner, cell) == (corner_name, name)}
+        results = {form: found[plan] for plan in plans for form in [plan[3]] if plan[:3] == (corner_name, name, pin)}
+        forms = [form for form in ("netlist", "model", "constant") if form in results]
         arc = f"{model['pin']}-{model['output']}"
         merged = []
         for index, netlist in enumerate(results["netlist"]):
             case = {key: value for key, value in netlist.items() if key in playback.Case.__dataclass_fields__}
             figures = {form: {key: value for key, value in results[form][index].items() if key not in case}
-                       for form in ("netlist", "model", "constant")}
+                       for form in forms}
             figures["liberty"] = checks.table_values(record, model["pin"], case["edge"], figures["netlist"]["in_slew"],
                                                      case["load"])
             merged.append({**case, **figures})
-        low, high = model["grid"][0], model["grid"][-1]
-        beyond = {entry.split()[0] for entry in checks.in_table(merged, low, high, "constant")}
-        for case in merged:
-            case["constant"]["inside"] = case["name"] not in beyond
-        outside = checks.in_table(merged, low, high, "netlist")
+        axes = arcmodel.axes(model)
+        spans = {"pin": axes[model["pin"]], "out": axes[model["output"]]}
+        beyond = set()
+        if "constant" in forms:
+            beyond = {entry.split()[0] for entry in checks.in_table(merged, spans, "constant")}
+            for case in merged:
+                case["constant"]["inside"] = case["name"] not in beyond
+        outside = checks.in_table(merged, spans, "netlist")
         if outside:
             raise UpwaveError(f"{name} at {corner_name}: the netlist goes past the model's table ({'; '.join(outside)}); "
                               "widen csm.margin")
-        outside = checks.in_table(merged, low, high, "model")
+        outside = checks.probes_in_table(merged, {model["internal"][net]: axes[model["internal"][net]]
+                                                  for net in model["internal"]}, "netlist",
+                                          names={label: net for net, label in model["internal"].items()})
         if outside:
-            raise UpwaveError(f"{name} at {corner_name}: the model left its table in {'; '.join(outside)}")
-        playback_record = {"cell": name, "corner": corner_name, "arc": arc, "grid": [low, high], "cases": merged}
-        write_atomic(playback_file(arguments, corner_name, name), json.dumps(playback_record, indent=1))
+            raise UpwaveError(f"{name} at {corner_name}: the netlist's internal node goes past the model's table "
+                              f"({'; '.join(outside)}); widen csm.margin")
+        outside = checks.in_table(merged, spans, "model") + checks.probes_in_table(
+            merged, {node: axes[node] for node in model["internal"].values()}, "model")
+        if outside:
+            raise UpwaveError(f"{name} {pin} at {corner_name}: the model left its table in {'; '.join(outside)}")
+        playback_record = {"cell": name, "corner": corner_name, "arc": arc, "grid": list(spans["pin"]),
+                           "output_grid": list(spans["out"]), "cases": merged}
+        write_atomic(playback_file(arguments, corner_name, name, pin), json.dumps(playback_record, indent=1))
         playbacks.append(playback_record)
         inside = [case for case in merged if case["name"] not in beyond]
         worst = {form: {quantity: checks.worst(checks.timing_items(cases_of, form), quantity) for quantity in checks.TIMING}
-                 for form, cases_of in (("model", merged), ("constant", inside), ("liberty", merged))}
+                 for form, cases_of in (("model", merged), ("constant", inside), ("liberty", merged))
+                 if form in forms or form == "liberty"}
         passed = all(entry["passed"] for entry in worst["model"].values())
-        key = f"{name}/{corner_name}"
-        left_out = key in data["csm"]["left_out"]
-        verdict = "pass" if passed else "miss"
-        if left_out:
-            verdict = "left out, " + verdict
         words = "; ".join(checks.describe(entry, "s") for entry in worst["model"].values())
+        node = model.get("node_check")
+        if node and not node["passed"]:
+            passed = False
+            words += (f"; the internal node's charge is {node['error'] * 1e15:+.3f} fC off the whole cell's "
+                      f"(bound {node['bound'] * 1e15:.2f} fC)")
+        key = model_key(name, pin, corner_name)
+        left_out = key in data["csm"]["left_out"]
+        verdict = ("left out, " if left_out else "") + ("pass" if passed else "miss")
         if not passed and not left_out:
             misses.append(f"{key} {arc}: {words}")
         verdicts.append({"cell": name, "corner": corner_name, "arc": arc, "cases": len(merged), "worst": worst,
-                         "verdict": verdict, "constant_beyond": sorted(beyond)})
+                         "verdict": verdict, "constant_beyond": sorted(beyond), "node_check": node})
         log(f"check csm {key} {arc}: {verdict}, {words}")
 
-    text = reports.csm_text([models[job] for job in jobs], playbacks, verdicts)
+    chains = run_chains(arguments, data, runner, kit)
+    misses += [line for entry in chains for line in entry["misses"]]
+    misses += left_out_listed(data["csm"]["left_out"], PENDING)
+    text = reports.csm_text([models[job[:3]] for job in jobs], playbacks, verdicts, chains)
     target = write_atomic(Path(arguments.build) / "reports" / "csm.md", text)
     log(f"check csm: report -> {target}")
     if misses:
         raise UpwaveError("the current-source model misses 5% or 2 ps: " + " | ".join(misses))
+
+
+def run_chains(arguments, data, runner, kit):
+    """Each chain of csm.chains at each corner, once with every cell as its model and once as its extracted netlist;
+    the delay from the first pin to the last output and the last output's slew are held to 5% or 2 ps."""
+    if "chains" not in data["csm"] or arguments.cells:
+        return []
+    extracted = Path(arguments.build) / "extracted"
+    chains = playback.load_chains(data["csm"]["chains"], data["csm"]["cells"], data["csm"]["drivers"])
+    names = list(dict.fromkeys(name for chain in chains for name in chain.cells))
+    results = []
+    for corner_name in arguments.corner or data["csm"]["corners"]:
+        corner = kit.corner(corner_name)
+        models, files = {}, {}
+        for name in names:
+            inputs = cells_module.load(kit, name, extracted).inputs
+            if len(inputs) != 1:
+                raise UpwaveError(f"chain cell {name} has {len(inputs)} inputs; a chain takes cells of one input")
+            folder = csm_folder(arguments, data, corner_name, name, inputs[0])
+            path = folder / f"{name}.{inputs[0]}.json"
+            if not path.is_file():
+                raise UpwaveError(f"{name} at {corner_name} has no model {path}; run upwave csm first")
+            models[name] = json.loads(path.read_text())
+            files[name] = folder / f"{name}.{inputs[0]}.sp"
+        netlists = [extracted / f"{name}.spice" for name in names]
+        netlists += [extracted / f"{driver}.spice" for driver in data["csm"]["drivers"]]
+        include = playback.models(kit, corner, arguments.build, netlists)
+        found = {
+            "netlist": playback.run_chain(runner, kit, corner, chains, {name: extracted / f"{name}.spice" for name in names},
+                                          include, extracted, probes={name: sorted(models[name]["internal"])
+                                                                      for name in names if models[name]["internal"]}),
+            "model": playback.run_chain(runner, kit, corner, chains, files, include, extracted,
+                                        probes={name: sorted(models[name]["internal"].values())
+                                                for name in names if models[name]["internal"]})}
+        for index, chain in enumerate(chains):
+            netlist, model = found["netlist"][index], found["model"][index]
+            items = [checks.item(f"chain {chain.name} at {corner_name}", quantity, model[quantity], netlist[quantity],
+                                 checks.TIMING_PCT, checks.TIMING_FLOOR) for quantity in checks.TIMING]
+            outside = chain_outside(chain, model, models)
+            misses = [f"chain {chain.name} at {corner_name} {checks.describe(item, 's')}" for item in items
+                      if not item["passed"]]
+            if outside:
+                raise UpwaveError(f"chain {chain.name} at {corner_name}: the models left their tables in {'; '.join(outside)}")
+            results.append({**chain.asdict(), "corner": corner_name, "netlist": netlist, "model": model, "items": items,
+                            "misses": misses})
+            log(f"check csm chain {chain.name} at {corner_name}: delay {netlist['delay'] * 1e12:.2f} ps "
+                f"({items[0]['percent']:+.2f}%), slew {netlist['out_slew'] * 1e12:.2f} ps ({items[1]['percent']:+.2f}%)")
+    return results
+
+
+def chain_outside(chain, result, models):
+    """Each model's input and output, and its internal nodes, inside the tables that read them."""
+    outside = []
+    before = (result["pin_min"], result["pin_max"])
+    for number, (name, stage) in enumerate(zip(chain.cells, result["stages"]), 1):
+        model = models[name]
+        axes = arcmodel.axes(model)
+        spans = [(f"stage {number} input", before, axes[model["pin"]]),
+                 (f"stage {number} output", (stage["out_min"], stage["out_max"]), axes[model["output"]])]
+        spans += [(f"stage {number} {node}", tuple(stage["probes"][node]), axes[node]) for node in model["internal"].values()]
+        for what, (least, most), (low, high) in spans:
+            if not low < least <= most < high:
+                outside.append(f"{what} {least:.3f} to {most:.3f} V")
+        before = (stage["out_min"], stage["out_max"])
+    return outside
+
+
+LEFT_OUT_ROW = "upwave:csm-left-out:"
+
+
+def left_out_listed(left_out, path):
+    """Every model of csm.left_out stands on signoff/pending, and no other."""
+    wanted = {LEFT_OUT_ROW + key.split("__", 1)[-1] for key in left_out}
+    listed = {key for key, _ in pending.read(path) if key.startswith(LEFT_OUT_ROW)}
+    problems = [f"{key} is left out by csm.left_out and has no row on {path}" for key in sorted(wanted - listed)]
+    problems += [f"{key} stands on {path} but csm.left_out does not leave it out" for key in sorted(listed - wanted)]
+    return problems
 
 
 def run_check(arguments, data):
@@ -476,24 +605,24 @@ def run_check_capacitance(arguments, data):
     failures = [receiver.miss_line(misses, items)] if misses else []
 
     rows = []
-    for corner_name, name in csm_jobs(arguments, data):
-        path = playback_file(arguments, corner_name, name)
+    for corner_name, name, pin, _, _ in arc_jobs(arguments, data):
+        path = playback_file(arguments, corner_name, name, pin)
         if not path.is_file():
-            raise UpwaveError(f"{name} at {corner_name} has no playback {path}; run upwave check csm first")
+            raise UpwaveError(f"{name} {pin} at {corner_name} has no playback {path}; run upwave check csm first")
         found = json.loads(path.read_text())
         charges = checks.charge_items(found["cases"])
         worst = checks.worst(charges)
-        key = f"{name}/{corner_name}"
+        key = model_key(name, pin, corner_name)
         left_out = key in data["csm"]["left_out"]
         verdict = ("left out, " if left_out else "") + ("pass" if worst["passed"] else "miss")
         if not worst["passed"] and not left_out:
             failures.append(f"{key} pin charge {checks.describe(worst, 'F')}")
-        rows.append([name.split("__", 1)[-1], corner_name, len(found["cases"]), worst["case"], worst["quantity"],
+        rows.append([name.split("__", 1)[-1], pin, corner_name, len(found["cases"]), worst["case"], worst["quantity"],
                      f"{worst['reference'] * 1e15:.3f}", f"{worst['error'] * 1e15:+.4f}", f"{worst['percent']:+.2f}%",
                      f"{worst['share']:.2f}", verdict])
     text += ("\n\nEach model's pin charge over each swing against the netlist's in the unseen cases of "
              "`upwave check csm`, held to 5% or 0.1 fF, whichever is larger; the worst point of each model:\n\n"
-             + reports.table(["cell", "corner", "cases", "worst case", "swing", "netlist fF", "error fF", "error",
+             + reports.table(["cell", "pin", "corner", "cases", "worst case", "swing", "netlist fF", "error fF", "error",
                               "of bound", "verdict"], rows) + "\n")
     target = write_atomic(Path(arguments.build) / "reports" / "capacitance.md", "# Capacitance check\n\n" + text)
     log(f"check capacitance: {len(items)} receiver points, {len(rows)} models -> {target}")

@@ -29,6 +29,7 @@ class Copy:
     pin: str
     output: str
     nodes: str
+    held: str = ""
 
 
 def voltage_grid(vdd, margin=MARGIN, step=STEP):
@@ -48,13 +49,15 @@ def ramp(low, high, time, start=START):
     return f"pwl(0 {low:.6g} {start:.9g} {low:.6g} {start + time:.9g} {high:.6g} {start + time + 1e-9:.9g} {high:.6g})"
 
 
-def dut_nodes(bench, index, pin, output):
+def dut_nodes(bench, index, pin, output, held=None):
     nodes = []
     for port in bench.cell.ports:
         if port == pin:
             nodes.append(f"a{index}")
         elif port == output:
             nodes.append(f"y{index}")
+        elif port == held:
+            nodes.append(f"n{index}")
         elif port in bench.cell.supplies:
             nodes.append(f"sup_{port.lower()}")
         else:
@@ -71,44 +74,74 @@ def deck(bench, title, copies, analysis, scale, vectors, data, points):
                         data=((data, len(vectors) + 1),))
 
 
-def current_deck(bench, where, pin, output, grid):
+def level_text(held):
+    return f" with {held[0]} at {held[1]:.6g} V" if held else ""
+
+
+def current_deck(bench, where, pin, output, grid, held=None):
+    """held is (node, volts) of a third input that a source holds."""
     low, high = grid[0], grid[-1]
-    copy = Copy(0, "output held by a source, pin swept", "0", "0", dut_nodes(bench, 0, pin, output))
+    node = held[0] if held else None
+    copy = Copy(0, "output held by a source, pin swept", "0", "0", dut_nodes(bench, 0, pin, output, node),
+                f"{held[1]:.6g}" if held else "")
     analysis = f"dc va0 {low:.6g} {high:.6g} {STEP} vy0 {low:.6g} {high:.6g} {STEP}"
-    return deck(bench, f"current table of {where}, {pin} and {output}", [copy], analysis, "v(a0)",
-                ["v(a0)", "v(y0)", "i(vy0)"], "current.txt", len(grid) ** 2 + 10)
+    vectors = ["v(a0)", "v(y0)", "i(vy0)"] + (["i(vn0)"] if held else [])
+    return deck(bench, f"current table of {where}, {pin} and {output}{level_text(held)}", [copy], analysis, "v(a0)",
+                vectors, "current.txt", len(grid) ** 2 + 10)
 
 
-def charge_deck(bench, where, pin, output, grid):
+def charge_deck(bench, where, pin, output, grid, held=None):
     """Rows: the output held at each grid value and the pin ramped across the table; then two columns, the
     pin held at its lowest and highest value and the output ramped."""
     low, high = grid[0], grid[-1]
     time = ramp_time(grid)
+    node = held[0] if held else None
+    level = f"{held[1]:.6g}" if held else ""
     copies = [Copy(index, f"row {index}: {output} held at {volts:.6g} V", ramp(low, high, time), f"{volts:.6g}",
-                   dut_nodes(bench, index, pin, output)) for index, volts in enumerate(grid)]
-    for held in (low, high):
+                   dut_nodes(bench, index, pin, output, node), level) for index, volts in enumerate(grid)]
+    for volts in (low, high):
         index = len(copies)
-        copies.append(Copy(index, f"column: {pin} held at {held:.6g} V", f"{held:.6g}", ramp(low, high, time),
-                           dut_nodes(bench, index, pin, output)))
-    vectors = ["v(a0)"] + [f"i({source}{copy.id})" for copy in copies for source in ("va", "vy")]
+        copies.append(Copy(index, f"column: {pin} held at {volts:.6g} V", f"{volts:.6g}", ramp(low, high, time),
+                           dut_nodes(bench, index, pin, output, node), level))
+    sources = ("va", "vy", "vn") if held else ("va", "vy")
+    vectors = ["v(a0)"] + [f"i({source}{copy.id})" for copy in copies for source in sources]
     stop = START + time + 5e-12
     analysis = f"tran {MAX_STEP / 2:.4g} {stop:.6g} 0 {MAX_STEP:.4g}"
     points = int(4 * stop / MAX_STEP)
-    return deck(bench, f"charge rows of {where}, {pin} and {output}", copies, analysis, "time",
+    return deck(bench, f"charge rows of {where}, {pin} and {output}{level_text(held)}", copies, analysis, "time",
                 vectors, "charges.txt", points)
 
 
-def current_table(columns, grid):
-    """[pin index][output index] of current pushed out of the output, from the nested sweep."""
+def level_deck(bench, where, pin, output, grid, node, levels):
+    """The third input ramped across its levels, once with pin and output at their lowest and once at their highest."""
+    time = ramp_time(levels)
+    copies = [Copy(index, f"{node} ramped, {pin} and {output} held at {volts:.6g} V", f"{volts:.6g}", f"{volts:.6g}",
+                   dut_nodes(bench, index, pin, output, node), ramp(levels[0], levels[-1], time))
+              for index, volts in enumerate((grid[0], grid[-1]))]
+    vectors = ["v(n0)"] + [f"i({source}{copy.id})" for copy in copies for source in ("va", "vy", "vn")]
+    stop = START + time + 5e-12
+    analysis = f"tran {MAX_STEP / 2:.4g} {stop:.6g} 0 {MAX_STEP:.4g}"
+    return deck(bench, f"{node} levels of {where}, {pin} and {output}", copies, analysis, "time", vectors,
+                "levels.txt", int(4 * stop / MAX_STEP))
+
+
+def current_table(columns, grid, held=False):
+    """[pin index][output index] of current pushed out of the output, from the nested sweep; with held, also the
+    current pushed out of the cell into the held node."""
     size = len(grid)
-    if len(columns) != 4 or len(columns[0]) != size * size:
-        raise UpwaveError(f"current sweep gave {len(columns[0]) if columns else 0} points, not {size * size}")
+    width = 5 if held else 4
+    if len(columns) != width or len(columns[0]) != size * size:
+        raise UpwaveError(f"current sweep gave {len(columns[0]) if columns else 0} points in {len(columns)} columns, "
+                          f"not {size * size} in {width}")
     pin = np.asarray(columns[1]).reshape(size, size)
     out = np.asarray(columns[2]).reshape(size, size)
     expected_pin, expected_out = np.meshgrid(grid, grid)
     if np.abs(pin - expected_pin).max() > 1e-6 or np.abs(out - expected_out).max() > 1e-6:
         raise UpwaveError("current sweep: the pin is not the inner and the output the outer sweep")
-    return np.asarray(columns[3]).reshape(size, size).T
+    current = np.asarray(columns[3]).reshape(size, size).T
+    if held:
+        return current, np.asarray(columns[4]).reshape(size, size).T
+    return current
 
 
 def cumulative(time, current):
@@ -125,40 +158,52 @@ def ramp_volts(time, grid):
     return np.interp(time, [0.0, START, START + ramp_time(grid)], [grid[0], grid[0], grid[-1]])
 
 
-def charge_tables(columns, grid, current):
-    """Q_pin[pin index][output index] and Q_out, charge drawn into each node, and the closure report.
+def charge_tables(columns, grid, current, held_current=None):
+    """Q_pin[pin index][output index] and Q_out, charge drawn into each node, and the closure report; with a held
+    node, also its charge Q_held.
 
-    Q_out is taken net of the current table along the same waveform: Q_out = -integral(pushed - table) dt."""
+    Q_out is taken net of the current table along the same waveform: Q_out = -integral(pushed - table) dt, and
+    Q_held likewise net of the held node's own current table."""
     size = len(grid)
-    if len(columns) != 2 + 2 * (size + 2):
-        raise UpwaveError(f"charge rows gave {len(columns)} columns, not {2 + 2 * (size + 2)}")
+    sources = 3 if held_current is not None else 2
+    if len(columns) != 2 + sources * (size + 2):
+        raise UpwaveError(f"charge rows gave {len(columns)} columns, not {2 + sources * (size + 2)}")
     time = np.asarray(columns[0])
     if np.abs(np.asarray(columns[1]) - ramp_volts(time, grid)).max() > 1e-6:
         raise UpwaveError("charge rows: the pin's ramp is not the one the tables assume")
     swept = np.clip(ramp_volts(time, grid), grid[0], grid[-1])
+    tables = (current,) if held_current is None else (current, held_current)
 
-    def copy_charges(index, table_current):
-        drawn_pin = -np.asarray(columns[2 + 2 * index])
-        pushed = np.asarray(columns[3 + 2 * index])
-        return (at_grid(time, cumulative(time, drawn_pin), grid),
-                at_grid(time, -cumulative(time, pushed - table_current), grid))
+    def copy_charges(index, along):
+        first = 2 + sources * index
+        drawn_pin = -np.asarray(columns[first])
+        found = [at_grid(time, cumulative(time, drawn_pin), grid)]
+        for offset, table_current in enumerate(along, 1):
+            pushed = np.asarray(columns[first + offset])
+            found.append(at_grid(time, -cumulative(time, pushed - table_current), grid))
+        return found
 
-    pin_rows, out_rows = np.zeros((size, size)), np.zeros((size, size))
+    rows = [np.zeros((size, size)) for _ in range(sources)]
     for index in range(size):
-        pin_rows[:, index], out_rows[:, index] = copy_charges(index, np.interp(swept, grid, current[:, index]))
-    columns_found = [copy_charges(size + number, np.interp(swept, grid, current[held]))
-                     for number, held in enumerate((0, size - 1))]
-    (pin_offset, out_offset), (pin_close, out_close) = columns_found
-    q_pin = pin_rows + pin_offset[None, :]
-    q_out = out_rows + out_offset[None, :]
+        for table, found in zip(rows, copy_charges(index, [np.interp(swept, grid, one[:, index]) for one in tables])):
+            table[:, index] = found
+    offsets, closing = (copy_charges(size + number, [np.interp(swept, grid, one[held]) for one in tables])
+                        for number, held in enumerate((0, size - 1)))
+    names = ("pin", "output", "held")[:sources]
+    charges = [table + offset[None, :] for table, offset in zip(rows, offsets)]
     closure = {}
-    for name, table, close in (("pin", q_pin, pin_close), ("output", q_out, out_close)):
+    for name, table, close in zip(names, charges, closing):
         miss = (table[-1] - table[-1, 0]) - (close - close[0])
-        span = float(table.max() - table.min())
-        worst = int(np.argmax(np.abs(miss)))
-        closure[name] = {"worst": float(miss[worst]), "at_output": grid[worst], "span": span,
-                         "bound": max(CLOSURE_SHARE * span, CLOSURE_FLOOR)}
-    return q_pin, q_out, closure
+        closure[name] = closure_entry(miss, grid, float(table.max() - table.min()))
+    if held_current is None:
+        return charges[0], charges[1], closure
+    return charges[0], charges[1], charges[2], closure
+
+
+def closure_entry(miss, axis, span):
+    worst = int(np.argmax(np.abs(miss)))
+    return {"worst": float(miss[worst]), "at_output": axis[worst], "span": span,
+            "bound": max(CLOSURE_SHARE * span, CLOSURE_FLOOR)}
 
 
 def check_closure(closure, where):
@@ -225,21 +270,105 @@ def constant(found):
     return {"pin": pin, "output": out, "miller": miller}
 
 
-def build(runner, bench, where, pin, output, margin=MARGIN):
-    """The model of one single-stage arc: current and charge tables with their figures."""
+def build(runner, bench, where, pin, output, margin=MARGIN, held=None, closure_gate=True):
+    """The model of one stage: current and charge tables over pin and output voltage, with their figures.
+
+    held is (node, levels) for a third input that stays live in playback: the tables are swept at each level with the
+    node held by a source, and a ramp of the node across its levels, with pin and output at their lowest, joins the
+    levels' charges.
+
+    A stage with a node inside its stack draws that node's charge through whichever of its devices conduct, so its
+    charge depends on the path taken and its closing column is reported rather than held (closure_gate False)."""
     grid = voltage_grid(bench.vdd, margin)
+
+    def closed(closure, what):
+        if closure_gate:
+            check_closure(closure, what)
+
     if len(grid) < LEAST_POINTS:
         raise UpwaveError(f"{where}: a table needs {LEAST_POINTS} points an axis")
-    swept, rows = runner.run([current_deck(bench, where, pin, output, grid), charge_deck(bench, where, pin, output, grid)],
-                             step="csm")
-    current = current_table(swept["current.txt"], grid)
-    q_pin, q_out, closure = charge_tables(rows["charges.txt"], grid, current)
-    check_closure(closure, where)
-    found = figures(grid, q_pin, q_out, bench.vdd)
+    if held is None:
+        swept, rows = runner.run([current_deck(bench, where, pin, output, grid),
+                                  charge_deck(bench, where, pin, output, grid)], step="csm")
+        current = current_table(swept["current.txt"], grid)
+        q_pin, q_out, closure = charge_tables(rows["charges.txt"], grid, current)
+        closed(closure, where)
+        found = figures(grid, q_pin, q_out, bench.vdd)
+        return {"cell": bench.cell.name, "corner": bench.corner.name, "vdd": bench.vdd, "temp": bench.corner.temp,
+                "ports": bench.cell.ports, "pin": pin, "output": output, "side": bench.side, "grid": grid,
+                "ramp": ramp_time(grid), "current": current.tolist(), "charge_pin": q_pin.tolist(),
+                "charge_output": q_out.tolist(), "closure": closure, "figures": found, "constant": constant(found)}
+
+    node, levels = held
+    if len(levels) < LEAST_POINTS or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise UpwaveError(f"{where}: the levels of {node} are not {LEAST_POINTS} or more rising values: {levels}")
+    decks = []
+    for volts in levels:
+        decks += [current_deck(bench, where, pin, output, grid, (node, volts)),
+                  charge_deck(bench, where, pin, output, grid, (node, volts))]
+    decks.append(level_deck(bench, where, pin, output, grid, node, levels))
+    found = runner.run(decks, step="csm")
+    currents, charges, closures = [], [], []
+    for number, volts in enumerate(levels):
+        current, held_current = current_table(found[2 * number]["current.txt"], grid, held=True)
+        q_pin, q_out, q_held, closure = charge_tables(found[2 * number + 1]["charges.txt"], grid, current, held_current)
+        closed(closure, f"{where} with {node} at {volts:.3g} V")
+        currents.append((current, held_current))
+        charges.append([q_pin, q_out, q_held])
+        closures.append(closure)
+    offsets, level_closure = level_charges(found[-1]["levels.txt"], levels, currents, charges)
+    closed(level_closure, f"{where} across the levels of {node}")
+    for number in range(len(levels)):
+        charges[number] = [table + offset for table, offset in zip(charges[number], offsets[number])]
+    rest = int(np.argmin(np.abs(np.asarray(levels))))
+    q_pin, q_out = charges[rest][0], charges[rest][1]
+    figures_found = figures(grid, q_pin, q_out, bench.vdd)
     return {"cell": bench.cell.name, "corner": bench.corner.name, "vdd": bench.vdd, "temp": bench.corner.temp,
             "ports": bench.cell.ports, "pin": pin, "output": output, "side": bench.side, "grid": grid,
-            "ramp": ramp_time(grid), "current": current.tolist(), "charge_pin": q_pin.tolist(), "charge_output": q_out.tolist(),
-            "closure": closure, "figures": found, "constant": constant(found)}
+            "ramp": ramp_time(grid), "held": {"node": node, "levels": list(levels), "rest": levels[rest]},
+            "current": [current.tolist() for current, _ in currents],
+            "held_current": [held_current.tolist() for _, held_current in currents],
+            "charge_pin": [one[0].tolist() for one in charges], "charge_output": [one[1].tolist() for one in charges],
+            "charge_held": [one[2].tolist() for one in charges],
+            "closure": {**{f"{name} across the levels": entry for name, entry in level_closure.items()},
+                        **{f"{name} at {volts:.3g} V": entry for volts, closure in
+                                                    zip(levels, closures) for name, entry in closure.items()}},
+            "figures": figures_found, "constant": constant(figures_found)}
+
+
+def level_charges(columns, levels, currents, charges):
+    """The charge of each node at the lowest pin and output across the held node's levels, and the closure of the
+    same ramp at the highest pin and output against the tables."""
+    count = len(levels)
+    if len(columns) != 2 + 3 * 2:
+        raise UpwaveError(f"level ramps gave {len(columns)} columns, not 8")
+    time = np.asarray(columns[0])
+    if np.abs(np.asarray(columns[1]) - ramp_volts(time, levels)).max() > 1e-6:
+        raise UpwaveError("level ramps: the held node's ramp is not the one the tables assume")
+    swept = np.clip(ramp_volts(time, levels), levels[0], levels[-1])
+
+    def along(corner):
+        found = []
+        for copy in range(2):
+            first = 2 + 3 * copy
+            drawn_pin = -np.asarray(columns[first])
+            pushed_out, pushed_held = np.asarray(columns[first + 1]), np.asarray(columns[first + 2])
+            out_table = np.interp(swept, levels, [current[corner[copy]][corner[copy]] for current, _ in currents])
+            held_table = np.interp(swept, levels, [held[corner[copy]][corner[copy]] for _, held in currents])
+            found.append([at_grid(time, cumulative(time, drawn_pin), levels),
+                          at_grid(time, -cumulative(time, pushed_out - out_table), levels),
+                          at_grid(time, -cumulative(time, pushed_held - held_table), levels)])
+        return found
+
+    low, high = along((0, -1))
+    offsets = [[low[node][number] for node in range(3)] for number in range(count)]
+    closure = {}
+    for node, name in enumerate(("pin", "output", "held")):
+        tables = np.asarray([charges[number][node][-1, -1] + offsets[number][node] for number in range(count)])
+        miss = (tables - tables[0]) - (high[node] - high[node][0])
+        span = float(max(np.ptp(np.asarray([one[node] for one in charges])), np.ptp(low[node])))
+        closure[name] = closure_entry(miss, levels, span)
+    return offsets, closure
 
 
 def table_text(grid, values, title):
@@ -252,6 +381,22 @@ def table_text(grid, values, title):
     numbers = " ".join(f"{volts:.6g}" for volts in grid)
     lines = [f"* {title}", "*x", str(len(grid)), "*y", str(len(grid)), "*x row", numbers, "*y column", numbers]
     lines += [" ".join(f"{value:.9g}" for value in values[:, column]) for column in range(len(grid))]
+    return "\n".join(lines) + "\n"
+
+
+def table3d_text(grid, levels, values, title):
+    """A table3d file: x the pin voltage, y the output voltage, z the held node's level; one table a level."""
+    values = np.asarray(values, float)
+    if values.shape != (len(levels), len(grid), len(grid)):
+        raise UpwaveError(f"{title}: table of shape {values.shape} for {len(levels)} levels of a {len(grid)}-point grid")
+    if min(len(grid), len(levels)) < LEAST_POINTS:
+        raise UpwaveError(f"{title}: table3d needs {LEAST_POINTS} points an axis")
+    numbers = " ".join(f"{volts:.6g}" for volts in grid)
+    lines = [f"* {title}", "*x", str(len(grid)), "*y", str(len(grid)), "*z", str(len(levels)), "*x row", numbers,
+             "*y column", numbers, "*z tables", " ".join(f"{volts:.6g}" for volts in levels)]
+    for level in values:
+        lines.append("*table")
+        lines += [" ".join(f"{value:.9g}" for value in level[:, column]) for column in range(len(grid))]
     return "\n".join(lines) + "\n"
 
 

@@ -214,38 +214,72 @@ def corner_study(corners, reports, left_out, left_out_lists, bound=10.0):
     return "\n".join(out)
 
 
-def csm_text(models, playbacks, verdicts):
-    """The current-source model report: tables, figures, and each arc's playback against the netlist."""
+def closure_cell(entry):
+    return f"{entry['worst'] * 1e15:+.3f} ({entry['bound'] * 1e15:.2f})"
+
+
+def csm_text(models, playbacks, verdicts, chains=()):
+    """The current-source model report: each stage's tables and figures, each arc's playback against the netlist,
+    and the chains of models against the chains of netlists."""
     out = ["# Current-source model", "",
-           "Made by `upwave check csm`. Each model holds the output current and the charge drawn into the pin and the "
-           "output, as tables over pin and output voltage. Capacitances are charge over swing (fF): the pin's with "
-           "the output held at the rail it starts from, the output's with the pin held at the rail it ends at, and "
-           "each Miller term the charge put on one node by a swing of the other.", ""]
+           "Made by `upwave check csm`. Each arc's model holds a stage model for each channel-connected stage, joined through "
+           "the internal node. A stage model holds the output current and the charge drawn into each of its nodes, as "
+           "tables over its own input and output voltage, and over a live side node's level where it has one. "
+           "Capacitances are charge over swing (fF): the input's with the output held at the rail it starts from, the "
+           "output's with the input held at the rail it ends at, and each Miller term the charge put on one node by a "
+           "swing of the other.", ""]
     rows = []
     for model in models:
-        closure = model["closure"]
-        rows.append([model["cell"].split("__", 1)[-1], model["corner"], f"{model['grid'][0]:g} to {model['grid'][-1]:g}",
-                     len(model["grid"]), f"{closure['pin']['worst'] * 1e15:+.3f} ({closure['pin']['bound'] * 1e15:.2f})",
-                     f"{closure['output']['worst'] * 1e15:+.3f} ({closure['output']['bound'] * 1e15:.2f})"])
-    out += ["Tables and their closing column, worst miss and bound (fC):", "",
-            table(["cell", "corner", "volts", "points an axis", "pin charge", "output charge"], rows), ""]
+        for stage in model["stages"]:
+            closure = stage["closure"]
+            held = stage.get("held")
+            worst = {name: max((entry for key, entry in closure.items() if key.split()[0] == name),
+                               key=lambda entry: abs(entry["worst"]) / entry["bound"], default=None)
+                     for name in ("pin", "output", "held")}
+            rows.append([model["cell"].split("__", 1)[-1], model["pin"], model["corner"], stage["stage"],
+                         f"{stage['pin']} to {stage['output']}", f"{stage['grid'][0]:g} to {stage['grid'][-1]:g}",
+                         len(stage["grid"]),
+                         f"{held['node']}, {held['levels'][0]:g} to {held['levels'][-1]:g} V in {len(held['levels'])}" if held else "none",
+                         *[closure_cell(worst[name]) if worst[name] else "" for name in ("pin", "output", "held")],
+                         ", ".join(stage.get("stack", [])) or "none", "held" if not stage.get("stack") else "reported"])
+    out += ["Stage tables and their closing columns, worst miss and bound (fC). A stage with a node inside its stack "
+            "draws that node's charge through whichever devices conduct, so its charge depends on the path, and its "
+            "closing column is reported rather than held:", "",
+            table(["cell", "arc pin", "corner", "stage", "input to output", "volts", "points an axis", "live side node",
+                   "input charge", "output charge", "side node charge", "stack nodes", "closure"], rows), ""]
+    rows = [[model["cell"].split("__", 1)[-1], model["pin"], model["corner"], model["node_check"]["node"],
+             f"{model['node_check']['from']:g} to {model['node_check']['to']:g}", ff_charge(model["node_check"]["cell"]),
+             ff_charge(model["node_check"]["driving"]), ff_charge(model["node_check"]["fed"]),
+             f"{model['node_check']['error'] * 1e15:+.3f}", "pass" if model["node_check"]["passed"] else "miss"]
+            for model in models if model.get("node_check")]
+    if rows:
+        out += ["The internal node's charge (fC) in the whole cell with the node forced and ramped, net of the driving "
+                "stage's current table, against the driving stage's output charge plus the fed stage's input charge "
+                "(bound 0.18 fC):", "",
+                table(["cell", "arc pin", "corner", "node", "volts", "whole cell", "driving stage", "fed stage",
+                       "error", "verdict"], rows), ""]
     rows = []
     for model in models:
-        figures = model["figures"]
-        for edge in ("rise", "fall"):
-            out_edge = "fall" if edge == "rise" else "rise"
-            for swing in SWING_ORDER:
-                rows.append([model["cell"].split("__", 1)[-1], model["corner"], edge, swing.replace("_", "-") + "%",
-                             ff(figures["input"][f"{edge}_{swing}"]), ff(figures["miller_pin_to_output"][f"{edge}_{swing}"]),
-                             ff(figures["output"][f"{out_edge}_{swing}"]),
-                             ff(figures["miller_output_to_pin"][f"{out_edge}_{swing}"])])
-    out += ["Equivalent capacitances (fF); the output columns are for the output edge that the pin edge causes:", "",
-            table(["cell", "corner", "pin edge", "swing", "pin", "Miller, pin swing at output", "output",
-                   "Miller, output swing at pin"], rows), ""]
-    out += ["Constant capacitors of the report column (fF), from the 20-80% figures:", "",
+        for stage in model["stages"]:
+            figures = stage["figures"]
+            for edge in ("rise", "fall"):
+                out_edge = "fall" if edge == "rise" else "rise"
+                for swing in SWING_ORDER:
+                    rows.append([model["cell"].split("__", 1)[-1], model["pin"], model["corner"], stage["stage"], edge,
+                                 swing.replace("_", "-") + "%", ff(figures["input"][f"{edge}_{swing}"]),
+                                 ff(figures["miller_pin_to_output"][f"{edge}_{swing}"]),
+                                 ff(figures["output"][f"{out_edge}_{swing}"]),
+                                 ff(figures["miller_output_to_pin"][f"{out_edge}_{swing}"])])
+    out += ["Equivalent capacitances of each stage (fF); the output columns are for the output edge that the input edge "
+            "causes, and a stage with a live side node is read at that node's rest level:", "",
+            table(["cell", "arc pin", "corner", "stage", "input edge", "swing", "input", "Miller, input swing at output",
+                   "output", "Miller, output swing at input"], rows), ""]
+    single = [model for model in models if len(model["stages"]) == 1]
+    out += ["Constant capacitors of the report column (fF), from the 20-80% figures; built for one-stage arcs only:", "",
             table(["cell", "corner", "pin to ground", "output to ground", "pin to output"],
-                  [[model["cell"].split("__", 1)[-1], model["corner"], ff(model["constant"]["pin"]),
-                    ff(model["constant"]["output"]), ff(model["constant"]["miller"])] for model in models]), ""]
+                  [[model["cell"].split("__", 1)[-1], model["corner"], ff(model["stages"][0]["constant"]["pin"]),
+                    ff(model["stages"][0]["constant"]["output"]), ff(model["stages"][0]["constant"]["miller"])]
+                   for model in single]), ""]
     out += ["Worst error of each arc over the unseen cases, against the extracted netlist in the same driver chain "
             "(bound 5% or 2 ps, whichever is larger). The model column is gated; the constant capacitors and the "
             "Liberty tables (read at the netlist's pin slew and the case's load) are reported only. A case that takes "
@@ -253,21 +287,36 @@ def csm_text(models, playbacks, verdicts):
             table(["cell", "corner", "arc", "cases", "model delay", "model slew", "constant delay", "constant slew",
                    "Liberty delay", "Liberty slew", "verdict"],
                   [[verdict["cell"].split("__", 1)[-1], verdict["corner"], verdict["arc"], verdict["cases"],
-                    *[worst_text(verdict["worst"][form][quantity]) for form in ("model", "constant", "liberty")
-                      for quantity in ("delay", "out_slew")], verdict["verdict"]] for verdict in verdicts]), ""]
+                    *[worst_text(verdict["worst"][form][quantity]) if form in verdict["worst"] else "not built"
+                      for form in ("model", "constant", "liberty") for quantity in ("delay", "out_slew")],
+                    verdict["verdict"]] for verdict in verdicts]), ""]
+    if chains:
+        out += ["Chains of cells, each cell as its model against each cell as its extracted netlist: delay from the "
+                "first pin to the last output and the last output's slew (bound 5% or 2 ps):", "",
+                table(["chain", "corner", "cells", "driver", "first pin edge", "load fF", "netlist delay ps", "model delay",
+                       "netlist slew ps", "model slew", "verdict"],
+                      [[entry["name"], entry["corner"], " > ".join(cell.split("__", 1)[-1] for cell in entry["cells"]),
+                        entry["driver"].split("__", 1)[-1], entry["edge"], ff(entry["load"]),
+                        ps(entry["netlist"]["delay"]), percent(entry["model"]["delay"], entry["netlist"]["delay"]),
+                        ps(entry["netlist"]["out_slew"]), percent(entry["model"]["out_slew"], entry["netlist"]["out_slew"]),
+                        "pass" if not entry["misses"] else "miss"] for entry in chains]), ""]
     for playback in playbacks:
+        forms = [form for form in ("model", "constant", "liberty") if all(form in case for case in playback["cases"])]
         rows = []
         for case in playback["cases"]:
             netlist = case["netlist"]
             rows.append([case["name"], case["driver"].split("__", 1)[-1], case["edge"], ps(netlist["in_slew"]),
-                         ff(case["load"]), ps(netlist["delay"]),
-                         *[figure(case, form, "delay") for form in ("model", "constant", "liberty")],
-                         ps(netlist["out_slew"]),
-                         *[figure(case, form, "out_slew") for form in ("model", "constant", "liberty")]])
-        out += [f"## {playback['cell'].split('__', 1)[-1]} at {playback['corner']}", "",
-                table(["case", "driver", "pin edge", "pin slew ps", "load fF", "delay ps", "model", "constant", "Liberty",
-                       "output slew ps", "model", "constant", "Liberty"], rows), ""]
+                         ff(case["load"]), ps(netlist["delay"]), *[figure(case, form, "delay") for form in forms],
+                         ps(netlist["out_slew"]), *[figure(case, form, "out_slew") for form in forms]])
+        names = {"model": "model", "constant": "constant", "liberty": "Liberty"}
+        out += [f"## {playback['cell'].split('__', 1)[-1]} {playback['arc']} at {playback['corner']}", "",
+                table(["case", "driver", "pin edge", "pin slew ps", "load fF", "delay ps", *[names[form] for form in forms],
+                       "output slew ps", *[names[form] for form in forms]], rows), ""]
     return "\n".join(out)
+
+
+def ff_charge(value):
+    return f"{value * 1e15:.3f}"
 
 
 def figure(case, form, quantity):

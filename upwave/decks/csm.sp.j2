@@ -14,6 +14,9 @@ vhi hi 0 {{ vdd }}
 * {{ copy.note }}
 va{{ copy.id }} a{{ copy.id }} 0 {{ copy.pin }}
 vy{{ copy.id }} y{{ copy.id }} 0 {{ copy.output }}
+{% if copy.held %}
+vn{{ copy.id }} n{{ copy.id }} 0 {{ copy.held }}
+{% endif %}
 xdut{{ copy.id }} {{ copy.nodes }} {{ cell }}
 {% endfor %}
 

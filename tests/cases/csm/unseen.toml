@@ -1,8 +1,11 @@
-# input edges that characterisation never used, for playing back lpflow_clkinvkapwr_1 and _8 in upwave.playback
+# input edges that characterisation never used, for playing back the ring cells of [csm] in upwave.playback
 # ramp_ps is the whole ramp into the driver's input; a resistor case is a 1 ps step through ohms
-# slew_grid and load_grid place the pin slew and the load on the index of the tt table of the output edge
+# pin is the input that a case drives, the cell's first where it is not given; the other input is held at the one
+# level under which pin switches the output in the kit's Verilog
+# slew_grid and load_grid place the pin slew and the load on the index of the tt table of the arc's output edge
 # (build/char/tt_025C_1v80/CELL.json); tests/cases/csm/check_unseen.py checks them and each target_ps to 1%
-# each cell plays back as one deck a corner: 18 cases on clkinvkapwr_1 take 1.5 to 2.5 s of ngspice on one core, 19 on _8 4 to 6 s
+# 93 cases; each arc plays back as one deck a corner, which takes on one core 1.5 to 2.5 s of ngspice for the
+# 18 cases of clkinvkapwr_1, 3.8 to 6 s for the 19 of _8, and 0.9 to 2.2 s for the 8 of every other arc
 
 # clkinvkapwr_1, each kit driver
 [[case]]
@@ -380,3 +383,618 @@ ramp_ps = 109.0
 edge = "fall"
 load_ff = 16.65
 target_ps = 76.4
+
+# clkbufkapwr_4, each kit driver, resistor edges and past the grid
+[[case]]
+name = "clkbufkapwr_4-inv_1-rise-25fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 400
+edge = "rise"
+load_ff = 25
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkbufkapwr_4-inv_4-fall-0.4fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 20
+edge = "fall"
+load_ff = 0.4
+slew_grid = "between"
+load_grid = "below"
+
+[[case]]
+name = "clkbufkapwr_4-buf_2-rise-100fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 50
+edge = "rise"
+load_ff = 100
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkbufkapwr_4-clkinv_2-fall-10fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 400
+edge = "fall"
+load_ff = 10
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkbufkapwr_4-nand2_1-fall-45fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 45
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkbufkapwr_4-resistor-rise-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "resistor"
+ohms = 100
+edge = "rise"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "clkbufkapwr_4-resistor-fall-1fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "resistor"
+ohms = 100000
+edge = "fall"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "clkbufkapwr_4-resistor-rise-150fF"
+cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+driver = "resistor"
+ohms = 600000
+edge = "rise"
+load_ff = 150
+slew_grid = "above"
+load_grid = "between"
+
+# isobufsrc_2, A, each kit driver, resistor edges and past the grid
+[[case]]
+name = "isobufsrc_2-A-inv_1-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 800
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-A-inv_4-fall-30fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 50
+edge = "fall"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-A-buf_2-fall-80fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 400
+edge = "fall"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-A-clkinv_2-rise-12fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 100
+edge = "rise"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-A-nand2_1-rise-150fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 400
+edge = "rise"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "isobufsrc_2-A-resistor-fall-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "resistor"
+ohms = 300
+edge = "fall"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "isobufsrc_2-A-resistor-rise-2fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "resistor"
+ohms = 30000
+edge = "rise"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-A-resistor-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "A"
+driver = "resistor"
+ohms = 300000
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+# isobufsrc_2, SLEEP, each kit driver, resistor edges and past the grid
+[[case]]
+name = "isobufsrc_2-SLEEP-inv_1-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 800
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-inv_4-fall-80fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 100
+edge = "fall"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-buf_2-rise-30fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 800
+edge = "rise"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-clkinv_2-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-nand2_1-fall-2fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 200
+edge = "fall"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-resistor-rise-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "resistor"
+ohms = 100
+edge = "rise"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-resistor-fall-150fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "resistor"
+ohms = 10000
+edge = "fall"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "isobufsrc_2-SLEEP-clkinv_2-rise-10fF"
+cell = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 50
+edge = "rise"
+load_ff = 10
+slew_grid = "between"
+load_grid = "between"
+
+# inputiso1p_1, A, each kit driver, resistor edges and past the grid
+[[case]]
+name = "inputiso1p_1-A-inv_1-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 400
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-A-inv_4-rise-2fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 1600
+edge = "rise"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-A-buf_2-rise-30fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 1600
+edge = "rise"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-A-clkinv_2-fall-80fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 100
+edge = "fall"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-A-nand2_1-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 200
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-A-resistor-fall-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "resistor"
+ohms = 100
+edge = "fall"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "inputiso1p_1-A-resistor-rise-150fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "resistor"
+ohms = 100000
+edge = "rise"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "inputiso1p_1-A-inv_4-fall-1fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 50
+edge = "fall"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
+
+# inputiso1p_1, SLEEP, each kit driver, resistor edges and past the grid
+[[case]]
+name = "inputiso1p_1-SLEEP-inv_1-rise-80fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 200
+edge = "rise"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-inv_4-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 200
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-buf_2-fall-2fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-clkinv_2-rise-30fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 1600
+edge = "rise"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-nand2_1-fall-150fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-resistor-rise-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "resistor"
+ohms = 300
+edge = "rise"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-resistor-fall-5fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "resistor"
+ohms = 30000
+edge = "fall"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso1p_1-SLEEP-inv_1-fall-1fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+pin = "SLEEP"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 100
+edge = "fall"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
+
+# inputiso0n_1, A, each kit driver, resistor edges and past the grid
+[[case]]
+name = "inputiso0n_1-A-inv_1-rise-12fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 1600
+edge = "rise"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-A-inv_4-fall-80fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 800
+edge = "fall"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-A-buf_2-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 20
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-A-clkinv_2-fall-2fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-A-nand2_1-fall-150fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 50
+edge = "fall"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "inputiso0n_1-A-resistor-rise-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "resistor"
+ohms = 100
+edge = "rise"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "inputiso0n_1-A-resistor-fall-30fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "resistor"
+ohms = 300000
+edge = "fall"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-A-clkinv_2-rise-1fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "A"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 400
+edge = "rise"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
+
+# inputiso0n_1, SLEEP_B, each kit driver, resistor edges and past the grid
+[[case]]
+name = "inputiso0n_1-SLEEP_B-inv_1-fall-30fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__inv_1"
+ramp_ps = 800
+edge = "fall"
+load_ff = 30
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-inv_4-rise-5fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__inv_4"
+ramp_ps = 400
+edge = "rise"
+load_ff = 5
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-buf_2-fall-12fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__buf_2"
+ramp_ps = 1600
+edge = "fall"
+load_ff = 12
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-clkinv_2-rise-80fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 1600
+edge = "rise"
+load_ff = 80
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-nand2_1-rise-2fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 800
+edge = "rise"
+load_ff = 2
+slew_grid = "between"
+load_grid = "between"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-resistor-fall-0.35fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "resistor"
+ohms = 100
+edge = "fall"
+load_ff = 0.35
+slew_grid = "below"
+load_grid = "below"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-resistor-rise-150fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "resistor"
+ohms = 30000
+edge = "rise"
+load_ff = 150
+slew_grid = "between"
+load_grid = "above"
+
+[[case]]
+name = "inputiso0n_1-SLEEP_B-nand2_1-fall-1fF"
+cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+pin = "SLEEP_B"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 20
+edge = "fall"
+load_ff = 1
+slew_grid = "between"
+load_grid = "between"
