@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, rows 45 to 50 from the runs of the current-source model and the receiver tables, and rows 51 to 53 from the runs of the rings. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, rows 45 to 50 from the runs of the current-source model and the receiver tables, rows 51 to 53 from the runs of the rings, and rows 54 to 56 from the runs of the stage models of the two-stage cells. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 13
      - The current-source model counts the Miller charge twice: the effective input capacitance is measured with the output free to move, so it already holds Miller charge, and the separate Miller part adds it again (about 30% too much on clkinvkapwr_1 pin A). Neither the capacitance check nor an inverter's own playback shows it.
      - high
-     - The charge of each node is one table over pin and output voltage, so the Miller charge is held once, and the output's is taken net of the table current. The charge drawn by the played-back model is held to the netlist's in every unseen case. A chain of models comes with the two-stage cells.
-     - ``upwave check capacitance`` (single-stage cells); the chain not built yet (``upwave:review:13``)
+     - The charge of each node is one table over pin and output voltage, so the Miller charge is held once, and the output's is taken net of the table current. The charge drawn by the played-back model is held to the netlist's in every unseen case. A chain of lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_8, every cell as its model, is played back against the same chain of netlists, and its delay and last slew are held to 5% or 2 ps (within 0.8% at tt and ss).
+     - ``upwave check capacitance``; the chains of ``upwave check csm`` (tests/cases/csm/chain.toml)
    * - 14
      - The ring check averages both trips, so a path that is 24% slow and one that is 17% fast give a correct mean.
      - medium
@@ -215,13 +215,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 41
      - The internal node of a two-stage cell is counted by both stages: on lpflow_clkbufkapwr_4 at tt the chained node carries about 28.7 fC where the cell has 14.3 fC, and the extra 7.9 fF moves A to X fall from 149.5 to 219.3 ps.
      - high
-     - Each stage is swept on a copy that holds only its own transistors, and each extracted capacitor on the internal net is given to exactly one stage.
-     - not built yet: the current-source model (``upwave:review:41``)
+     - Each stage is swept on a copy that holds only its own transistors, and each extracted capacitor on the internal net is given to exactly one stage. The build checks each internal node on a copy of the whole cell with the node forced: its charge net of the driving stage's current equals the two stage tables' within 0.18 fC (14.193 fC against 14.170 fC on this cell at tt).
+     - tests/test_stages.py: test_every_capacitor_is_given_to_one_place, test_internal_node_charge_is_counted_once, test_one_stage_where_the_netlist_has_two_fails_clearly; the ``stages_joined_through_supplies`` fault; the node check of ``upwave check csm``
    * - 42
      - The SLEEP arc's side input in lpflow_isobufsrc_2 is itself an internal node, which dips to -0.16 V and rises to +0.06 V as X swings. Held fixed, it moves X's fall slew by -2.34 ps (-6.7%) at ss.
      - high
-     - The node stays live in playback as a third table axis with its own charge, driven by the model of the stage before it. Until then the arc at ss is listed with its measured error.
-     - not built yet: the current-source model (``upwave:review:42``)
+     - The node stays live in playback as a third table axis (table3d, -0.4 to 0.4 V in nine levels) with its own charge, driven by the model of the stage before it, and the playback probes it. The arc still misses, for the stack node of row 54, and is left out and listed with its measured error.
+     - tests/test_stages.py: test_sleep_arc_keeps_the_internal_node_live, test_side_input_at_the_wrong_level_fails, the level tests; the ``csm_side_inverted`` fault; the SLEEP arc in ``upwave check csm``; ``upwave:csm-left-out:lpflow_isobufsrc_2.SLEEP/*``
    * - 43
      - The current table counts current pushed out of the cell, the charges count charge drawn in. With Y held at 0.9 V on lpflow_clkinvkapwr_8 the right drawn charge is -17.56 fC, and the other reading gives +3.18 fC.
      - medium
@@ -230,8 +230,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 44
      - ngspice 45's table2d at its default order 3 exits with a segmentation fault on 2x2 and 3x3 tables.
      - low
-     - Tables of at least four points an axis, and order 2. The runner already fails on the crash.
-     - tests/test_csm.py: test_tables_of_fewer_than_four_points_are_refused, test_table_file_axes
+     - Tables of at least four points an axis, table3d's levels too, and order 2. The runner already fails on the crash.
+     - tests/test_csm.py: test_tables_of_fewer_than_four_points_are_refused, test_table_file_axes; tests/test_stages.py: test_table3d_of_three_levels_is_refused, test_table3d_playback_matches_the_lookup
    * - 45
      - ngspice's ``meas integ`` that starts between two samples takes the values of the interval after them: a resistor row's 0-50% charge, integrated from 5 ps before a 1 ps step, read 5 to 15% high on clkinvkapwr_1 at tt.
      - medium
@@ -245,7 +245,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 47
      - At ss the output charge's closing column misses its rows by 0.43 fC (clkinvkapwr_1) and 1.33 fC (clkinvkapwr_8) once the table reaches 0.75 V past a rail, where the drain junctions conduct; a smaller step, a tighter reltol and other interpolations do not move it.
      - medium
-     - The table runs 0.7 V past the rails at ss, which holds the closure and the unseen cases; a run that goes further fails.
+     - The table runs 0.65 V past the rails at ss, because lpflow_inputiso1p_1's output stage misses by 0.14 fC at 0.7 V; that holds the closure and the unseen cases, and a run that goes further fails.
      - ``upwave csm``; the closure columns of build/reports/csm.md
    * - 48
      - Refinement split intervals on delay and slew only, so four points of inputiso1p_1 SLEEP receiver_capacitance2 at ss missed by up to -5.15%.
@@ -255,13 +255,43 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 49
      - The clkinvkapwr_1 model at tt draws 0.111 fF (+5.41%) more 0-50% charge than the netlist behind a 1.18 ps resistor edge into 0.25 fF, below the first 5 ps index. A twice finer grid moves it by 0.1%.
      - medium
-     - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing.
+     - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing. The stage models miss the same way (row 55).
      - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
    * - 50
      - Behind the unseen cases' drivers the Liberty tables miss 5% or 2 ps in 8 to 15 of 36 to 38 delay and slew figures of each cell and corner, most between grid points (worst -21.9% output slew behind a 265 ps resistor edge at ss), where the review's draw found 3 of 108. The 20-80% slew at the pin does not fix the edge's shape, which the library's driver waveform fixes for the tables.
      - high
      - The current-source model, within 1.5% at every one of these cases. The Liberty figures are reported beside it and stand as a case row.
      - the Liberty column of build/reports/csm.md; ``upwave:case:liberty-behind-kit-drivers`` on signoff/pending
+   * - 51
+     - OpenSTA's JSON path report prints arrivals to four significant digits, 0.1 ps on a 400 ps trip, and ignores ``-digits``. A check of the trip against the SDF's own sum could not see an SDF delay that OpenSTA did not take below that step.
+     - medium
+     - The trip is read from the path end and each pin's arrival and slew from its properties, to 1 fs. ``upwave check sta`` holds each trip with the SDF to the sum of the SDF delays around the loop within 0.01 ps.
+     - the ``sdf_edges_swapped`` fault (IOPATH rise and fall exchanged), caught by ``upwave check sta``; tests/test_rings.py
+   * - 52
+     - The kit's minimum, nominal and maximum technology LEF files give the same area and edge capacitance on every layer and differ only in sheet resistance (met1 0.105, 0.125 and 0.145 ohm a square), so the ss corner's wires differ from tt's only in resistance.
+     - low
+     - None in the wire model: the files are used as the kit gives them, nominal at tt, maximum at ss, minimum at ff, and doc/method.rst says so.
+     - tests/test_wires.py (the three files read, resistance in order, capacitance equal)
+   * - 53
+     - A ring's stage slews from the Liberty lie below the ngspice ring's (median -5.7%, from -25.9% to +1.6% over the 136 stage slews) even where the trips agree, because the measured slew at a stage's output carries the Miller kick of its receiver, which the characterisation load, a capacitor, does not have.
+     - medium
+     - None in NLDM tables, which hold one capacitance a pin. The stages past 10% stand on signoff/pending (row 39).
+     - the stage table of build/reports/rings.md
+   * - 54
+     - A stage with a node inside its series stack draws that node's charge through whichever devices conduct, so its charge tables depend on the path and their closing column misses by 0.2 to 3.1 fC (0.1 to 0.19 fC bounds). The node also has a delay of its own: lpflow_isobufsrc_2's a_27_297#, between the four 1 um pull-up devices, floats at 0.48 V while SLEEP is high and must charge from VPWR when SLEEP falls, so SLEEP to X is -12.57% in delay at tt and -14.22% at ss behind nand2_1 into 2 fF, and A to X's output slew +6.04% at tt (2 fF) and -7.73% at ss (0.35 fF).
+     - high
+     - None built: the node would need to be a model node with its own tables. A stack stage's closure is reported rather than held and its arc is judged by playback. lpflow_isobufsrc_2's two arcs are left out at both corners and listed with their errors; the isolation cells' stage-1 stacks, about a third of the size, pass.
+     - the closure column of build/reports/csm.md; ``upwave check csm``; ``upwave:csm-left-out:lpflow_isobufsrc_2.*`` on signoff/pending
+   * - 55
+     - Behind a resistor edge of 0.6 to 0.8 ps into 0.35 fF the stage models draw 0.10 to 0.48 fF more pin charge over the 0-50% swing than the netlist (1.01 to 2.76 of the bound), because the netlist's pin charge lags so fast an edge: on lpflow_clkbufkapwr_4's stage-1 copy with the internal node held at 1.8 V, the first 20% of a rise draws 0.577 fC at a 1 ps ramp and 0.757 fC at 330 ps, while the tables are swept at 100 ps a volt. A first-order lag on the model's pin charge (45 ohm into its 1 fF node) brought the 0-50% swing within the bound on that case but left the 50-80% swing 0.15 fF low, so it was not kept.
+     - medium
+     - None: the edges lie far below the grid's first 5 ps and the ring band. The arcs that miss are left out of build/csm and listed with their errors; their delay and slew pass in the same cases.
+     - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
+   * - 56
+     - The operating point of a chain of table models left a table in its first Newton steps at ss (lpflow_clkinvkapwr_1's output at 2.259 V, past the 2.25 V end), and the run failed on the table's message.
+     - low
+     - Every chain node starts from its rest level by ``.nodeset``; the netlist chain gets the same.
+     - the chains at ss in ``upwave check csm``
 
 
 Each change of row 19 was applied to a copy of the tree at this state and tests/test_figures.py run on it. Every other test of that file passed.
@@ -308,18 +338,3 @@ Each change below was applied to a copy of the tree at commit 94fcc3e, and tests
      - test_liberty_power_groups_of_kapwr_cell_name_kapwr
    * - the opposite enable level reported as asserted
      - test_isolation_from_truth_table (all three isolation cells)
-   * - 51
-     - OpenSTA's JSON path report prints arrivals to four significant digits, 0.1 ps on a 400 ps trip, and ignores ``-digits``. A check of the trip against the SDF's own sum could not see an SDF delay that OpenSTA did not take below that step.
-     - medium
-     - The trip is read from the path end and each pin's arrival and slew from its properties, to 1 fs. ``upwave check sta`` holds each trip with the SDF to the sum of the SDF delays around the loop within 0.01 ps.
-     - the ``sdf_edges_swapped`` fault (IOPATH rise and fall exchanged), caught by ``upwave check sta``; tests/test_rings.py
-   * - 52
-     - The kit's minimum, nominal and maximum technology LEF files give the same area and edge capacitance on every layer and differ only in sheet resistance (met1 0.105, 0.125 and 0.145 ohm a square), so the ss corner's wires differ from tt's only in resistance.
-     - low
-     - None in the wire model: the files are used as the kit gives them, nominal at tt, maximum at ss, minimum at ff, and doc/method.rst says so.
-     - tests/test_wires.py (the three files read, resistance in order, capacitance equal)
-   * - 53
-     - A ring's stage slews from the Liberty lie below the ngspice ring's (median -5.7%, from -25.9% to +1.6% over the 136 stage slews) even where the trips agree, because the measured slew at a stage's output carries the Miller kick of its receiver, which the characterisation load, a capacitor, does not have.
-     - medium
-     - None in NLDM tables, which hold one capacitance a pin. The stages past 10% stand on signoff/pending (row 39).
-     - the stage table of build/reports/rings.md

@@ -295,7 +295,7 @@ Energies are in the unit of the capacitive load unit times the voltage unit squa
 Current-source model
 --------------------
 
-The current-source model of a single-stage cell (lpflow_clkinvkapwr_1 and _8, library.toml ``[csm]``) holds three tables over the pin voltage V_A and the output voltage V_Y, in 50 mV steps from the margin below ground to the margin above the supply (0.75 V at tt, 67 points an axis; 0.7 V at ss, 61 points).
+The current-source model of an arc is one stage model for each channel-connected stage that the arc passes through, joined through the internal node. The model is built for every arc of the six cells of library.toml ``[csm]`` at tt and ss. A stage model holds its output current and the charge drawn into each of its nodes as tables over its own input voltage V_in and output voltage V_out, in 50 mV steps from the margin below ground to the margin above the supply (0.75 V at tt, 67 points an axis; 0.65 V at ss, 59 points).
 
 .. list-table::
    :header-rows: 1
@@ -303,31 +303,174 @@ The current-source model of a single-stage cell (lpflow_clkinvkapwr_1 and _8, li
    * - table
      - deck
      - sign
-   * - I(V_A, V_Y)
-     - nested ``.dc`` of the pin and output sources in one model load, the pin inner
+   * - I(V_in, V_out)
+     - nested ``.dc`` of the input and output sources in one model load, the input inner
      - current pushed out of the output
-   * - Q_A(V_A, V_Y)
-     - transient rows in one deck of copies: each row holds the output at one grid value and ramps the pin across the table at 100 ps a volt; a column with the pin held at its lowest value sets each row's offset
-     - charge drawn into the pin, the integral of the pin current
-   * - Q_Y(V_A, V_Y)
+   * - Q_in(V_in, V_out)
+     - transient rows in one deck of copies: each row holds the output at one grid value and ramps the input across the table at 100 ps a volt; a column with the input held at its lowest value sets each row's offset
+     - charge drawn into the input, the integral of its current
+   * - Q_out(V_in, V_out)
      - the same rows and column
-     - charge drawn into the output, Q_Y = -integral of (pushed current - I) dt along the same waveform, so the channel current is counted once
+     - charge drawn into the output, Q_out = -integral of (pushed current - I) dt along the same waveform, so the channel current is counted once
 
-A second column, the pin held at its highest value, closes each table: its charge against the rows' ends must agree within 1% of the table's span or 0.1 fC, whichever is larger, or the build fails. At ss the output column misses from 0.75 V past a rail, where the drain junctions conduct, which sets the ss margin (design review row 47). The unseen cases take lpflow_clkinvkapwr_1's output 0.71 V past the rail at tt, which sets the tt margin.
+A second column, the input held at its highest value, closes each table. Its charge against the rows' ends must agree within 1% of the table's span or 0.1 fC, whichever is larger, or the build fails. At ss the output column misses once the table reaches 0.7 V past a rail, where the drain junctions conduct (lpflow_inputiso1p_1's output stage by 0.14 fC at 2.3 V), which sets the ss margin (design review row 47). The unseen cases take lpflow_clkinvkapwr_1's output 0.71 V past the rail at tt, which sets the tt margin. A stage with a node inside its series stack is the exception. That node's charge is drawn through whichever of the stack's devices conduct, so the charge of the stage's nodes depends on the path between two points and the closing column misses by 0.2 to 3.1 fC. Its closure is reported rather than held, and the playback judges the stage (design review row 54).
 
-The figures of build/reports/csm.md are read from the tables by bilinear interpolation: the equivalent pin capacitance dQ_A/dV_A over each swing of both edges with the output held at the rail it starts from, the output's dQ_Y/dV_Y with the pin held at the rail it ends at, and both Miller terms, dQ_Y/dV_A and dQ_A/dV_Y, which differ (on lpflow_clkinvkapwr_8 at tt -8.24 fF at the output for a rising pin's 20-80% swing, -3.48 fF at the pin for a rising output's). A model of constant capacitors from the 20-80% figures is kept as a report column.
+Stages
+^^^^^^
 
-build/csm/CORNER/CELL.sp is a subcircuit with the cell's port order. The current is an XSPICE ``table2d`` element pushing I into the output. Each charge drives an auxiliary node through a second ``table2d``, 1 V a femtocoulomb, whose 1 fF capacitor into a 0 V source gives dQ/dt, and an F source draws that current from its pin. Every element runs at order 2 with ``verbose=1``, so a voltage that leaves its table prints a message on which the run fails, and tables of fewer than four points an axis are refused, because table2d crashes on them at its default order. build/csm/CORNER/CELL.json holds the tables and figures, and the .table files are the table2d inputs. A model left out by ``csm.left_out`` goes to build/study/csm instead.
+The stages come from the extracted netlist (``upwave.stages``): devices joined drain to source, not through a supply, form a stage, the net that a stage drives and another stage's gates read is the internal node, and the stage that drives the output is the last. The stage count must equal the one that the cell's kind was decided with, so a stage found wrongly stops the build with both counts. Each stage is swept on a copy of the netlist that holds only its own devices, with the internal node as a port forced by a source (build/csm/copies).
+
+.. list-table:: stages of the two-stage cells
+   :header-rows: 1
+
+   * - cell
+     - stage 1
+     - stage 2
+     - node inside a stack
+     - capacitor between the outer pins
+   * - lpflow_clkbufkapwr_4
+     - A to a_27_47#, 2 device lines
+     - a_27_47# to X, 8 lines
+     - none
+     - A to X, 0.014 fF
+   * - lpflow_isobufsrc_2
+     - A to a_251_21#, 2 lines
+     - SLEEP and a_251_21# to X, 8 lines
+     - a_27_297# (stage 2)
+     - A to X, 0.0014 fF
+   * - lpflow_inputiso1p_1
+     - A and SLEEP to a_68_297#, 4 lines
+     - a_68_297# to X, 2 lines
+     - a_150_297# (stage 1)
+     - SLEEP to X, 0.013 fF
+   * - lpflow_inputiso0n_1
+     - A and SLEEP_B to a_59_75#, 4 lines
+     - a_59_75# to X, 2 lines
+     - a_145_75# (stage 1)
+     - SLEEP_B to X, 0.0028 fF
+
+Every extracted capacitor belongs to exactly one place (design review row 41). One on the internal node goes to the driving stage when its far end is that stage's input or a net inside it, and otherwise to the stage that the node feeds. Any other capacitor goes to the stage that holds both its ends, a supply counting as held by every stage. A capacitor between outer pins of two stages is written into the model as a plain capacitor, and one from an outer pin to a net inside the other stage stays on that stage's copy with the pin held at its sweep level (0.003 fF on lpflow_isobufsrc_2). A capacitor between nets inside two stages is refused.
+
+Side inputs sit at their sensitising levels, taken from the characterisation record, and a first stage with two inputs has a table set for each arc (lpflow_inputiso1p_1 stage 1 is swept from A with SLEEP low and from SLEEP with A low). A stage whose output does not change direction between its input's rails at the output's mid-rail stops the build, which catches a side input at the wrong level. Two faults of signoff/sky130_ring.toml plant the errors that these stops catch, each on a copy of the tree: ``csm_side_inverted`` holds every side input at the level that does not sensitise the arc, and ``stages_joined_through_supplies`` joins drains and sources through the supplies, so that lpflow_clkbufkapwr_4 is found as one stage. A stage that an arc does not move is still modelled where it drives a live input of the arc's stage. SLEEP to X of lpflow_isobufsrc_2 is such an arc: its stage 2 reads a_251_21#, which stage 1 holds near 0 V from A, so stage 2's tables take a third axis, a_251_21# from -0.4 to 0.4 V in nine levels (XSPICE ``table3d``), with a fourth table for that node's charge, and stage 1's model drives the node (design review row 42). The levels are joined by a ramp of the node across them with the other two inputs at their lowest, and a second ramp at their highest closes them. Over the unseen cases at tt the node swings from -0.26 to 0.17 V in the netlist and from -0.35 to 0.19 V in the model.
+
+``upwave csm`` checks each internal node once more on a copy of the whole cell with the node as a port: the node is ramped over the span that both stage tables cover, with the cell's pin and output held, and its charge net of the driving stage's current table must equal the driving stage's Q_out plus the fed stage's Q_in within 0.18 fC. ``upwave check csm`` fails an arc that misses.
+
+.. list-table:: the internal node's charge, whole cell against the two stage tables, A held at 0 V (SLEEP's arc: A high, SLEEP low) and X at half the supply (fC)
+   :header-rows: 1
+
+   * - cell, arc, corner
+     - node span
+     - whole cell
+     - stage 1 Q_out
+     - stage 2 Q_in
+     - error
+   * - clkbufkapwr_4 A-X, tt
+     - a_27_47#, 0 to 1.8 V
+     - 14.193
+     - 2.091
+     - 12.079
+     - -0.022
+   * - isobufsrc_2 A-X, tt
+     - a_251_21#, 0 to 1.8 V
+     - 7.996
+     - 1.267
+     - 6.701
+     - -0.029
+   * - isobufsrc_2 SLEEP-X, tt
+     - a_251_21#, -0.4 to 0.4 V
+     - 3.480
+     - 0.645
+     - 2.827
+     - -0.008
+   * - inputiso1p_1 A-X, tt
+     - a_68_297#, 0 to 1.8 V
+     - 5.888
+     - 2.111
+     - 3.823
+     - +0.046
+   * - inputiso1p_1 SLEEP-X, tt
+     - a_68_297#, 0 to 1.8 V
+     - 5.886
+     - 2.036
+     - 3.823
+     - -0.027
+   * - inputiso0n_1 A-X, tt
+     - a_59_75#, 0 to 1.8 V
+     - 5.660
+     - 1.675
+     - 3.978
+     - -0.007
+   * - inputiso0n_1 SLEEP_B-X, tt
+     - a_59_75#, 0 to 1.8 V
+     - 6.617
+     - 2.720
+     - 3.978
+     - +0.080
+   * - clkbufkapwr_4 A-X, ss
+     - a_27_47#, 0 to 1.6 V
+     - 12.554
+     - 1.996
+     - 10.555
+     - -0.003
+   * - isobufsrc_2 A-X, ss
+     - a_251_21#, 0 to 1.6 V
+     - 7.113
+     - 1.213
+     - 5.868
+     - -0.031
+   * - isobufsrc_2 SLEEP-X, ss
+     - a_251_21#, -0.4 to 0.4 V
+     - 3.502
+     - 0.713
+     - 2.781
+     - -0.009
+   * - inputiso1p_1 A-X, ss
+     - a_68_297#, 0 to 1.6 V
+     - 5.246
+     - 1.958
+     - 3.343
+     - +0.056
+   * - inputiso1p_1 SLEEP-X, ss
+     - a_68_297#, 0 to 1.6 V
+     - 5.244
+     - 1.871
+     - 3.343
+     - -0.030
+   * - inputiso0n_1 A-X, ss
+     - a_59_75#, 0 to 1.6 V
+     - 5.066
+     - 1.585
+     - 3.482
+     - -0.000
+   * - inputiso0n_1 SLEEP_B-X, ss
+     - a_59_75#, 0 to 1.6 V
+     - 5.863
+     - 2.468
+     - 3.482
+     - +0.086
+
+Figures
+^^^^^^^
+
+The figures of build/reports/csm.md are read from each stage's tables by bilinear interpolation (a stage with a live node at that node's rest level): the equivalent input capacitance dQ_in/dV_in over each swing of both edges with the output held at the rail it starts from, the output's dQ_out/dV_out with the input held at the rail it ends at, and both Miller terms, dQ_out/dV_in and dQ_in/dV_out, which differ (on lpflow_clkinvkapwr_8 at tt -8.24 fF at the output for a rising pin's 20-80% swing, -3.48 fF at the pin for a rising output's). A model of constant capacitors from the 20-80% figures is kept as a report column for one-stage arcs.
+
+Playback subcircuit
+^^^^^^^^^^^^^^^^^^^
+
+build/csm/CORNER/CELL.PIN.sp is a subcircuit with the cell's port order, whose internal nodes are named int1 and on. Each stage's current is an XSPICE ``table2d`` (``table3d`` with a live node) pushing I into its output. Each charge drives an auxiliary node through a second table element, 1 V a femtocoulomb, whose 1 fF capacitor into a 0 V source gives dQ/dt, and an F source draws that current from its node. The internal node's charge is drawn by both stages' elements, each holding only the capacitors given to its own stage. Every element runs at order 2 with ``verbose=1``, so a voltage that leaves its table prints a message on which the run fails, and tables of fewer than four points an axis are refused, because table2d crashes on them at its default order (design review row 44). build/csm/CORNER/CELL.PIN.json holds the tables, figures and checks, and the .table files are the table element inputs. A model left out by ``csm.left_out`` goes to build/study/csm instead.
 
 Playback
 ^^^^^^^^
 
-``upwave check csm`` plays back each model, its constant form and the extracted netlist on the cases of tests/cases/csm/unseen.toml, one deck of copies per cell, corner and form, in the same driver chain: a ramp into a kit cell that characterisation never uses (inv_1, inv_4, buf_2, clkinv_2, nand2_1 with B high) or a 1 ps step through a resistor, an optional pin capacitor, a 0 V ammeter, the cell and its load. The cases lie between and beyond the Liberty grid at tt in slew and load, take both edges, and hold the five points of design review row 38. Delay and output slew of the model are held to the netlist's within 5% or 2 ps. The pin's charge over each swing is read from an integrating node, and ``upwave check capacitance`` holds the model's to the netlist's within 5% or 0.1 fF (design review row 46). Each playback measures the extremes of pin and output, and a netlist that goes past the table fails with a request to widen the margin. The report also gives the Liberty tables, read at the netlist's pin slew and the case's load.
+``upwave check csm`` plays back each arc's model, the constant form of a one-stage arc and the extracted netlist on the cases of tests/cases/csm/unseen.toml, one deck of copies per arc, corner and form, in the same driver chain: a ramp into a kit cell that characterisation never uses (inv_1, inv_4, buf_2, clkinv_2, nand2_1 with B high) or a 1 ps step through a resistor, an optional pin capacitor, a 0 V ammeter, the cell and its load. The other inputs are held at the arc's sensitising level. The cases lie between and beyond the Liberty grid at tt in slew and load, take both edges, and hold the five points of design review row 38; there are 18 and 19 for the inverters and 8 for each arc of the other cells. Delay and output slew of the model are held to the netlist's within 5% or 2 ps. The pin's charge over each swing is read from an integrating node, and ``upwave check capacitance`` holds the model's to the netlist's within 5% or 0.1 fF (design review row 46). Each playback measures the extremes of pin and output, and of each internal node in the model and in the netlist. A netlist that goes past a table fails with a request to widen the margin, and a model that leaves a table fails. The report also gives the Liberty tables, read at the netlist's pin slew and the case's load.
 
-.. list-table:: worst playback error against the netlist over the unseen cases, 18 and 19 cases a cell (bound 5% or 2 ps), from the build of this tree on the 8-core machine (issue 16)
+The chains of tests/cases/csm/chain.toml put lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_8 in series behind a kit driver or a resistor, with a load on the last output, and play them once with every cell as its model and once as its netlist, in one deck each. The delay from the first pin to the last output and the last output's slew are held to 5% or 2 ps, so that charge counted twice across a boundary between two models shows (design review row 13). Each chain node starts from its rest level (``.nodeset``), because the operating point's first Newton steps otherwise take a table model past its table at ss.
+
+.. list-table:: worst playback error against the netlist over the unseen cases (bound 5% or 2 ps; pin charge: swing and share of the bound of 5% or 0.1 fF), ``upwave check csm`` and ``upwave check capacitance`` on the build of this tree on the 8-core machine (issue 18)
    :header-rows: 1
 
-   * - cell, corner
+   * - arc, corner
+     - cases
      - model delay
      - model slew
      - constant delay
@@ -335,40 +478,228 @@ Playback
      - Liberty delay
      - Liberty slew
      - model pin charge
-   * - clkinvkapwr_1, tt
+     - model
+   * - clkinvkapwr_1 A-Y, tt
+     - 18
      - -1.47%
      - -0.92%
      - +10.73%
      - +23.48%
      - -9.77%
      - -19.50%
-     - +5.41% (0-50%), left out
-   * - clkinvkapwr_8, tt
+     - +5.41% (0-50%, 1.08)
+     - left out
+   * - clkinvkapwr_8 A-Y, tt
+     - 19
      - -0.68%
      - -1.09%
      - +27.43%
      - +67.62%
      - +8.74%
      - -17.37%
-     - +4.05%
-   * - clkinvkapwr_1, ss
-     - -0.92%
-     - -0.61%
+     - +4.05% (0-50%, 0.81)
+     - written
+   * - clkbufkapwr_4 A-X, tt
+     - 8
+     - -0.41%
+     - -0.73%
+     - not built
+     - not built
+     - -9.81%
+     - -18.52%
+     - +12.49% (0-50%, 2.22)
+     - left out
+   * - isobufsrc_2 A-X, tt
+     - 8
+     - +1.72%
+     - +6.04%
+     - not built
+     - not built
+     - -5.54%
+     - -15.22%
+     - +6.03% (0-50%, 0.77)
+     - left out
+   * - isobufsrc_2 SLEEP-X, tt
+     - 8
+     - -12.57%
+     - -3.89%
+     - not built
+     - not built
+     - +5.30%
+     - +9.48%
+     - +13.80% (0-50%, 2.76)
+     - left out
+   * - inputiso1p_1 A-X, tt
+     - 8
+     - -0.85%
+     - +0.78%
+     - not built
+     - not built
+     - +3.34%
+     - +1.45%
+     - +8.56% (0-50%, 1.01)
+     - left out
+   * - inputiso1p_1 SLEEP-X, tt
+     - 8
+     - -2.75%
+     - -1.74%
+     - not built
+     - not built
+     - -4.86%
+     - -1.91%
+     - +13.95% (0-50%, 1.58)
+     - left out
+   * - inputiso0n_1 A-X, tt
+     - 8
+     - -0.78%
+     - -1.14%
+     - not built
+     - not built
+     - +8.98%
+     - -4.40%
+     - +12.56% (0-50%, 1.48)
+     - left out
+   * - inputiso0n_1 SLEEP_B-X, tt
+     - 8
+     - +0.64%
+     - +0.85%
+     - not built
+     - not built
+     - +4.06%
+     - +0.98%
+     - +12.47% (0-50%, 1.43)
+     - left out
+   * - clkinvkapwr_1 A-Y, ss
+     - 18
+     - -0.88%
+     - -0.56%
      - +9.57%
      - +19.66%
      - -13.73%
      - -21.94%
-     - +4.53%
-   * - clkinvkapwr_8, ss
-     - -0.61%
+     - +4.54% (0-50%, 0.91)
+     - written
+   * - clkinvkapwr_8 A-Y, ss
+     - 19
      - -0.57%
-     - +20.59%
-     - +61.55%
+     - -0.48%
+     - +20.61%
+     - +61.57%
      - +7.26%
      - -13.71%
-     - +3.62%
+     - +3.62% (0-50%, 0.72)
+     - written
+   * - clkbufkapwr_4 A-X, ss
+     - 8
+     - -0.28%
+     - -0.75%
+     - not built
+     - not built
+     - -14.67%
+     - -20.18%
+     - +11.47% (0-50%, 2.01)
+     - left out
+   * - isobufsrc_2 A-X, ss
+     - 8
+     - +1.87%
+     - -7.73%
+     - not built
+     - not built
+     - -12.30%
+     - -17.05%
+     - +5.00% (0-50%, 0.63)
+     - left out
+   * - isobufsrc_2 SLEEP-X, ss
+     - 8
+     - -14.22%
+     - -4.91%
+     - not built
+     - not built
+     - +9.28%
+     - +10.73%
+     - +12.96% (0-50%, 2.59)
+     - left out
+   * - inputiso1p_1 A-X, ss
+     - 8
+     - -0.98%
+     - +1.05%
+     - not built
+     - not built
+     - +6.94%
+     - +1.76%
+     - +7.43% (0-50%, 0.87)
+     - written
+   * - inputiso1p_1 SLEEP-X, ss
+     - 8
+     - -2.31%
+     - -1.54%
+     - not built
+     - not built
+     - -4.13%
+     - -1.27%
+     - +12.30% (0-50%, 1.38)
+     - left out
+   * - inputiso0n_1 A-X, ss
+     - 8
+     - -0.85%
+     - -0.88%
+     - not built
+     - not built
+     - +9.89%
+     - -4.28%
+     - +10.98% (0-50%, 1.29)
+     - left out
+   * - inputiso0n_1 SLEEP_B-X, ss
+     - 8
+     - +0.66%
+     - +1.32%
+     - not built
+     - not built
+     - +3.76%
+     - +0.62%
+     - +10.87% (0-50%, 1.24)
+     - left out
 
-The model's delays and slews use at most 0.23 of their bound. Its pin charge misses on lpflow_clkinvkapwr_1 at tt behind a 1.18 ps resistor edge into 0.25 fF, below the first index of 5 ps, so that model is left out of build/csm and stands on signoff/pending (design review row 49).
+.. list-table:: chains against their netlists (ps), the same runs
+   :header-rows: 1
+
+   * - chain, corner
+     - netlist delay
+     - model delay
+     - netlist last slew
+     - model last slew
+   * - inv1-buf4-inv8-inv_1-rise-20fF, tt
+     - 254.60
+     - -0.16%
+     - 34.49
+     - -0.43%
+   * - inv1-buf4-inv8-clkinv_2-fall-50fF, tt
+     - 267.47
+     - -0.07%
+     - 59.64
+     - -0.25%
+   * - inv1-buf4-inv8-resistor-fall-5fF, tt
+     - 221.94
+     - -0.16%
+     - 23.81
+     - -0.77%
+   * - inv1-buf4-inv8-inv_1-rise-20fF, ss
+     - 401.45
+     - -0.14%
+     - 50.94
+     - +0.16%
+   * - inv1-buf4-inv8-clkinv_2-fall-50fF, ss
+     - 422.08
+     - -0.08%
+     - 98.02
+     - -0.09%
+   * - inv1-buf4-inv8-resistor-fall-5fF, ss
+     - 347.97
+     - -0.17%
+     - 37.23
+     - -0.44%
+
+Each arc's delay and slew use at most 0.55 of their bound except lpflow_isobufsrc_2's. Its output stage holds a_27_297# between the SLEEP and a_251_21# devices of its pull-up, four 1 um devices that the tables over the stage's inputs and output cannot give a charge and a delay of their own. With SLEEP high and X low the node floats, and when SLEEP falls it must charge from VPWR before X rises (in the netlist's playback of the nand2_1 case it sits at 0.48 V before the edge and has reached 1.47 V when X passes 10%), so SLEEP to X is 12.6% fast at tt and 14.2% at ss behind nand2_1 into 2 fF, and A to X's slew misses by 6.0% and 7.7% at 2 fF and 0.35 fF (design review row 54). Every other miss is the pin charge over the 0-50% swing behind a resistor edge of 0.6 to 0.8 ps into 0.35 fF, far below the grid's first 5 ps. There the netlist's pin charge lags the edge: on clkbufkapwr_4's stage-1 copy with the internal node held at 1.8 V, the first 20% of a rise draws 0.577 fC at a 1 ps ramp and 0.757 fC at 330 ps, and the tables are swept at the slow rate (design review row 55). The arcs that miss are left out of build/csm and stand on signoff/pending with their measured error. The chains use the left-out models too and hold within 0.8%.
 
 Capacitance check
 ^^^^^^^^^^^^^^^^^
