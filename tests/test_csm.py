@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from upwave import UpwaveError, cells, csm, extract, kit as kits, ngspice
+from upwave import UpwaveError, arcmodel, cells, csm, extract, kit as kits, ngspice
 from upwave.bench import OPTIONS, Bench
 from upwave.characterise import DRIVER
 from upwave.kit import Corner, Kit
@@ -332,3 +332,98 @@ def test_charge_rows_of_another_width_fail():
 
     with pytest.raises(UpwaveError, match="columns"):
         csm.charge_tables(columns[:-2], grid, table)
+
+
+# a live side node's levels from known tables
+
+def pin_charge_3d(pin, out, node):
+    return 1e-15 * (2 * pin + 0.5 * pin * out + out + 0.3 * pin * node)
+
+
+def out_charge_3d(pin, out, node):
+    return 1e-15 * (3 * out - 0.5 * pin * out - 0.7 * pin + 0.2 * out * node)
+
+
+def node_charge_3d(pin, out, node):
+    return 1e-15 * (1.5 * node + 0.3 * pin + 0.2 * out)
+
+
+def currents_3d(pin, out, node):
+    return 1e-3 * (pin - 2 * out + 0.5 * node), 1e-4 * (node - 0.1 * pin)
+
+
+def copy_columns(pin, out, node, rates):
+    """i(va), i(vy) and i(vn) of one copy: drawn charge as its derivative, less the channel currents."""
+    step = 1e-6
+    drawn = []
+    for charge in (pin_charge_3d, out_charge_3d, node_charge_3d):
+        slopes = [(charge(*[value + step * (axis == index) for axis, value in enumerate((pin, out, node))])
+                   - charge(pin, out, node)) / step for index in range(3)]
+        drawn.append(sum(slope * rate for slope, rate in zip(slopes, rates)))
+    current, node_current = currents_3d(pin, out, node)
+    return [list(-drawn[0]), list(current - drawn[1]), list(node_current - drawn[2])]
+
+
+def synthetic_levels(grid, levels):
+    sweeps, rows = [], []
+    for node in levels:
+        pins, outs = np.meshgrid(grid, grid)
+        current, node_current = currents_3d(pins.ravel(), outs.ravel(), node)
+        sweeps.append([list(pins.ravel()), list(pins.ravel()), list(outs.ravel()), list(current), list(node_current)])
+        time = np.linspace(0.0, csm.START + csm.ramp_time(grid) + 5e-12, 4001)
+        volts = csm.ramp_volts(time, grid)
+        slope = np.gradient(volts, time)
+        columns = [list(time), list(volts)]
+        for held in grid:
+            columns += copy_columns(volts, np.full_like(time, held), np.full_like(time, node), (slope, 0.0, 0.0))
+        for held in (grid[0], grid[-1]):
+            columns += copy_columns(np.full_like(time, held), volts, np.full_like(time, node), (0.0, slope, 0.0))
+        rows.append(columns)
+    time = np.linspace(0.0, csm.START + csm.ramp_time(levels) + 5e-12, 4001)
+    volts = csm.ramp_volts(time, levels)
+    slope = np.gradient(volts, time)
+    ramps = [list(time), list(volts)]
+    for held in (grid[0], grid[-1]):
+        ramps += copy_columns(np.full_like(time, held), np.full_like(time, held), volts, (0.0, 0.0, slope))
+    return sweeps, rows, ramps
+
+
+LEVEL_GRID = [0.0, 0.5, 1.0, 1.5, 2.0]
+LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
+
+
+def test_levels_give_known_tables():
+    sweeps, rows, ramps = synthetic_levels(LEVEL_GRID, LEVELS)
+
+    currents, charges, closures, level_closure = csm.level_tables(LEVEL_GRID, LEVELS, sweeps, rows, ramps)
+
+    model = {"grid": LEVEL_GRID, "held": {"levels": LEVELS}}
+    for index, key in enumerate(("charge_pin", "charge_output", "charge_held")):
+        model[key] = [level[index] for level in charges]
+    for point in ((0.25, 1.75, -0.3), (1.75, 0.25, 0.1), (1.9, 1.6, 0.35), (0.6, 1.9, -0.05)):
+        for key, known in (("charge_pin", pin_charge_3d), ("charge_output", out_charge_3d),
+                           ("charge_held", node_charge_3d)):
+            measured = arcmodel.level_lookup(model, key, *point) - arcmodel.level_lookup(model, key, 0.0, 0.0, -0.4)
+            assert measured == pytest.approx(known(*point) - known(0.0, 0.0, -0.4), abs=0.01e-15)
+    current, node_current = currents[3]
+    assert (current[1][4], node_current[1][4]) == pytest.approx(currents_3d(0.5, 2.0, 0.2))
+    worst = [entry["worst"] for closure in closures + [level_closure] for entry in closure.values()]
+    assert max(abs(value) for value in worst) < 0.01e-15
+
+
+def test_levels_with_the_node_current_read_as_drawn_fail_closure():
+    sweeps, rows, ramps = synthetic_levels(LEVEL_GRID, LEVELS)
+    for sweep in sweeps:
+        sweep[4] = [-value for value in sweep[4]]
+
+    _, _, _, level_closure = csm.level_tables(LEVEL_GRID, LEVELS, sweeps, rows, ramps)
+
+    with pytest.raises(UpwaveError, match="held charge's closing column"):
+        csm.check_closure(level_closure, "stage")
+
+
+def test_level_ramps_of_another_width_fail():
+    sweeps, rows, ramps = synthetic_levels(LEVEL_GRID, LEVELS)
+
+    with pytest.raises(UpwaveError, match="not 8"):
+        csm.level_tables(LEVEL_GRID, LEVELS, sweeps, rows, ramps[:-1])

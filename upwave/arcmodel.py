@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UpwaveError, csm, stages as stage_split
+from . import UpwaveError, csm, ngspice, stages as stage_split
 from .bench import Bench, OPTIONS
-from . import ngspice
 from .store import write_atomic
 
 # the live side node of a second stage: about -0.4 to 0.4 V in nine steps (row 42 of the design review)
@@ -95,7 +94,9 @@ def build(runner, bench, where, pin, side, copies_folder, margin=csm.MARGIN, exp
               "internal": names, "coupling": [[cap[0], names.get(cap[1], cap[1]), names.get(cap[2], cap[2]), cap[3]]
                                               for cap in split.coupling],
               "held_capacitors": [[cap[0], cap[1], cap[2], cap[3], index] for cap, index in split.held]}
-    if len(stage_models) > 1:
+    if len(stage_models) > 2:
+        raise UpwaveError(f"{cell.name}: the arc from {pin} passes {len(stage_models)} stages; the node check takes two")
+    if len(stage_models) == 2:
         record["node_check"] = node_check(runner, bench, where, split, record, copies_folder)
     return record
 
@@ -126,9 +127,8 @@ def node_check(runner, bench, where, split, record, copies_folder):
     if second["pin"] != node:
         fixed[second["pin"]] = 0.0 if second["pin"] == record["pin"] else bench.vdd * record["side"].get(second["pin"], 0)
     time = (span[1] - span[0]) * csm.RAMP_PER_VOLT
-    ports = stage_split.port_list(split)
     nodes = []
-    for port in ports:
+    for port in stage_split.port_list(split):
         if port == node:
             nodes.append("n0")
         elif port in fixed:
@@ -137,20 +137,16 @@ def node_check(runner, bench, where, split, record, copies_folder):
             nodes.append(f"sup_{port.lower()}")
         else:
             nodes.append("hi" if record["side"].get(port, 0) else "0")
-    lines = [f"* internal node charge of {where}", bench.models,
-             f".include \"{(Path(copies_folder) / f'{split.cell.name}__open.spice').resolve()}\"",
-             f".temp {bench.corner.temp}", f".options {OPTIONS}"]
-    lines += [f"v{supply['node']} {supply['node']} 0 {supply['volts']}" for supply in bench.supplies()]
-    lines.append(f"vhi hi 0 {bench.vdd}")
-    lines += [f"vf_{port.lower()} f_{port.lower()} 0 {volts:.6g}" for port, volts in fixed.items()]
-    lines += [f"vn0 n0 0 {csm.ramp(span[0], span[1], time)}", f"x0 {' '.join(nodes)} {split.cell.name}__open"]
     stop = csm.START + time + 5e-12
-    lines += [".control", "set num_threads=1", "rusage netloadtime", f"stop after {int(4 * stop / csm.MAX_STEP)}",
-              f"tran {csm.MAX_STEP / 2:.4g} {stop:.6g} 0 {csm.MAX_STEP:.4g}", "let points = length(time)",
-              "echo \"@@ n0 $&points\"", "set wr_singlescale", "wrdata node.txt v(n0) i(vn0)", "echo \"@@end\"",
-              ".endc", ".end"]
-    deck = ngspice.Deck(f"internal node charge of {where}", "\n".join(lines) + "\n", ("n0",), models=True,
-                        owner=f"{split.cell.name} {bench.corner.name}", data=(("node.txt", 3),))
+    title = f"internal node charge of {where}"
+    text = ngspice.render("node.sp.j2", title=title, models=bench.models,
+                          netlist=str((Path(copies_folder) / f"{split.cell.name}__open.spice").resolve()),
+                          temp=bench.corner.temp, options=OPTIONS, supplies=bench.supplies(), vdd=bench.vdd,
+                          held=[(f"f_{port.lower()}", volts) for port, volts in fixed.items()],
+                          ramp=csm.ramp(span[0], span[1], time), nodes=" ".join(nodes), cell=f"{split.cell.name}__open",
+                          points=int(4 * stop / csm.MAX_STEP), step=csm.MAX_STEP, stop=stop)
+    deck = ngspice.Deck(title, text, ("n0",), models=True, owner=f"{split.cell.name} {bench.corner.name}",
+                        data=(("node.txt", 3),))
     columns = runner.run([deck], step="csm")[0]["node.txt"]
     if len(columns) != 3:
         raise UpwaveError(f"{where}: the internal node run gave {len(columns)} columns, not 3")

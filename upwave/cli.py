@@ -431,7 +431,7 @@ def run_check_csm(arguments, data):
         corner_name, name, pin, form, dut = plan
         corner = kit.corner(corner_name)
         model = models[(corner_name, name, pin)]
-        mine = [case for case in playback.for_cell(cases, name) if (case.pin or model["ports"][0]) == pin]
+        mine = playback.by_pin(playback.for_cell(cases, name), cells_module.load(kit, name, extracted)).get(pin)
         if not mine:
             raise UpwaveError(f"no case plays back {name} from {pin}")
         netlists = [extracted / f"{name}.spice"] + [extracted / f"{driver}.spice" for driver in data["csm"]["drivers"]]
@@ -448,7 +448,7 @@ def run_check_csm(arguments, data):
         model = models[(corner_name, name, pin)]
         record_path = records_folder(arguments, corner_name) / f"{name}.json"
         record = json.loads(record_path.read_text())
-        results = {form: found[plan] for plan in plans for form in [plan[3]] if plan[:3] == (corner_name, name, pin)}
+        results = {plan[3]: found[plan] for plan in plans if plan[:3] == (corner_name, name, pin)}
         forms = [form for form in ("netlist", "model", "constant") if form in results]
         arc = f"{model['pin']}-{model['output']}"
         merged = []

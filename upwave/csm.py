@@ -308,18 +308,12 @@ def build(runner, bench, where, pin, output, margin=MARGIN, held=None, closure_g
                   charge_deck(bench, where, pin, output, grid, (node, volts))]
     decks.append(level_deck(bench, where, pin, output, grid, node, levels))
     found = runner.run(decks, step="csm")
-    currents, charges, closures = [], [], []
-    for number, volts in enumerate(levels):
-        current, held_current = current_table(found[2 * number]["current.txt"], grid, held=True)
-        q_pin, q_out, q_held, closure = charge_tables(found[2 * number + 1]["charges.txt"], grid, current, held_current)
+    currents, charges, closures, level_closure = level_tables(
+        grid, levels, [one["current.txt"] for one in found[0:-1:2]], [one["charges.txt"] for one in found[1:-1:2]],
+        found[-1]["levels.txt"])
+    for volts, closure in zip(levels, closures):
         closed(closure, f"{where} with {node} at {volts:.3g} V")
-        currents.append((current, held_current))
-        charges.append([q_pin, q_out, q_held])
-        closures.append(closure)
-    offsets, level_closure = level_charges(found[-1]["levels.txt"], levels, currents, charges)
     closed(level_closure, f"{where} across the levels of {node}")
-    for number in range(len(levels)):
-        charges[number] = [table + offset for table, offset in zip(charges[number], offsets[number])]
     rest = int(np.argmin(np.abs(np.asarray(levels))))
     q_pin, q_out = charges[rest][0], charges[rest][1]
     figures_found = figures(grid, q_pin, q_out, bench.vdd)
@@ -336,6 +330,21 @@ def build(runner, bench, where, pin, output, margin=MARGIN, held=None, closure_g
             "figures": figures_found, "constant": constant(figures_found)}
 
 
+def level_tables(grid, levels, sweeps, rows, ramps):
+    """Each level's current tables and charge tables, the charges joined across the levels by the level ramps, with
+    each level's closure and that of the levels."""
+    currents, charges, closures = [], [], []
+    for sweep, row in zip(sweeps, rows):
+        current, held_current = current_table(sweep, grid, held=True)
+        q_pin, q_out, q_held, closure = charge_tables(row, grid, current, held_current)
+        currents.append((current, held_current))
+        charges.append([q_pin, q_out, q_held])
+        closures.append(closure)
+    offsets, level_closure = level_charges(ramps, levels, currents, charges)
+    charges = [[table + offset for table, offset in zip(level, shift)] for level, shift in zip(charges, offsets)]
+    return currents, charges, closures, level_closure
+
+
 def level_charges(columns, levels, currents, charges):
     """The charge of each node at the lowest pin and output across the held node's levels, and the closure of the
     same ramp at the highest pin and output against the tables."""
@@ -347,20 +356,17 @@ def level_charges(columns, levels, currents, charges):
         raise UpwaveError("level ramps: the held node's ramp is not the one the tables assume")
     swept = np.clip(ramp_volts(time, levels), levels[0], levels[-1])
 
-    def along(corner):
-        found = []
-        for copy in range(2):
-            first = 2 + 3 * copy
-            drawn_pin = -np.asarray(columns[first])
-            pushed_out, pushed_held = np.asarray(columns[first + 1]), np.asarray(columns[first + 2])
-            out_table = np.interp(swept, levels, [current[corner[copy]][corner[copy]] for current, _ in currents])
-            held_table = np.interp(swept, levels, [held[corner[copy]][corner[copy]] for _, held in currents])
-            found.append([at_grid(time, cumulative(time, drawn_pin), levels),
-                          at_grid(time, -cumulative(time, pushed_out - out_table), levels),
-                          at_grid(time, -cumulative(time, pushed_held - held_table), levels)])
-        return found
+    def along(copy, corner):
+        first = 2 + 3 * copy
+        drawn_pin = -np.asarray(columns[first])
+        pushed_out, pushed_held = np.asarray(columns[first + 1]), np.asarray(columns[first + 2])
+        out_table = np.interp(swept, levels, [current[corner][corner] for current, _ in currents])
+        held_table = np.interp(swept, levels, [held[corner][corner] for _, held in currents])
+        return [at_grid(time, cumulative(time, drawn_pin), levels),
+                at_grid(time, -cumulative(time, pushed_out - out_table), levels),
+                at_grid(time, -cumulative(time, pushed_held - held_table), levels)]
 
-    low, high = along((0, -1))
+    low, high = along(0, 0), along(1, -1)
     offsets = [[low[node][number] for node in range(3)] for number in range(count)]
     closure = {}
     for node, name in enumerate(("pin", "output", "held")):
