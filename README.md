@@ -78,3 +78,5 @@ Two benches on two cores, each with the other running on two other cores, took 7
 The current-source model, the receiver tables and the two gates add about five minutes to the two-core `.ci/run`. On a clean clone at commit 28609f6 it took 25 min 57 s (`taskset -c 0,1`, `UPWAVE_JOBS=2`, empty HOME, nothing else running), against 21 min 11 s at commit 7319db2: the unit tests 262 s against 167 s, the build 1033 s against 918 s (pin charge on every timing point, refinement of the receiver tables and the model tables), the rebuild 16 s against 11 s, and the playback and capacitance gates 25 s, besides signoff's two new faults and the histograms. In `make bench` at commit 355660e, on six workers (cores 2 to 7, with a two-core `.ci/run` beside it), the model step ran 8 ngspice decks in 20 s of wall time and 45 s of CPU, of a build of 465 s and 2157 s CPU.
 
 The rings add about a minute to the two-core `.ci/run`: on a clean clone at commit a6e1a99 it took 29 min 36 s (`taskset -c 0,1`, `UPWAVE_JOBS=2`, empty HOME, nothing else running), with the unit tests 315 s, the build 1111 s, the rebuild 13 s, the playback and capacitance gates 25 s, and the rings 64 s (14 ngspice rings, 42 OpenSTA runs of the views and 14 of the kit's Liberty), besides signoff's new fault. That is at the edge of the planned 30 minutes, and the spread between identical runs on this machine is about 4 minutes.
+
+The stage models of the four two-stage cells add about one and a half minutes to the two-core `.ci/run`: on a clean clone at commit 58691ea it took 32 min 0 s (`taskset -c 0,1`, `UPWAVE_JOBS=2`, empty HOME, nothing else running), against 30 min 33 s at commit 046028a. The unit tests took 313 s against 306 s, the build 1217 s against 1157 s, the rebuild 19 s against 17 s, the playback and capacitance gates 49 s against 31 s, the rings 46 s against 66 s, and signoff's faults 132 s against 122 s. The model step builds 18 arc models. Run alone on two cores from an empty cache it took 167 s, and lpflow_isobufsrc_2 alone 120 s, most of it the charge rows of the SLEEP arc's nine levels of its live node (about 10 s a level at tt on one core). The run is past the planned 30 minutes, so a machine twice as slow would need about 64 minutes.
