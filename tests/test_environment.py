@@ -2,7 +2,10 @@ import importlib.metadata
 import os
 import re
 import shutil
+import subprocess
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -67,7 +70,7 @@ def test_icarus_flags_change_truth_key(monkeypatch):
     testbench = "module tb;\nendmodule\n"
     before = logic.truth_key(switch_kit(), testbench)
 
-    monkeypatch.setattr(logic, "ICARUS_FLAGS", (*logic.ICARUS_FLAGS[:-1], "-DUNIT_DELAY=#1"))
+    monkeypatch.setattr(environment, "ICARUS_FLAGS", (*environment.ICARUS_FLAGS[:-1], "-DUNIT_DELAY=#1"))
 
     assert logic.truth_key(switch_kit(), testbench) != before
 
@@ -144,7 +147,7 @@ def test_tool_not_on_path_fails(tool, tmp_path, monkeypatch):
             wrapper.chmod(0o755)
     monkeypatch.setenv("PATH", str(folder))
     monkeypatch.setattr(store, "_versions", {})
-    monkeypatch.setattr(ngspice, "_version", None)
+    monkeypatch.setattr(store, "_version", None)
 
     with pytest.raises(UpwaveError, match=rf"^{tool} is not on PATH$"):
         environment.part()
@@ -173,3 +176,12 @@ def test_model_deck_without_load_time_fails(runner):
     assert runner.stats.model_loads == 2
     assert runner.stats.load_seconds > 0
     assert len(cache_entries(runner)) == 1
+
+
+def test_environment_imports_neither_logic_nor_ngspice():
+    code = "import sys, upwave.environment; print(' '.join(sorted(name for name in sys.modules if name.startswith('upwave'))))"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    loaded = done.stdout.split()
+    assert "upwave.environment" in loaded
+    assert "upwave.logic" not in loaded and "upwave.ngspice" not in loaded

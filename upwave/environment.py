@@ -4,12 +4,13 @@ import re
 import shutil
 from pathlib import Path
 
-from . import UpwaveError, logic, ngspice, readers, store
+from . import UpwaveError, readers, store
 
 PACKAGES = ("numpy", "scipy", "liberty-parser", "Jinja2")
 READERS = Path(readers.__file__).resolve()
 CODE_MODEL = re.compile(r"^\s*codemodel\s+(\S+)", re.I | re.M)
 HOME_FILES = (".spiceinit", "spice.rc")
+ICARUS_FLAGS = ("-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=")
 
 _packages = {}
 _code_models = {}
@@ -51,7 +52,7 @@ def spinit():
 
 def code_models(script):
     """The code-model files that the start-up script loads; a missing one is an error."""
-    key = ngspice.stat_key(script)
+    key = store.stat_key(script)
     if key not in _code_models:
         found = []
         for name in CODE_MODEL.findall(script.read_text(errors="replace")):
@@ -75,9 +76,9 @@ def part():
     """The part of every cache key that comes from the machine rather than from the project's inputs."""
     script = spinit()
     files = [script, *code_models(script), *home_files()]
-    parts = [ngspice.version_line(), store.tool_version(["magic", "--version"]), store.tool_version(["iverilog", "-V"]),
+    parts = [store.version_line(), store.tool_version(["magic", "--version"]), store.tool_version(["iverilog", "-V"]),
              store.tool_version(["vvp", "-V"])]
     parts += [f"{name} {package_version(name)}" for name in PACKAGES]
-    parts += [f"{path.name} {ngspice.file_digest(path)}" for path in files]
-    parts += [f"readers {ngspice.file_digest(READERS)}", "icarus " + " ".join(logic.ICARUS_FLAGS)]
+    parts += [f"{path.name} {store.file_digest(path)}" for path in files]
+    parts += [f"readers {store.file_digest(READERS)}", "icarus " + " ".join(ICARUS_FLAGS)]
     return store.digest(*parts)

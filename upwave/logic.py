@@ -9,7 +9,6 @@ from .readers import printed_table
 
 LOW = 0.1
 HIGH = 0.9
-ICARUS_FLAGS = ("-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=")
 
 
 def level(volts, vdd, node="a node"):
@@ -94,7 +93,7 @@ def icarus(cell, testbench, kit):
         bench = Path(work) / "tb.v"
         bench.write_text(testbench)
         try:
-            built = subprocess.run(["iverilog", *ICARUS_FLAGS, "-o", "tb.vvp", "-s", "tb", str(bench), str(kit.primitives),
+            built = subprocess.run(["iverilog", *environment.ICARUS_FLAGS, "-o", "tb.vvp", "-s", "tb", str(bench), str(kit.primitives),
                                     str(kit.verilog)], cwd=work, capture_output=True, text=True, timeout=300)
             if built.returncode != 0:
                 raise UpwaveError(f"iverilog could not build the kit model of {cell.name}: {built.stderr[-1500:]}")

@@ -16,7 +16,7 @@ import jinja2
 from . import UpwaveError, environment
 from .kit import ROOT
 from .readers import DeckError, data_columns, load_time, parse_output, spice_number
-from .store import write_atomic
+from .store import file_digest, stat_key, version_line, write_atomic
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -24,7 +24,6 @@ INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.
 DATA = re.compile(r"\bfile\s*=\s*\"?([^\"\s)]+)\"?", re.I)
 
 
-_file_hashes = {}
 _checked = set()
 _named = {}
 _file_lock = threading.Lock()
@@ -129,22 +128,6 @@ def check_bounded(name, text):
         raise DeckError(name, "has a dot analysis outside .control, which 'stop after' does not bound")
 
 
-def stat_key(path):
-    stat = path.stat()
-    return (str(path), stat.st_ino, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size)
-
-
-def file_digest(path):
-    key = stat_key(path)
-    with _file_lock:
-        if key in _file_hashes:
-            return _file_hashes[key]
-    digest = hashlib.sha256(path.read_bytes()).hexdigest()
-    with _file_lock:
-        _file_hashes[key] = digest
-    return digest
-
-
 def named_files(text, folder):
     """[(is an include, path)] of the files that a text names, in order; a missing one is an error."""
     found = []
@@ -187,23 +170,6 @@ def visit(included, path, seen):
             _named[key] = children
     for child_included, child in children:
         visit(child_included, child, seen)
-
-
-_version = None
-
-
-def version_line():
-    global _version
-    if _version is None:
-        try:
-            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-        except FileNotFoundError:
-            raise UpwaveError("ngspice is not on PATH") from None
-        lines = [line for line in (done.stdout + done.stderr).splitlines() if "ngspice-" in line]
-        if not lines:
-            raise UpwaveError("ngspice -v printed no version line")
-        _version = lines[0].strip()
-    return _version
 
 
 def deck_key(text, folder):

@@ -93,3 +93,40 @@ def tool_version(command):
             raise UpwaveError(f"{' '.join(command)} printed no version")
         _versions[command[0]] = lines[0]
     return _versions[command[0]]
+
+
+_file_hashes = {}
+_digest_lock = threading.Lock()
+
+
+def stat_key(path):
+    stat = path.stat()
+    return (str(path), stat.st_ino, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size)
+
+
+def file_digest(path):
+    key = stat_key(path)
+    with _digest_lock:
+        if key in _file_hashes:
+            return _file_hashes[key]
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    with _digest_lock:
+        _file_hashes[key] = digest
+    return digest
+
+
+_version = None
+
+
+def version_line():
+    global _version
+    if _version is None:
+        try:
+            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+        except FileNotFoundError:
+            raise UpwaveError("ngspice is not on PATH") from None
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if "ngspice-" in line]
+        if not lines:
+            raise UpwaveError("ngspice -v printed no version line")
+        _version = lines[0].strip()
+    return _version

@@ -69,7 +69,7 @@ def main():
     drivers = playback.drivers(kit, [CLKINV, NAND], BUILD / "extracted", BUILD)
     models = playback.models(kit, corner, BUILD, [BUILD / "extracted" / f"{CELL}.spice",
                                                   *(driver.cell.netlist for driver in drivers.values())])
-    print(f"# found by tests/cases/csm/find_row38.py on build/extracted at {CORNER}, {ngspice.version_line().strip('* ')}")
+    print(f"# found by tests/cases/csm/find_row38.py on build/extracted at {CORNER}, {store.version_line().strip('* ')}")
     for point in POINTS:
         name, driver, edge, _, load = point
         scan = [Case(f"{name} {index}", CELL, driver, edge, load, ramp=ramp) for index, ramp in enumerate(SCAN)]
