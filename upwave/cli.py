@@ -81,8 +81,15 @@ def check_csm(path, data):
     if "chains" in csm and (not isinstance(csm["chains"], str) or not csm["chains"].endswith(".toml")):
         raise UpwaveError(f"{path}: csm.chains is not the path of a TOML chain file")
     left_out = csm.setdefault("left_out", {})
-    if not isinstance(left_out, dict) or not all(isinstance(reason, str) and reason for reason in left_out.values()):
-        raise UpwaveError(f"{path}: csm.left_out is not a table of CELL.PIN/CORNER keys, each with its reason")
+    if not isinstance(left_out, dict) or not all(
+            isinstance(keys, dict) and all(isinstance(reason, str) and reason for reason in keys.values())
+            for keys in left_out.values()):
+        raise UpwaveError(f"{path}: csm.left_out is not a table of gates, each a table of CELL.PIN/CORNER keys with "
+                          "their reasons")
+    stray = [gate for gate in left_out if gate not in pending.MODEL_GATES]
+    if stray:
+        raise UpwaveError(f"{path}: csm.left_out.{', '.join(stray)} is not a gate of the model "
+                          f"({', '.join(pending.MODEL_GATES)})")
     for key in ("cells", "corners", "drivers"):
         names = csm[key]
         if not isinstance(names, list) or not names or not all(isinstance(item, str) and item for item in names):
@@ -99,7 +106,7 @@ def check_csm(path, data):
     used = [name for name in csm["drivers"] if name in data["cells"] or name == DRIVER]
     if used:
         raise UpwaveError(f"{path}: csm.drivers {', '.join(used)} is used by characterisation")
-    stray = [key for key in left_out if key.count("/") != 1 or key.split("/")[1] not in csm["corners"]
+    stray = [key for key in pending.left_out_models(left_out) if key.count("/") != 1 or key.split("/")[1] not in csm["corners"]
              or key.split("/")[0].rpartition(".")[0] not in csm["cells"] or not key.split("/")[0].rpartition(".")[2]]
     if stray:
         raise UpwaveError(f"{path}: csm.left_out {', '.join(stray)} is not a CELL.PIN/CORNER of the model")
@@ -364,7 +371,7 @@ def model_key(name, pin, corner):
 
 def csm_folder(arguments, data, corner, name, pin):
     """Written models under build/csm; a model left out goes to build/study/csm."""
-    left_out = model_key(name, pin, corner) in data["csm"]["left_out"]
+    left_out = model_key(name, pin, corner) in pending.left_out_models(data["csm"]["left_out"])
     return Path(arguments.build) / ("study/csm" if left_out else "csm") / corner
 
 
@@ -374,7 +381,7 @@ def run_csm(arguments, data, runner=None):
     runner = runner or ngspice.Runner(arguments.build, log=log)
     jobs = arc_jobs(arguments, data)
     known = {model_key(name, pin, corner) for corner, name, pin, _, _ in jobs}
-    stray = [key for key in data["csm"]["left_out"] if key not in known and key.split("/")[1] in (arguments.corner or data["csm"]["corners"])
+    stray = [key for key in sorted(pending.left_out_models(data["csm"]["left_out"])) if key not in known and key.split("/")[1] in (arguments.corner or data["csm"]["corners"])
              and key.split("/")[0].rpartition(".")[0] in (arguments.cells or data["csm"]["cells"])]
     if stray:
         raise UpwaveError(f"csm.left_out {', '.join(stray)} names no arc of the model")
@@ -496,22 +503,21 @@ def run_check_csm(arguments, data):
             words += (f"; the internal node's charge is {node['error'] * 1e15:+.3f} fC off the whole cell's "
                       f"(bound {node['bound'] * 1e15:.2f} fC)")
         key = model_key(name, pin, corner_name)
-        left_out = key in data["csm"]["left_out"]
-        verdict = ("left out, " if left_out else "") + ("pass" if passed else "miss")
-        if not passed and not left_out:
-            misses.append(f"{key} {arc}: {words}")
+        verdict, problem = pending.excused(data["csm"]["left_out"], "csm", key, passed)
+        if problem:
+            misses.append(f"{problem} on {arc}: {words}")
         verdicts.append({"cell": name, "corner": corner_name, "arc": arc, "cases": len(merged), "worst": worst,
                          "verdict": verdict, "constant_beyond": sorted(beyond), "node_check": node})
         log(f"check csm {key} {arc}: {verdict}, {words}")
 
     chains = run_chains(arguments, data, runner, kit)
     misses += [line for entry in chains for line in entry["misses"]]
-    misses += left_out_listed(data["csm"]["left_out"], PENDING)
+    misses += pending.left_out_listed(data["csm"]["left_out"], PENDING)
     text = reports.csm_text([models[job[:3]] for job in jobs], playbacks, verdicts, chains)
     target = write_atomic(Path(arguments.build) / "reports" / "csm.md", text)
     log(f"check csm: report -> {target}")
     if misses:
-        raise UpwaveError("the current-source model misses 5% or 2 ps: " + " | ".join(misses))
+        raise UpwaveError("the current-source model's playback gate: " + " | ".join(misses))
 
 
 def run_chains(arguments, data, runner, kit):
@@ -579,18 +585,6 @@ def chain_outside(chain, result, models):
     return outside
 
 
-LEFT_OUT_ROW = "upwave:csm-left-out:"
-
-
-def left_out_listed(left_out, path):
-    """Every model of csm.left_out stands on signoff/pending, and no other."""
-    wanted = {LEFT_OUT_ROW + key.split("__", 1)[-1] for key in left_out}
-    listed = {key for key, _ in pending.read(path) if key.startswith(LEFT_OUT_ROW)}
-    problems = [f"{key} is left out by csm.left_out and has no row on {path}" for key in sorted(wanted - listed)]
-    problems += [f"{key} stands on {path} but csm.left_out does not leave it out" for key in sorted(listed - wanted)]
-    return problems
-
-
 def run_check(arguments, data):
     {"csm": run_check_csm, "capacitance": run_check_capacitance, "sta": run_check_sta,
      "rings": run_check_rings}[arguments.gate](arguments, data)
@@ -613,10 +607,9 @@ def run_check_capacitance(arguments, data):
         charges = checks.charge_items(found["cases"])
         worst = checks.worst(charges)
         key = model_key(name, pin, corner_name)
-        left_out = key in data["csm"]["left_out"]
-        verdict = ("left out, " if left_out else "") + ("pass" if worst["passed"] else "miss")
-        if not worst["passed"] and not left_out:
-            failures.append(f"{key} pin charge {checks.describe(worst, 'F')}")
+        verdict, problem = pending.excused(data["csm"]["left_out"], "capacitance", key, worst["passed"])
+        if problem:
+            failures.append(f"{problem}, pin charge {checks.describe(worst, 'F')}")
         rows.append([name.split("__", 1)[-1], pin, corner_name, len(found["cases"]), worst["case"], worst["quantity"],
                      f"{worst['reference'] * 1e15:.3f}", f"{worst['error'] * 1e15:+.4f}", f"{worst['percent']:+.2f}%",
                      f"{worst['share']:.2f}", verdict])
