@@ -12,7 +12,7 @@ from pathlib import Path
 from . import UpwaveError, checks, extract, header, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, sdf, store
 from . import ring as rings_module
 from . import sta as sta_module
-from . import arcmodel, cells as cells_module, csm as csm_module
+from . import arcmodel, cells as cells_module, csm as csm_module, fresh
 from .characterise import DRIVER, Characterisation, save
 from .store import write_atomic
 
@@ -590,13 +590,44 @@ def run_check(arguments, data):
      "rings": run_check_rings}[arguments.gate](arguments, data)
 
 
+def fresh_points(arguments, data, libraries, stored):
+    """Items of the pin charge at fresh points in both receiver tables of every edge of every written library."""
+    kit = kits.load(data["kit"])
+    runner = ngspice.Runner(arguments.build, log=log)
+    worst_of = receiver.worst_test_points(stored)
+    jobs = [(library, cell) for library in map(receiver.read_library, libraries) for cell in library.cells.values()]
+
+    def one(job):
+        library, cell = job
+        record = json.loads((records_folder(arguments, library.corner) / f"{cell.name}.json").read_text())
+        character = Characterisation(runner, kit, kit.corner(library.corner), cell.name,
+                                     extracted=Path(arguments.build) / "extracted", log=log)
+        found = [item for arc in record["arcs"]
+                 for item in fresh.arc_items(character.context, library, cell, arc,
+                                             record["pins"][arc["pin"]]["calibration_load"], worst_of)]
+        log(f"check capacitance {cell.name} at {library.corner}: {len(found)} table readings at fresh points, "
+            f"{sum(not item.passed for item in found)} past the bound")
+        return found
+
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        items = [item for found in pool.map(one, jobs) for item in found]
+    if not items:
+        raise UpwaveError("no fresh receiver point was measured")
+    return items
+
+
 def run_check_capacitance(arguments, data):
-    """The receiver tables of every written library against direct charge measurement, and each model's pin charge
-    against the netlist's in every unseen case."""
+    """The receiver tables of every written library against fresh pin-charge runs and their own samples, and each
+    model's pin charge against the netlist's in every unseen case."""
     libraries = sorted((Path(arguments.build) / "lib").glob("*/*.lib"))
     items, text = receiver.compared(arguments.build, libraries)
     misses = [item for item in items if not item.passed]
     failures = [receiver.miss_line(misses, items)] if misses else []
+    fresh_items = fresh_points(arguments, data, libraries, items)
+    text = receiver.fresh_report(fresh_items) + "\n\n" + text
+    misses = [item for item in fresh_items if not item.passed]
+    if misses:
+        failures.append("fresh points: " + receiver.miss_line(misses, fresh_items))
 
     rows = []
     for corner_name, name, pin, _, _ in arc_jobs(arguments, data):
@@ -618,7 +649,7 @@ def run_check_capacitance(arguments, data):
              + reports.table(["cell", "pin", "corner", "cases", "worst case", "swing", "netlist fF", "error fF", "error",
                               "of bound", "verdict"], rows) + "\n")
     target = write_atomic(Path(arguments.build) / "reports" / "capacitance.md", "# Capacitance check\n\n" + text)
-    log(f"check capacitance: {len(items)} receiver points, {len(rows)} models -> {target}")
+    log(f"check capacitance: {len(fresh_items)} fresh and {len(items)} stored receiver points, {len(rows)} models -> {target}")
     if failures:
         raise UpwaveError("; ".join(failures))
 

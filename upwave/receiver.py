@@ -33,6 +33,8 @@ class Item:
     error: float
     passed: bool
     on_grid: bool = True
+    label: str = ""
+    pin_slew: float = 0.0
 
     @property
     def share_of_bound(self):
@@ -60,10 +62,42 @@ def allowed(measured):
     return max(BOUND_PCT / 100 * abs(measured), BOUND_FF * 1e-15)
 
 
-def judge(cell, corner, pin, edge, swing, slew, load, liberty, measured, on_grid=True):
+def judge(cell, corner, pin, edge, swing, slew, load, liberty, measured, on_grid=True, label="", pin_slew=0.0):
     error = liberty - measured
     return Item(cell, corner, pin, edge, swing, slew, load, liberty, measured, error,
-                abs(error) <= allowed(measured), on_grid)
+                abs(error) <= allowed(measured), on_grid, label, pin_slew)
+
+
+def worst_test_points(items):
+    """{(cell, corner, pin, edge, swing): the stored point between the grid points farthest past its bound}; the first
+    listed wins a tie."""
+    found = {}
+    for item in items:
+        key = (item.cell, item.corner, item.pin, item.edge, item.swing)
+        if not item.on_grid and (key not in found or item.share_of_bound > found[key].share_of_bound):
+            found[key] = item
+    return found
+
+
+def fresh_report(items):
+    """Summary by corner and the worst fresh point of each pin and edge."""
+    corners = {}
+    for item in items:
+        points, total, missed, most = corners.get(item.corner, (set(), 0, 0, 0.0))
+        points.add((item.cell, item.pin, item.edge, item.label))
+        corners[item.corner] = (points, total + 1, missed + (not item.passed), max(most, item.share_of_bound))
+    out = [f"Receiver capacitance at fresh points that refinement never simulated, held to {BOUND_PCT:g}% or "
+           f"{BOUND_FF:g} fF, whichever is larger (the gate); each point is read in both tables of its edge:", "",
+           table(["corner", "points", "table readings", "misses", "worst of bound"],
+                 [[corner, len(points), total, missed, f"{most:.2f}"]
+                  for corner, (points, total, missed, most) in sorted(corners.items())]),
+           "", table(["cell", "corner", "pin", "edge", "point", "table", "slew ps", "pin slew ps", "load fF", "liberty fF",
+                      "measured fF", "error", "of bound", "verdict"],
+                     [[item.cell.split("__", 1)[-1], item.corner, item.pin, item.edge, item.label, TABLE_OF[item.swing],
+                       ps(item.slew), ps(item.pin_slew), ff(item.load), ff(item.liberty), ff(item.measured),
+                       percent(item.error, item.measured), f"{item.share_of_bound:.2f}", "pass" if item.passed else "miss"]
+                      for item in worst(items).values()])]
+    return "\n".join(out)
 
 
 def worst(items):
@@ -170,6 +204,21 @@ def measurement(point, swing, what):
     return found
 
 
+def receiver_tables(library, cell, output, pin, edge):
+    """{swing: (index_1, index_2, values)} of both receiver tables of one input edge, in seconds and farads."""
+    where = f"{cell.name} at {library.corner} pin {pin}"
+    timing = cell.timings.get((output, pin))
+    if timing is None:
+        raise UpwaveError(f"{library.path}: {cell.name} pin {output} has no timing group related to {pin}")
+    found = {}
+    for swing, name in TABLE_OF.items():
+        groups = timing.get_groups(f"{name}_{edge}")
+        if len(groups) != 1:
+            raise UpwaveError(f"{library.path}: {where} has {len(groups)} {name}_{edge} groups, not one")
+        found[swing] = lookup_table(groups[0], f"{library.path}: {where} {name}_{edge}", library.seconds, library.farads)
+    return found
+
+
 def compare(library, cell, record):
     """Items of every receiver table of one cell against the pin charge on and between its grid points."""
     items = []
@@ -179,19 +228,11 @@ def compare(library, cell, record):
         stored = arc.get("charge_points")
         if not stored:
             raise UpwaveError(f"{where}: the record holds no direct charge measurements; characterise it again")
-        timing = cell.timings.get((arc["output"], pin))
-        if timing is None:
-            raise UpwaveError(f"{library.path}: {cell.name} pin {arc['output']} has no timing group related to {pin}")
         for edge in EDGES:
             points = stored.get(edge)
             if not points:
                 raise UpwaveError(f"{where}: the record holds no direct charge measurements of the {edge} edge")
-            for swing, name in TABLE_OF.items():
-                groups = timing.get_groups(f"{name}_{edge}")
-                if len(groups) != 1:
-                    raise UpwaveError(f"{library.path}: {where} has {len(groups)} {name}_{edge} groups, not one")
-                index_1, index_2, values = lookup_table(groups[0], f"{library.path}: {where} {name}_{edge}",
-                                                        library.seconds, library.farads)
+            for swing, (index_1, index_2, values) in receiver_tables(library, cell, arc["output"], pin, edge).items():
                 for point in points:
                     slew, load, measured = measurement(point, swing, f"{where}: a stored {edge} measurement")
                     written = bilinear(index_1, index_2, values, slew, load)
@@ -229,21 +270,31 @@ def percent(part, whole):
     return f"{part / whole * 100:+.2f}%" if whole else "no measure"
 
 
-def report(items, band):
-    out = [f"Receiver capacitance against the pin charge on and between the grid points, held to {BOUND_PCT:g}% or "
-           f"{BOUND_FF:g} fF, whichever is larger; the worst point of each pin and edge:", ""]
+def worst_table(items):
     counts = {}
     for item in items:
         key = (item.cell, item.corner, item.pin, item.edge)
         total, missed = counts.get(key, (0, 0))
         counts[key] = (total + 1, missed + (not item.passed))
-    out.append(table(["cell", "corner", "pin", "edge", "table", "slew ps", "load fF", "liberty fF", "measured fF",
-                      "error fF", "error", "of bound", "points", "misses"],
-                     [[item.cell.split("__", 1)[-1], item.corner, item.pin, item.edge, TABLE_OF[item.swing],
-                       ps(item.slew), ff(item.load), ff(item.liberty), ff(item.measured),
-                       f"{item.error * 1e15:+.4f}", percent(item.error, item.measured), f"{item.share_of_bound:.2f}",
-                       *counts[key]]
-                      for key, item in worst(items).items()]))
+    return table(["cell", "corner", "pin", "edge", "table", "slew ps", "load fF", "liberty fF", "measured fF",
+                  "error fF", "error", "of bound", "points", "misses"],
+                 [[item.cell.split("__", 1)[-1], item.corner, item.pin, item.edge, TABLE_OF[item.swing],
+                   ps(item.slew), ff(item.load), ff(item.liberty), ff(item.measured),
+                   f"{item.error * 1e15:+.4f}", percent(item.error, item.measured), f"{item.share_of_bound:.2f}",
+                   *counts[key]]
+                  for key, item in worst(items).items()])
+
+
+def report(items, band):
+    grid = [item for item in items if item.on_grid]
+    between = [item for item in items if not item.on_grid]
+    largest = max((abs(item.error) / item.measured for item in grid), default=math.nan)
+    out = [f"Receiver capacitance on the grid points, a check of the writer: {len(grid)} points, the largest relative "
+           f"difference {largest:.1e}, held to {BOUND_PCT:g}% or {BOUND_FF:g} fF, whichever is larger; the worst point "
+           "of each pin and edge:", "", worst_table(grid) if grid else "no grid point", "",
+           f"Receiver capacitance at refinement's own test points between the grid points, which the tables were "
+           f"refined against, held to the same bound: {len(between)} points; the worst of each pin and edge:", "",
+           worst_table(between) if between else "no test point"]
     out += ["", f"rise_capacitance and fall_capacitance against the 20-80% pin charge of stage-driven edges from "
                 f"{RING_BAND[0] * 1e12:g} to {RING_BAND[1] * 1e12:g} ps into loads up to the arc's reference load "
                 "(reported, not held):", ""]
