@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, rows 45 to 50 from the runs of the current-source model and the receiver tables, rows 51 to 53 from the runs of the rings, and rows 54 to 56 from the runs of the stage models of the two-stage cells. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
+The plan was reviewed before any design work by reviewers who had no part in it, and later by a second reading of the plan and the specification. Rows 15 to 20 come from runs and hand calculations on the tt build of lpflow_clkinvkapwr_1 and _8 at commit ad727a0, rows 21 to 25 from the first tt builds of the four other ring cells, rows 26 to 32 from the first builds of all six cells at three corners, rows 33 to 44 from a reading of the three-corner build at commit df169d2 with runs in a copy, a random draw of off-grid points and ring runs, rows 45 to 50 from the runs of the current-source model and the receiver tables, rows 51 to 53 from the runs of the rings, rows 54 to 57 from a reading of the model and ring build at commit 046028a with runs in a copy, OpenSTA runs of one ring with every delay calculator and a random draw with seed 20261221, rows 58 to 62 from a reading of the plan for the model rings, the package release and SG13G2 with hand calculations and small runs at tt, and rows 63 to 65 from the runs of the stage models of the two-stage cells. Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands on signoff/pending under ``upwave:review:N`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 42
      - The SLEEP arc's side input in lpflow_isobufsrc_2 is itself an internal node, which dips to -0.16 V and rises to +0.06 V as X swings. Held fixed, it moves X's fall slew by -2.34 ps (-6.7%) at ss.
      - high
-     - The node stays live in playback as a third table axis (table3d, -0.4 to 0.4 V in nine levels) with its own charge, driven by the model of the stage before it, and the playback probes it. The arc still misses, for the stack node of row 54, and is left out and listed with its measured error.
-     - tests/test_stages.py: test_sleep_arc_keeps_the_internal_node_live, test_side_input_at_the_wrong_level_fails, the level tests; the ``csm_side_inverted`` fault; the SLEEP arc in ``upwave check csm``; ``upwave:csm-left-out:lpflow_isobufsrc_2.SLEEP/*``
+     - The node stays live in playback as a third table axis (table3d, -0.4 to 0.4 V in nine levels) with its own charge, driven by the model of the stage before it, and the playback probes it. The arc still misses, for the stack node of row 63, and is left out and listed with its measured error.
+     - tests/test_stages.py: test_sleep_arc_keeps_the_internal_node_live, test_side_input_at_the_wrong_level_fails, the level tests; the ``csm_side_inverted`` fault; the SLEEP arc in ``upwave check csm``; ``upwave:csm-left-out:*:lpflow_isobufsrc_2.SLEEP/*``
    * - 43
      - The current table counts current pushed out of the cell, the charges count charge drawn in. With Y held at 0.9 V on lpflow_clkinvkapwr_8 the right drawn charge is -17.56 fC, and the other reading gives +3.18 fC.
      - medium
@@ -253,10 +253,10 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The receiver tables take part in refinement, split where they miss their whole bound.
      - tests/test_tables.py: test_receiver_charge_splits_only_past_its_whole_bound
    * - 49
-     - The clkinvkapwr_1 model at tt draws 0.111 fF (+5.41%) more 0-50% charge than the netlist behind a 1.18 ps resistor edge into 0.25 fF, below the first 5 ps index. A twice finer grid moves it by 0.1%.
+     - The clkinvkapwr_1 model at tt draws 0.111 fF (+5.41%) more 0-50% charge than the netlist behind a 1.18 ps resistor edge into 0.25 fF, below the first 5 ps index. A twice finer grid moves it by 0.1%. A tenth of the playback's step limit, reltol ten times tighter, ngspice's ``integ`` against a second integrating node, and a 10 fs step move it by at most 0.02 points, in the model and in the netlist alike. Driven along the same pin and output waveforms, the netlist draws 2.052 fF at the case's speed and 2.180 fF at a hundredth of it, against the model's 2.183 fF at every speed, so the miss is the netlist's own lag behind a sub-picosecond edge (row 64), 0.105 fF of it in the pfets' gate charge.
      - medium
-     - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing. The stage models miss the same way (row 55).
-     - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
+     - Left out of build/csm and listed on signoff/pending with its error; the same model passes at ss (0.91 of the bound) and in timing. The stage models miss the same way (row 64).
+     - ``upwave check capacitance``; ``upwave:csm-left-out:capacitance:lpflow_clkinvkapwr_1.A/tt_025C_1v80`` on signoff/pending; the case run alone and in its deck at commit ffbb3c5 in a copy, at the playback's settings, a tenth of its step limit, reltol 1e-4 and a 10 fs step, with both charge routes, and driven along its own waveforms at 1, 10 and 100 times slower (scratch decks, not committed)
    * - 50
      - Behind the unseen cases' drivers the Liberty tables miss 5% or 2 ps in 8 to 15 of 36 to 38 delay and slew figures of each cell and corner, most between grid points (worst -21.9% output slew behind a 265 ps resistor edge at ss), where the review's draw found 3 of 108. The 20-80% slew at the pin does not fix the edge's shape, which the library's driver waveform fixes for the tables.
      - high
@@ -278,16 +278,57 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - None in NLDM tables, which hold one capacitance a pin. The stages past 10% stand on signoff/pending (row 39).
      - the stage table of build/reports/rings.md
    * - 54
+     - The receiver half of the capacitance gate held each table to its own samples. Of its 22352 points, the 6236 on the grid are the table values (largest relative difference 4.2e-7), and the 16116 between grid points are refinement's own test points, whose worst share of the bound matched refinement's report on every one of the 36 pins and edges. A table that is wrong where no point was simulated could not fail the gate.
+     - medium
+     - ``upwave check capacitance`` simulates fresh points in every receiver table of every written corner: one inside the table at a third and two thirds of a middle interval, one at two thirds and one third of the last interval of both axes, and, for each table, one at the other quarter of the interval that holds refinement's worst test point. Refinement only simulates middles, so none of them was run before. Each is held to 5% or 0.1 fF. The grid points are reported apart as a check of the writer, and refinement's test points stay held.
+     - tests/test_fresh.py: test_table_altered_between_grid_points_fails_its_fresh_points, test_written_tables_hold_their_fresh_points, the placing and bound tests; the fresh-point table of build/reports/capacitance.md
+   * - 55
+     - The pending check did not know the capacitance gate by its name: a row ``upwave:capacitance:...`` was accepted, and ``upwave:csm-left-out:...`` parked a missed capacitance gate and excused every other gate of that model. Nothing checked that a model left out still missed.
+     - low
+     - The check names the own gates as the command line does (csm, capacitance, sta, rings). ``csm.left_out`` is a table a gate, a pending row names its gate (``upwave:csm-left-out:GATE:CELL.PIN/CORNER``), an entry excuses its own gate alone, and a left-out model that passes that gate fails it.
+     - tests/test_pending.py: test_accuracy_row_refused, test_left_out_row_without_its_gate_refused, test_csm_entry_does_not_excuse_the_capacitance_gate, test_left_out_model_that_passes_fails, test_left_out_model_without_its_row_fails
+   * - 56
+     - OpenSTA 3.1.0 reads receiver_capacitance tables into its receiver model and uses them in no delay calculator. With all 36 receiver groups removed, every calculator gives the same stage and trip figures to the femtosecond on ring inv1_drives_inv8 at tt, and output_current tables for lpflow_clkinvkapwr_1 and _8 with ccs_ceff leave 12 of the ring's 20 stage figures past 10%. Row 39's fix, receiver tables in STA, cannot be built with this OpenSTA.
+     - medium
+     - Stage accuracy is to be shown where the model is played back: every ring with each cell as its model, against the transistor ring. The OpenSTA stage misses stay listed. Not built yet, so the row stands on signoff/pending as ``upwave:review:56``.
+     - the ring playback gate, not built yet
+ROW57PLACEHOLDER
+   * - 58
+     - In the closed model ring a stage is loaded by the next cell's model. lpflow_clkinvkapwr_1 into lpflow_clkinvkapwr_8 through 2 fF: 1.0 fF more at the _8 pin (5% of its pin capacitance) moves the driving stage's slew by +4.3% and delay by +3.8%, and 1.4 fF (5% of its receiver_capacitance2) by +6.0% and +5.3%. A receiver within its own bound fails an exact driver.
+     - high
+     - Trips are to be held in the closed model ring, and each stage to 5% or 2 ps in an open replay, its model driven by the transistor ring's waveform at its pin and loaded by the transistor next stage and net. Not built yet (``upwave:review:58``).
+     - the ring playback gate's open replay, not built yet
+   * - 59
+     - At the package's final 1 pF the falling edge's 80% level (0.36 V) sits beside the first trough (0.3186 V): an N device 1.8% weaker moves t80 by +30.0 ps against a bound of 29.0 ps. The rising edge starts from the last edge's ringing, and its noise ran from 65 to 169 mV as the edge spacing moved from 4.91 to 5.30 ns.
+     - high
+     - Each edge is to run from its own settled state. A crossing is held only where both waveforms pass the level on the same swing by at least 5% of the swing, elsewhere the swing's extreme voltage to 1% of VDD. Not built yet (``upwave:review:59``).
+     - the package gate and its test with a drawn waveform whose level is grazed, not built yet
+   * - 60
+     - The budget left out the second release's own additions, and the slowest two-core run at 046028a (31 minutes) already exceeded the planned half hour. Recomputed: 28 to 43 minutes after the second release, 65 to 89 minutes with SG13G2's cells alone.
+     - high
+     - The build is to become faster before the second release lands, and each release is totalled from ``make bench`` and a two-core ``.ci/run`` on the slowest machine it meets. Not built yet (``upwave:review:60``).
+     - the speed issue's two-core runs, not built yet
+   * - 61
+     - Exp 1's output capacitance from the drive fit, intercept over slope, is 352 and 143 fF (20-80%) and 879 and 617 fF (0-50%) on the handout's driver, 6.5 to 26 times the output dQ/dV of 48 to 66 fF from the same driver's charge tables, because the intercept holds the input edge's delay and the pin-to-output delay.
+     - medium
+     - Output capacitance is to come from the output charge over each swing, and the intercept is to be reported as the intrinsic delay, with the load it stands for beside it under that name. Not built yet (``upwave:review:61``).
+     - the Exp 1 test of output capacitance against a separate charge run, not built yet
+   * - 62
+     - sg13g2_nor2b_1 is Y = !(A + !B_N) = !A & B_N. With B_N as the enable the data path inverts, so a gated ring ported from gated_isobufsrc_2 has four inversions and latches.
+     - medium
+     - A is to be the enable and B_N the data input, named per cell in the library description. Not built yet (``upwave:review:62``).
+     - the SG13G2 gated ring, which must oscillate, not built yet
+   * - 63
      - A stage with a node inside its series stack draws that node's charge through whichever devices conduct, so its charge tables depend on the path and their closing column misses by 0.2 to 3.1 fC (0.1 to 0.19 fC bounds). The node also has a delay of its own: lpflow_isobufsrc_2's a_27_297#, between the four 1 um pull-up devices, floats at 0.48 V while SLEEP is high and must charge from VPWR when SLEEP falls, so SLEEP to X is -12.57% in delay at tt and -14.22% at ss behind nand2_1 into 2 fF, and A to X's output slew +6.04% at tt (2 fF) and -7.73% at ss (0.35 fF).
      - high
      - None built: the node would need to be a model node with its own tables. A stack stage's closure is reported rather than held and its arc is judged by playback. lpflow_isobufsrc_2's two arcs are left out at both corners and listed with their errors; the isolation cells' stage-1 stacks, about a third of the size, pass.
-     - the closure column of build/reports/csm.md; ``upwave check csm``; ``upwave:csm-left-out:lpflow_isobufsrc_2.*`` on signoff/pending
-   * - 55
+     - the closure column of build/reports/csm.md; ``upwave check csm``; ``upwave:csm-left-out:*:lpflow_isobufsrc_2.*`` on signoff/pending
+   * - 64
      - Behind a resistor edge of 0.6 to 0.8 ps into 0.35 fF the stage models draw 0.10 to 0.48 fF more pin charge over the 0-50% swing than the netlist (1.01 to 2.76 of the bound), because the netlist's pin charge lags so fast an edge: on lpflow_clkbufkapwr_4's stage-1 copy with the internal node held at 1.8 V, the first 20% of a rise draws 0.577 fC at a 1 ps ramp and 0.757 fC at 330 ps, while the tables are swept at 100 ps a volt. A first-order lag on the model's pin charge (45 ohm into its 1 fF node) brought the 0-50% swing within the bound on that case but left the 50-80% swing 0.15 fF low, so it was not kept.
      - medium
      - None: the edges lie far below the grid's first 5 ps and the ring band. The arcs that miss are left out of build/csm and listed with their errors; their delay and slew pass in the same cases.
      - ``upwave check capacitance``; ``upwave:csm-left-out:*`` on signoff/pending
-   * - 56
+   * - 65
      - The operating point of a chain of table models left a table in its first Newton steps at ss (lpflow_clkinvkapwr_1's output at 2.259 V, past the 2.25 V end), and the run failed on the table's message.
      - low
      - Every chain node starts from its rest level by ``.nodeset``; the netlist chain gets the same.

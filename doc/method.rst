@@ -313,7 +313,7 @@ The current-source model of an arc is one stage model for each channel-connected
      - the same rows and column
      - charge drawn into the output, Q_out = -integral of (pushed current - I) dt along the same waveform, so the channel current is counted once
 
-A second column, the input held at its highest value, closes each table. Its charge against the rows' ends must agree within 1% of the table's span or 0.1 fC, whichever is larger, or the build fails. At ss the output column misses once the table reaches 0.7 V past a rail, where the drain junctions conduct (lpflow_inputiso1p_1's output stage by 0.14 fC at 2.3 V), which sets the ss margin (design review row 47). The unseen cases take lpflow_clkinvkapwr_1's output 0.71 V past the rail at tt, which sets the tt margin. A stage with a node inside its series stack is the exception. That node's charge is drawn through whichever of the stack's devices conduct, so the charge of the stage's nodes depends on the path between two points and the closing column misses by 0.2 to 3.1 fC. Its closure is reported rather than held, and the playback judges the stage (design review row 54).
+A second column, the input held at its highest value, closes each table. Its charge against the rows' ends must agree within 1% of the table's span or 0.1 fC, whichever is larger, or the build fails. At ss the output column misses once the table reaches 0.7 V past a rail, where the drain junctions conduct (lpflow_inputiso1p_1's output stage by 0.14 fC at 2.3 V), which sets the ss margin (design review row 47). The unseen cases take lpflow_clkinvkapwr_1's output 0.71 V past the rail at tt, which sets the tt margin. A stage with a node inside its series stack is the exception. That node's charge is drawn through whichever of the stack's devices conduct, so the charge of the stage's nodes depends on the path between two points and the closing column misses by 0.2 to 3.1 fC. Its closure is reported rather than held, and the playback judges the stage (design review row 63).
 
 Stages
 ^^^^^^
@@ -699,12 +699,34 @@ The chains of tests/cases/csm/chain.toml put lpflow_clkinvkapwr_1, lpflow_clkbuf
      - 37.23
      - -0.44%
 
-Each arc's delay and slew use at most 0.55 of their bound except lpflow_isobufsrc_2's. Its output stage holds a_27_297# between the SLEEP and a_251_21# devices of its pull-up, four 1 um devices that the tables over the stage's inputs and output cannot give a charge and a delay of their own. With SLEEP high and X low the node floats, and when SLEEP falls it must charge from VPWR before X rises (in the netlist's playback of the nand2_1 case it sits at 0.48 V before the edge and has reached 1.47 V when X passes 10%), so SLEEP to X is 12.6% fast at tt and 14.2% at ss behind nand2_1 into 2 fF, and A to X's slew misses by 6.0% and 7.7% at 2 fF and 0.35 fF (design review row 54). Every other miss is the pin charge over the 0-50% swing behind a resistor edge of 0.6 to 0.8 ps into 0.35 fF, far below the grid's first 5 ps. There the netlist's pin charge lags the edge: on clkbufkapwr_4's stage-1 copy with the internal node held at 1.8 V, the first 20% of a rise draws 0.577 fC at a 1 ps ramp and 0.757 fC at 330 ps, and the tables are swept at the slow rate (design review row 55). The arcs that miss are left out of build/csm and stand on signoff/pending with their measured error. The chains use the left-out models too and hold within 0.8%.
+Each arc's delay and slew use at most 0.55 of their bound except lpflow_isobufsrc_2's. Its output stage holds a_27_297# between the SLEEP and a_251_21# devices of its pull-up, four 1 um devices that the tables over the stage's inputs and output cannot give a charge and a delay of their own. With SLEEP high and X low the node floats, and when SLEEP falls it must charge from VPWR before X rises (in the netlist's playback of the nand2_1 case it sits at 0.48 V before the edge and has reached 1.47 V when X passes 10%), so SLEEP to X is 12.6% fast at tt and 14.2% at ss behind nand2_1 into 2 fF, and A to X's slew misses by 6.0% and 7.7% at 2 fF and 0.35 fF (design review row 63). Every other miss is the pin charge over the 0-50% swing behind a resistor edge of 0.6 to 0.8 ps into 0.35 fF, far below the grid's first 5 ps. There the netlist's pin charge lags the edge: on clkbufkapwr_4's stage-1 copy with the internal node held at 1.8 V, the first 20% of a rise draws 0.577 fC at a 1 ps ramp and 0.757 fC at 330 ps, and the tables are swept at the slow rate (design review row 64). The arcs that miss are left out of build/csm and stand on signoff/pending with their measured error. The chains use the left-out models too and hold within 0.8%.
 
 Capacitance check
 ^^^^^^^^^^^^^^^^^
 
-``upwave check capacitance`` reads each written library with liberty-parser and holds every receiver table to the pin charge that characterisation measured at that point, on every grid point and at every interval midpoint that refinement simulated, to 5% or 0.1 fF. It reports rise_capacitance and fall_capacitance against the 20-80% charge of stage-driven edges from 10 to 100 ps into loads up to the arc's calibration load, the band that the rings use, without a bound. At tt the single values lie up to 18.6% below the charge at the lightest loads. The check then holds each model's pin charge to the netlist's in every unseen case. Both results go to build/reports/capacitance.md.
+``upwave check capacitance`` reads each written library with liberty-parser and holds every receiver table to pin charge measured at points that refinement never simulated. These fresh points are the gate. For each edge of each arc at every written corner it places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - slew, as a share of its interval
+     - load, as a share of its interval
+   * - inside
+     - a third of the middle interval
+     - two thirds of the middle interval
+   * - last
+     - two thirds of the last interval
+     - a third of the last interval
+   * - worst, for each of the two tables
+     - the quarter away from refinement's worst test point, in the interval that holds it
+     - the same
+
+Refinement only ever simulates the middles of its intervals, so no fresh point was run before, and a point of both tables at one place is run once. Each point's driver row is calibrated at the arc's calibration load in the arc's side state, as the grid's rows are, a resistor row finds its resistor again at the point's load, and the table is read at the row's index slew, the index convention of the grid (the pin slew at the point's load is reported beside it). A target that calibration does not reach fails the check. Each point is read in both tables of its edge and held to 5% or 0.1 fF, whichever is larger. The table values on the grid points are compared with the pin charge of the same runs and reported apart, as a check of the writer (largest relative difference 4.2e-7), and refinement's own test points between them stay held to the same bound.
+
+On the build of this tree (``upwave check capacitance`` at commit f9058a3 on the 8-core machine) the 72 fresh points of each corner give 144 table readings, all within the bound: the worst uses 0.81 of it at tt (lpflow_inputiso0n_1 SLEEP_B rise, receiver_capacitance2 at 313 ps and 119 fF, -4.07%) and 0.55 at ss. In the same build folder, whose deck cache returns the 54 probe and sweep decks that characterisation ran, the fresh points run 210 ngspice decks (calibration steps, resistors found again at their loads, and the points) in 59 s of CPU. The whole check took 40 s on two cores (``taskset -c 6,7``, ``UPWAVE_JOBS=2``, at commit f9058a3 with its fresh decks taken out of the cache), which is what the fresh points add to the two-core ``.ci/run`` less the few seconds of the stored comparison.
+
+The check also reports rise_capacitance and fall_capacitance against the 20-80% charge of stage-driven edges from 10 to 100 ps into loads up to the arc's calibration load, the band that the rings use, without a bound. At tt the single values lie up to 18.6% below the charge at the lightest loads. It then holds each model's pin charge to the netlist's in every unseen case. A model that misses stands under its gate in ``csm.left_out`` of library.toml (``[csm.left_out.csm]`` for the playback's delay and slew, ``[csm.left_out.capacitance]`` for the pin charge), which excuses that gate alone, and a model so listed that passes its gate fails it. All results go to build/reports/capacitance.md.
 
 ``upwave histograms`` draws, under build/datasheets/histograms, the playback error of each model arc and the Liberty's error against signoff's own runs (report.json), a PNG an arc with its worst point named.
 

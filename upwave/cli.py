@@ -613,6 +613,9 @@ def fresh_points(arguments, data, libraries, stored):
         items = [item for found in pool.map(one, jobs) for item in found]
     if not items:
         raise UpwaveError("no fresh receiver point was measured")
+    stats = runner.stats
+    log(f"check capacitance: fresh points ran {stats.processes} ngspice decks in {stats.cpu:.0f} s of CPU, "
+        f"{stats.hits} taken from the cache")
     return items
 
 
