@@ -292,7 +292,11 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Stage accuracy is to be shown where the model is played back: every ring with each cell as its model, against the transistor ring. The OpenSTA stage misses stay listed. Not built yet, so the row stands on signoff/pending as ``upwave:review:56``.
      - the ring playback gate, not built yet
-ROW57PLACEHOLDER
+   * - 57
+     - A draw of 108 off-grid points at each of tt and ss (seed 20261221, drivers inv_1, inv_4, buf_2, clkinv_2, nand2_1, nor2_1, clkbuf_1, inv_2 and buf_1) left 4 points at tt and 5 at ss beyond 5% or 2 ps on the Liberty, all behind clkinv_2 or nand2_1 and all but one on lpflow_clkinvkapwr_8 A to Y (worst -10.54% output slew behind nand2_1 at 187.7 ps into 0.97 fF at tt). Pin slews are measured at the cell's pin.
+     - high
+     - The nine points stand as ``upwave:case:draw57-*`` rows with the review's figures until the Liberty passes them. They are played back as cases of tests/cases/csm/unseen.toml with both pin edges, found by tests/cases/csm/find_row57.py, because read as pin edges seven of the nine slews lie below what any driver ramp gives and the two reached do not give the review's errors, while with the pin edge opposite the Liberty's errors agree with the review's within 1 point. The current-source model uses at most 0.25 of its bound on all 18 cases at both corners.
+     - the ``row57`` cases in ``upwave check csm``; tests/test_playback.py: test_case_file_holds_the_draw_of_row_57; ``upwave:case:draw57-*`` on signoff/pending
    * - 58
      - In the closed model ring a stage is loaded by the next cell's model. lpflow_clkinvkapwr_1 into lpflow_clkinvkapwr_8 through 2 fF: 1.0 fF more at the _8 pin (5% of its pin capacitance) moves the driving stage's slew by +4.3% and delay by +3.8%, and 1.4 fF (5% of its receiver_capacitance2) by +6.0% and +5.3%. A receiver within its own bound fails an exact driver.
      - high

@@ -462,11 +462,11 @@ build/csm/CORNER/CELL.PIN.sp is a subcircuit with the cell's port order, whose i
 Playback
 ^^^^^^^^
 
-``upwave check csm`` plays back each arc's model, the constant form of a one-stage arc and the extracted netlist on the cases of tests/cases/csm/unseen.toml, one deck of copies per arc, corner and form, in the same driver chain: a ramp into a kit cell that characterisation never uses (inv_1, inv_4, buf_2, clkinv_2, nand2_1 with B high) or a 1 ps step through a resistor, an optional pin capacitor, a 0 V ammeter, the cell and its load. The other inputs are held at the arc's sensitising level. The cases lie between and beyond the Liberty grid at tt in slew and load, take both edges, and hold the five points of design review row 38; there are 18 and 19 for the inverters and 8 for each arc of the other cells. Delay and output slew of the model are held to the netlist's within 5% or 2 ps. The pin's charge over each swing is read from an integrating node, and ``upwave check capacitance`` holds the model's to the netlist's within 5% or 0.1 fF (design review row 46). Each playback measures the extremes of pin and output, and of each internal node in the model and in the netlist. A netlist that goes past a table fails with a request to widen the margin, and a model that leaves a table fails. The report also gives the Liberty tables, read at the netlist's pin slew and the case's load.
+``upwave check csm`` plays back each arc's model, the constant form of a one-stage arc and the extracted netlist on the cases of tests/cases/csm/unseen.toml, one deck of copies per arc, corner and form, in the same driver chain: a ramp into a kit cell that characterisation never uses (inv_1, inv_4, buf_2, clkinv_2, nand2_1 with B high) or a 1 ps step through a resistor, an optional pin capacitor, a 0 V ammeter, the cell and its load. The other inputs are held at the arc's sensitising level. The cases lie between and beyond the Liberty grid at tt in slew and load, take both edges, and hold the five points of design review row 38 and the nine of row 57, each of the latter with both pin edges, because the review's edge reads as the output's, and the case file gives each target pin slew beside the one that a ramp reaches. There are 20 and 35 for the inverters and 8 for each arc of the other cells. Delay and output slew of the model are held to the netlist's within 5% or 2 ps. The pin's charge over each swing is read from an integrating node, and ``upwave check capacitance`` holds the model's to the netlist's within 5% or 0.1 fF (design review row 46). Each playback measures the extremes of pin and output, and of each internal node in the model and in the netlist. A netlist that goes past a table fails with a request to widen the margin, and a model that leaves a table fails. The report also gives the Liberty tables, read at the netlist's pin slew and the case's load.
 
 The chains of tests/cases/csm/chain.toml put lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_8 in series behind a kit driver or a resistor, with a load on the last output, and play them once with every cell as its model and once as its netlist, in one deck each. The delay from the first pin to the last output and the last output's slew are held to 5% or 2 ps, so that charge counted twice across a boundary between two models shows (design review row 13). Each chain node starts from its rest level (``.nodeset``), because the operating point's first Newton steps otherwise take a table model past its table at ss.
 
-.. list-table:: worst playback error against the netlist over the unseen cases (bound 5% or 2 ps; pin charge: swing and share of the bound of 5% or 0.1 fF), ``upwave check csm`` and ``upwave check capacitance`` on the build of this tree on the 8-core machine (issue 18)
+.. list-table:: worst playback error against the netlist over the unseen cases (bound 5% or 2 ps; pin charge: swing and share of the bound of 5% or 0.1 fF), ``upwave check csm`` and ``upwave check capacitance`` on the build of this tree on the 8-core machine (issue 18; the clkinvkapwr_1 and _8 rows again with the draw's cases of design review row 57, issue 24)
    :header-rows: 1
 
    * - arc, corner
@@ -480,24 +480,24 @@ The chains of tests/cases/csm/chain.toml put lpflow_clkinvkapwr_1, lpflow_clkbuf
      - model pin charge
      - model
    * - clkinvkapwr_1 A-Y, tt
-     - 18
+     - 20
      - -1.47%
-     - -0.92%
+     - -0.91%
      - +10.73%
      - +23.48%
      - -9.77%
      - -19.50%
-     - +5.41% (0-50%, 1.08)
+     - +5.39% (0-50%, 1.08)
      - left out
    * - clkinvkapwr_8 A-Y, tt
-     - 19
-     - -0.68%
-     - -1.09%
-     - +27.43%
-     - +67.62%
-     - +8.74%
-     - -17.37%
-     - +4.05% (0-50%, 0.81)
+     - 35
+     - -0.81%
+     - -1.26%
+     - +27.44%
+     - +74.49%
+     - +8.71%
+     - -18.50%
+     - +4.07% (0-50%, 0.81)
      - written
    * - clkbufkapwr_4 A-X, tt
      - 8
@@ -570,24 +570,24 @@ The chains of tests/cases/csm/chain.toml put lpflow_clkinvkapwr_1, lpflow_clkbuf
      - +12.47% (0-50%, 1.43)
      - left out
    * - clkinvkapwr_1 A-Y, ss
-     - 18
-     - -0.88%
-     - -0.56%
+     - 20
+     - -0.87%
+     - -0.55%
      - +9.57%
-     - +19.66%
+     - +19.64%
      - -13.73%
-     - -21.94%
-     - +4.54% (0-50%, 0.91)
+     - -21.95%
+     - +4.52% (0-50%, 0.90)
      - written
    * - clkinvkapwr_8 A-Y, ss
-     - 19
+     - 35
+     - -0.58%
      - -0.57%
-     - -0.48%
-     - +20.61%
-     - +61.57%
-     - +7.26%
-     - -13.71%
-     - +3.62% (0-50%, 0.72)
+     - +20.63%
+     - +66.80%
+     - +10.06%
+     - -13.70%
+     - +3.56% (0-50%, 0.71)
      - written
    * - clkbufkapwr_4 A-X, ss
      - 8

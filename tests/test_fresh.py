@@ -218,3 +218,18 @@ def test_table_altered_between_grid_points_fails_its_fresh_points(characterised,
     missed = [item for item in items if not item.passed]
     assert missed and {item.edge for item in missed} == {"rise"}
     assert "last" in {item.label for item in missed}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_gives_each_corner_its_points_and_worst_share(order):
+    def item(corner, label, liberty, swing="0_50"):
+        return receiver.judge(CELL, corner, "A", "rise", swing, 20 * PS, 2 * FF, liberty, 2 * FF, on_grid=False, label=label)
+
+    items = [item("tt_025C_1v80", "inside", 2.05 * FF), item("tt_025C_1v80", "inside", 2.02 * FF, "50_80"),
+             item("tt_025C_1v80", "last", 2.3 * FF), item("ss_100C_1v60", "last", 1.99 * FF)]
+
+    lines = {line.split("|")[1].strip(): line for line in receiver.fresh_report(items[::order]).splitlines()
+             if line.startswith("| tt_") or line.startswith("| ss_")}
+
+    assert [part.strip() for part in lines["tt_025C_1v80"].split("|")[2:6]] == ["2", "3", "1", "3.00"]
+    assert [part.strip() for part in lines["ss_100C_1v60"].split("|")[2:6]] == ["1", "1", "0", "0.10"]

@@ -68,7 +68,7 @@ def test_case_file_covers_each_cell():
     assert csm["drivers"] == DRIVERS
     assert csm["cells"] == [CELL, INV8, *TWO_STAGE]
     for cell in (CELL, INV8):
-        mine = playback.for_cell(cases, cell)
+        mine = [case for case in playback.for_cell(cases, cell) if "row57" not in case.name]
         assert 15 <= len(mine) <= 20
         assert {case.driver for case in mine} == {*DRIVERS, playback.RESISTOR}
         assert {case.edge for case in mine} == {"rise", "fall"}
@@ -80,6 +80,27 @@ def test_case_file_covers_each_cell():
     assert row38["clkinvkapwr_8-row38c"].load == pytest.approx(1.16e-15)
     assert sorted(case.load * 1e15 for case in row38.values()) == pytest.approx([1.16, 16.65, 16.65, 44.22, 44.22])
     assert "tests/cases/csm/find_row38.py" in (ROOT / csm["cases"]).read_text()
+
+
+def test_case_file_holds_the_draw_of_row_57():
+    data = cli.config(ROOT / "library.toml")
+    csm = data["csm"]
+
+    cases = playback.load_cases(ROOT / csm["cases"], csm["cells"], csm["drivers"])
+
+    row57 = {case.name: case for case in cases if "row57" in case.name}
+    assert len(row57) == 18
+    assert sorted(case.cell for case in row57.values()) == [CELL] * 2 + [INV8] * 16
+    assert {case.driver for case in row57.values()} == {f"{PREFIX}clkinv_2", NAND}
+    assert sum("-tt-" in name for name in row57) == 8
+    for name in row57:
+        other = name.replace("-rise-", "-fall-") if "-rise-" in name else name.replace("-fall-", "-rise-")
+        assert other in row57 and row57[other].load == row57[name].load
+    assert sorted(name for name, case in row57.items() if case.target) == [
+        "clkinvkapwr_8-row57-tt-clkinv_2-fall-6.36fF", "clkinvkapwr_8-row57-tt-nand2_1-fall-11.59fF"]
+    assert row57["clkinvkapwr_8-row57-tt-nand2_1-fall-11.59fF"].target == pytest.approx(267.8e-12)
+    assert row57["clkinvkapwr_8-row57-ss-nand2_1-rise-256.36fF"].load == pytest.approx(256.36e-15)
+    assert "tests/cases/csm/find_row57.py" in (ROOT / csm["cases"]).read_text()
 
 
 def test_case_file_covers_each_arc_of_the_two_stage_cells():

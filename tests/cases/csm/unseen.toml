@@ -4,8 +4,8 @@
 # level under which pin switches the output in the kit's Verilog
 # slew_grid and load_grid place the pin slew and the load on the index of the tt table of the arc's output edge
 # (build/char/tt_025C_1v80/CELL.json); tests/cases/csm/check_unseen.py checks them and each target_ps to 1%
-# 93 cases; each arc plays back as one deck a corner, which takes on one core 1.5 to 2.5 s of ngspice for the
-# 18 cases of clkinvkapwr_1, 3.8 to 6 s for the 19 of _8, and 0.9 to 2.2 s for the 8 of every other arc
+# 111 cases; each arc plays back as one deck a corner, which takes on one core 1.2 to 2.8 s of ngspice for the
+# 20 cases of clkinvkapwr_1, 2 to 11 s for the 35 of _8, and 0.9 to 2.2 s for the 8 of every other arc
 
 # clkinvkapwr_1, each kit driver
 [[case]]
@@ -383,6 +383,180 @@ ramp_ps = 109.0
 edge = "fall"
 load_ff = 16.65
 target_ps = 76.4
+
+# the design review's draw of row 57 (seed 20261221), lpflow_clkinvkapwr_8 and _1 A to Y, each point at its own
+# corner and with both pin edges; generated: the ramps were found by tests/cases/csm/find_row57.py on the netlists
+# that `upwave extract` wrote at commit ffbb3c5, with ngspice-45
+# the review names one edge a point; read as the pin's edge, seven of the nine pin slews lie below what any ramp
+# gives (the pin edge gets no faster once the ramp is below 150 to 560 ps), and the two that are reached do not give
+# the review's Liberty errors; with the pin edge opposite, the Liberty's errors in upwave check csm agree with the
+# review's within 1 point, so both edges are played back
+# cell, corner, driver, pin edge, load, the review's pin slew, the one that the ramp reaches at that corner:
+#   clkinvkapwr_8 tt  clkinv_2 rise    6.36 fF    81.9 ps    96.51 ps
+#   clkinvkapwr_8 tt  clkinv_2 fall    6.36 fF    81.9 ps    81.82 ps
+#   clkinvkapwr_8 tt  nand2_1  rise    0.97 fF   187.7 ps   273.20 ps
+#   clkinvkapwr_8 tt  nand2_1  fall    0.97 fF   187.7 ps   193.10 ps
+#   clkinvkapwr_8 tt  nand2_1  rise    4.75 fF   189.2 ps   274.44 ps
+#   clkinvkapwr_8 tt  nand2_1  fall    4.75 fF   189.2 ps   194.48 ps
+#   clkinvkapwr_8 tt  nand2_1  fall   11.59 fF   267.8 ps   268.15 ps
+#   clkinvkapwr_8 tt  nand2_1  rise   11.59 fF   267.8 ps   276.83 ps
+#   clkinvkapwr_8 ss  clkinv_2 rise    5.45 fF   134.9 ps   134.96 ps
+#   clkinvkapwr_8 ss  clkinv_2 fall    5.45 fF   134.9 ps   136.93 ps
+#   clkinvkapwr_8 ss  nand2_1  rise    0.93 fF   306.2 ps   371.98 ps
+#   clkinvkapwr_8 ss  nand2_1  fall    0.93 fF   306.2 ps   316.39 ps
+#   clkinvkapwr_8 ss  nand2_1  rise    4.14 fF   308.4 ps   374.38 ps
+#   clkinvkapwr_8 ss  nand2_1  fall    4.14 fF   308.4 ps   318.62 ps
+#   clkinvkapwr_8 ss  nand2_1  rise  256.36 fF   227.7 ps   296.57 ps
+#   clkinvkapwr_8 ss  nand2_1  fall  256.36 fF   227.7 ps   238.29 ps
+#   clkinvkapwr_1 ss  nand2_1  rise     8.2 fF    46.4 ps    66.52 ps
+#   clkinvkapwr_1 ss  nand2_1  fall     8.2 fF    46.4 ps    55.14 ps
+# a case that does not reach its pin slew keeps the ramp nearest the target and gives no target_ps, and an ss case
+# gives its target here only, since check_unseen.py holds target_ps at tt
+[[case]]
+name = "clkinvkapwr_8-row57-tt-clkinv_2-rise-6.36fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 106.7
+edge = "rise"
+load_ff = 6.36
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-clkinv_2-fall-6.36fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 111.3
+edge = "fall"
+load_ff = 6.36
+target_ps = 81.9
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-rise-0.97fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 290.4
+edge = "rise"
+load_ff = 0.97
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-fall-0.97fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 14.4
+edge = "fall"
+load_ff = 0.97
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-rise-4.75fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 290.4
+edge = "rise"
+load_ff = 4.75
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-fall-4.75fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1.0
+edge = "fall"
+load_ff = 4.75
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-fall-11.59fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 757.7
+edge = "fall"
+load_ff = 11.59
+target_ps = 267.8
+
+[[case]]
+name = "clkinvkapwr_8-row57-tt-nand2_1-rise-11.59fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 290.4
+edge = "rise"
+load_ff = 11.59
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-clkinv_2-rise-5.45fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 459.4
+edge = "rise"
+load_ff = 5.45
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-clkinv_2-fall-5.45fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__clkinv_2"
+ramp_ps = 149.0
+edge = "fall"
+load_ff = 5.45
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-rise-0.93fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 405.4
+edge = "rise"
+load_ff = 0.93
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-fall-0.93fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1.4
+edge = "fall"
+load_ff = 0.93
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-rise-4.14fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 405.4
+edge = "rise"
+load_ff = 4.14
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-fall-4.14fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 39.2
+edge = "fall"
+load_ff = 4.14
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-rise-256.36fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 7.4
+edge = "rise"
+load_ff = 256.36
+
+[[case]]
+name = "clkinvkapwr_8-row57-ss-nand2_1-fall-256.36fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1.0
+edge = "fall"
+load_ff = 256.36
+
+[[case]]
+name = "clkinvkapwr_1-row57-ss-nand2_1-rise-8.2fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 1.0
+edge = "rise"
+load_ff = 8.2
+
+[[case]]
+name = "clkinvkapwr_1-row57-ss-nand2_1-fall-8.2fF"
+cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+driver = "sky130_fd_sc_hd__nand2_1"
+ramp_ps = 28.1
+edge = "fall"
+load_ff = 8.2
 
 # clkbufkapwr_4, each kit driver, resistor edges and past the grid
 [[case]]

@@ -10,7 +10,7 @@ upwave characterises standard cells with ngspice and writes the models that Open
 | reports | `upwave reports` | characterisation records | build/reports/CELL.CORNER.md |
 | current-source model | `upwave csm` | extracted netlists, characterisation records, library.toml `[csm]` | build/csm/copies/CELL__stageN.spice (one stage's devices) and CELL__open.spice; build/csm/CORNER/CELL.PIN.sp, .json and .table files (build/study/csm for a model left out) |
 | playback gate | `upwave check csm` | the models, the extracted netlists and kit drivers, tests/cases/csm/unseen.toml and chain.toml, signoff/pending | build/csm/playback/CORNER/CELL.PIN.json, build/reports/csm.md |
-| capacitance gate | `upwave check capacitance` | build/lib, the records, the playback results | build/reports/capacitance.md |
+| capacitance gate | `upwave check capacitance` | build/lib, the records, the playback results; fresh pin-charge runs in every receiver table | build/reports/capacitance.md |
 | rings | `upwave rings` | tests/cases/rings, build/lib, the extracted netlists, the kit's technology LEF | build/rings/CORNER/RING.v, .spef, .sdf and the opened copy's RING.open.v, .spef, .sdf; RING.prediction.json, RING.sim.json (the ngspice ring) |
 | OpenSTA gate | `upwave check sta` | the opened views and build/lib | build/rings/CORNER/RING.sta.json and the runs under build/rings/CORNER/sta |
 | ring gate | `upwave check rings` | the ngspice rings, the OpenSTA runs, the kit's Liberty, signoff/pending | build/rings/rings.json, build/reports/rings.md |
@@ -47,7 +47,7 @@ The library holds the six ring cells, lpflow_clkinvkapwr_1 and _8, lpflow_clkbuf
 
 signoff's arcs check passes all 235 items and its logic check 12 of 12, and the planted NMOS length fault is caught. Per-cell figures (capacitance by both methods and with isolation asserted, drive fits, interpolation error, shift against a ramp, leakage by supply port, kit median by cell) are in doc/method.rst and build/reports.
 
-The current-source model covers every arc of the six cells at tt and ss, 18 models, with a stage model for each channel-connected stage, joined through the internal node (doc/method.rst, Current-source model). Played back behind kit drivers and resistor edges that characterisation never used, 18 and 19 cases for each inverter and 8 for each other arc, the delay and output slew of 16 of the 18 stay within 0.55 of the bound of 5% or 2 ps, where a model of constant capacitors misses the inverters by up to 27% in delay and 68% in slew and the Liberty tables by up to 14% and 22% at points beyond their grid. Three cells in series (lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_8), every cell as its model, agree with the netlist chain within 0.8% in delay and slew. lpflow_isobufsrc_2 misses by up to 14.2% in delay, because a node inside its output stage's stack has a delay of its own. The pin charge of each model is held to the netlist's within 5% or 0.1 fF, and 12 models miss by up to 2.8 times that bound behind a resistor edge under 1.2 ps, where the netlist's pin charge lags the edge. 14 models are therefore written under build/study/csm and listed on signoff/pending with their errors, and 4 are written under build/csm. Every timing group of the six cells carries receiver_capacitance1 and receiver_capacitance2 tables, held to the measured pin charge on and between their points by `upwave check capacitance` (worst 0.98 of the bound over 22352 points). These figures come from the build of this tree on the 8-core machine.
+The current-source model covers every arc of the six cells at tt and ss, 18 models, with a stage model for each channel-connected stage, joined through the internal node (doc/method.rst, Current-source model). Played back behind kit drivers and resistor edges that characterisation never used, 20 and 35 cases for the inverters (the nine points of the design review's draw among them, with both pin edges) and 8 for each other arc, the delay and output slew of 16 of the 18 stay within 0.55 of the bound of 5% or 2 ps, where a model of constant capacitors misses the inverters by up to 27% in delay and 74% in slew and the Liberty tables by up to 14% and 22% at points beyond their grid. Three cells in series (lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_8), every cell as its model, agree with the netlist chain within 0.8% in delay and slew. lpflow_isobufsrc_2 misses by up to 14.2% in delay, because a node inside its output stage's stack has a delay of its own. The pin charge of each model is held to the netlist's within 5% or 0.1 fF, and 12 models miss by up to 2.8 times that bound behind a resistor edge under 1.2 ps, where the netlist's pin charge lags the edge. 14 models are therefore written under build/study/csm and listed on signoff/pending with their errors, and 4 are written under build/csm. Every timing group of the six cells carries receiver_capacitance1 and receiver_capacitance2 tables. `upwave check capacitance` holds them to pin charge that it runs itself at 72 points a corner that refinement never simulated, inside each table, in its last interval and beside refinement's worst test point, and all 288 table readings pass (worst 0.81 of the bound at tt, 0.55 at ss, at commit f9058a3). Their grid values equal the samples behind them within 4.2e-7, a check of the writer. These figures come from the build of this tree on the 8-core machine.
 
 Seven ring oscillators of the test chip (tests/cases/rings: chains of lpflow_clkinvkapwr_1 and of _8, _1 driving _8, lpflow_clkbufkapwr_4 stages, and a ring gated through each isolation cell) are written as Verilog, SPEF and SDF from the kit's wire figures and simulated in ngspice at tt and ss. OpenSTA, reading the written Liberty with each opened ring's SPEF and SDF, predicts every trip within 4.55% of the ngspice ring's high or low time (bound 10%), while the kit's shipped Liberty misses 10% in 10 of the 28 trips (worst +25.0%). 28 of 272 stage delays and slews lie past 10%, most where lpflow_clkinvkapwr_1 and _8 drive each other, and stand on signoff/pending (doc/method.rst, Rings). These figures come from the same build.
 
