@@ -724,7 +724,7 @@ Capacitance check
 
 Refinement only ever simulates the middles of its intervals, so no fresh point was run before, and a point of both tables at one place is run once. Each point's driver row is calibrated at the arc's calibration load in the arc's side state, as the grid's rows are, a resistor row finds its resistor again at the point's load, and the table is read at the row's index slew, the index convention of the grid (the pin slew at the point's load is reported beside it). A target that calibration does not reach fails the check. Each point is read in both tables of its edge and held to 5% or 0.1 fF, whichever is larger. The table values on the grid points are compared with the pin charge of the same runs and reported apart, as a check of the writer (largest relative difference 4.2e-7), and refinement's own test points between them stay held to the same bound.
 
-On the build of this tree (``upwave check capacitance`` at commit f9058a3 on the 8-core machine) the 72 fresh points of each corner give 144 table readings, all within the bound: the worst uses 0.81 of it at tt (lpflow_inputiso0n_1 SLEEP_B rise, receiver_capacitance2 at 313 ps and 119 fF, -4.07%) and 0.55 at ss. In the same build folder, whose deck cache returns the 54 probe and sweep decks that characterisation ran, the fresh points run 210 ngspice decks (calibration steps, resistors found again at their loads, and the points) in 59 s of CPU. The whole check took 40 s on two cores (``taskset -c 6,7``, ``UPWAVE_JOBS=2``, at commit f9058a3 with its fresh decks taken out of the cache), which is what the fresh points add to the two-core ``.ci/run`` less the few seconds of the stored comparison.
+On the build of this tree (``upwave check capacitance`` at commit f9058a3 on the 8-core machine) the 72 fresh points of each corner give 144 table readings, all within the bound: the worst uses 0.81 of it at tt (lpflow_inputiso0n_1 SLEEP_B rise, receiver_capacitance2 at 313 ps and 119 fF, -4.07%) and 0.55 at ss. In the same build folder, whose deck cache returns the 54 probe and sweep decks that characterisation ran, the fresh points run 210 ngspice decks (calibration steps, resistors found again at their loads, and the points) in 59 s of CPU. With those decks taken out of the cache, the whole check took 40 s on two cores (``taskset -c 6,7``, ``UPWAVE_JOBS=2``, commit f9058a3), and nearly all of it is what the fresh points add to the two-core ``.ci/run``.
 
 The check also reports rise_capacitance and fall_capacitance against the 20-80% charge of stage-driven edges from 10 to 100 ps into loads up to the arc's calibration load, the band that the rings use, without a bound. At tt the single values lie up to 18.6% below the charge at the lightest loads. It then holds each model's pin charge to the netlist's in every unseen case. A model that misses stands under its gate in ``csm.left_out`` of library.toml (``[csm.left_out.csm]`` for the playback's delay and slew, ``[csm.left_out.capacitance]`` for the pin charge), which excuses that gate alone, and a model so listed that passes its gate fails it. All results go to build/reports/capacitance.md.
 
