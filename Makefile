@@ -3,7 +3,7 @@ VENV = .venv
 RUN = $(VENV)/bin/python
 UPWAVE = $(RUN) -m upwave.cli
 
-.PHONY: library test bench extract check rings signoff histograms study pending clean
+.PHONY: library test bench extract check rings signoff histograms datasheets study pending clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,7 @@ bench: $(VENV)/installed
 check: library rings
 	$(UPWAVE) check csm
 	$(UPWAVE) check capacitance
+	$(UPWAVE) check yosys
 	$(UPWAVE) check sta
 	$(UPWAVE) check rings
 
@@ -36,6 +37,9 @@ signoff:
 
 histograms:
 	$(UPWAVE) histograms
+
+datasheets:
+	$(UPWAVE) datasheets
 
 # the kit median of every corner on both model sets; the reference check fails where a corner misses,
 # which the study reports rather than stops on

@@ -112,6 +112,7 @@ def test_drive_fit_finds_resistor(drive_times, edge, swing):
     assert abs(fit["intercept"]) < 1e-12
     assert fit["current"] == pytest.approx(drive.SWINGS[swing][0] * VDD / fit["slope"])
     assert fit["residual_max"] < 1e-12
+    assert fit["times"] == pytest.approx(drive_times[(edge, swing)])
 
 
 def test_drive_fit_by_hand():

@@ -46,6 +46,7 @@ def test_missing_file_refused(tmp_path):
     ("upwave:capacitance", "spread above the gate at 5 ps"),
     ("upwave:capacitance:lpflow_clkinvkapwr_1.A/tt_025C_1v80", "pin charge 5.41 percent off"),
     ("upwave:sta", "a warning on the SDF"),
+    ("upwave:yosys", "one signal left undecided at ss"),
 ])
 def test_accuracy_row_refused(key, reason):
     rows = [(f"sky130_ring:liberty:{CELL}", "not characterised, no arcs yet"), (key, reason)]

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import UpwaveError, checks, extract, header, kit as kits, liberty, ngspice, pending, playback, plots, receiver, reports, sdf, store
 from . import ring as rings_module
 from . import sta as sta_module
-from . import arcmodel, cells as cells_module, csm as csm_module, fresh
+from . import arcmodel, cells as cells_module, csm as csm_module, datasheets, fresh, synthesis, verilog
 from .characterise import DRIVER, Characterisation, save
 from .store import write_atomic
 
@@ -263,10 +263,30 @@ def run_reports(arguments, data):
             log(f"report {name} at {corner_name} -> {target}")
 
 
+def run_verilog(arguments, data):
+    """The Verilog view of every written library, each delay proven against the Liberty and the records."""
+    if arguments.models != "combined":
+        raise UpwaveError("the Verilog views are written from build/lib, the library of the combined models")
+    corners = [corner for corner in corners_of(arguments, data) if corner not in data["left_out"]]
+    if not corners:
+        raise UpwaveError("no written corner to give a Verilog view")
+    for corner_name in corners:
+        library = written_library(arguments, data, corner_name)
+        loads = verilog.typical_loads(records_folder(arguments, corner_name))
+        target = write_atomic(Path(arguments.build) / "verilog" / corner_name / f"{data['name']}__{corner_name}.v",
+                              verilog.text(library, loads))
+        modules, paths = verilog.prove(library, target, loads)
+        log(f"verilog {corner_name}: {modules} modules, {paths} specify paths, every delay proven to be the entry it states "
+            f"-> {target}")
+
+
 def run_library(arguments, data):
     run_extract(arguments, data)
     run_characterise(arguments, data)
     run_liberty(arguments, data)
+    # a partial run leaves build/lib as it was, so its views stay too
+    if arguments.models == "combined" and not arguments.cells:
+        run_verilog(arguments, data)
     run_reports(arguments, data)
     if "csm" in data and not arguments.cells and not arguments.corner:
         run_csm(arguments, data)
@@ -587,7 +607,42 @@ def chain_outside(chain, result, models):
 
 def run_check(arguments, data):
     {"csm": run_check_csm, "capacitance": run_check_capacitance, "sta": run_check_sta,
-     "rings": run_check_rings}[arguments.gate](arguments, data)
+     "rings": run_check_rings, "yosys": run_check_yosys}[arguments.gate](arguments, data)
+
+
+def run_check_yosys(arguments, data):
+    """ABC maps the isolation design onto every written library, and Yosys proves each mapped netlist equal to it
+    with the cells of that corner's Verilog."""
+    if arguments.cells:
+        raise UpwaveError(f"check yosys takes no cells or rings ({', '.join(arguments.cells)})")
+    synthesis.require_yosys()
+    libraries = sorted((Path(arguments.build) / "lib").glob("*/*.lib"))
+    if arguments.corner:
+        stray = [corner for corner in arguments.corner if corner not in {path.parent.name for path in libraries}]
+        if stray:
+            raise UpwaveError(f"no written library at {', '.join(stray)} under {Path(arguments.build) / 'lib'}")
+        libraries = [path for path in libraries if path.parent.name in arguments.corner]
+    if not libraries:
+        raise UpwaveError(f"no written library under {Path(arguments.build) / 'lib'}; run upwave library first")
+    results, failures = [], []
+    for library in libraries:
+        corner = library.parent.name
+        verilog = Path(arguments.build) / "verilog" / corner / f"{library.stem}.v"
+        start = time.monotonic()
+        try:
+            found = synthesis.check(library, verilog, synthesis.DESIGN, Path(arguments.build) / "yosys" / corner)
+        except UpwaveError as error:
+            results.append({"corner": corner, "problem": str(error)})
+            failures.append(f"{corner}: {error}")
+            log(f"check yosys {corner}: {error}")
+            continue
+        results.append({"corner": corner, **found})
+        log(f"check yosys {corner}: {synthesis.summary(found)} in {time.monotonic() - start:.1f} s -> {found['mapped']}")
+    text = synthesis.report(synthesis.DESIGN, results, store.tool_version(["yosys", "-V"]))
+    target = write_atomic(Path(arguments.build) / "reports" / "yosys.md", text)
+    log(f"check yosys: report -> {target}")
+    if failures:
+        raise UpwaveError("; ".join(failures))
 
 
 def fresh_points(arguments, data, libraries, stored):
@@ -850,6 +905,45 @@ def run_histograms(arguments, data):
     log(f"histograms: {len(written)} figures -> {folder}")
 
 
+def run_datasheets(arguments, data):
+    """build/datasheets/CORNER/CELL.pdf for every cell of every written library; a cell whose figure lacks its data
+    fails, and its old sheet is removed. With --png, one page of one sheet instead."""
+    build = Path(arguments.build)
+    corners = arguments.corner or [corner for corner in data["corners"]
+                                   if library_file(build, corner, data["name"], "lib").is_file()]
+    if not corners:
+        raise UpwaveError(f"no written library under {build / 'lib'}; run upwave library first")
+    revision = datasheets.revision(Path(__file__).resolve().parent.parent)
+    folder = build / "datasheets"
+    if arguments.png or arguments.page:
+        parts = (arguments.page or "").split("/", 2)
+        if not arguments.png or len(parts) != 3 or not all(parts):
+            raise UpwaveError("--png and --page go together, the page as CELL/CORNER/PAGE "
+                              "(lpflow_clkinvkapwr_1/tt_025C_1v80/delay/A-Y/fall)")
+        cell, corner, key = parts
+        library = receiver.read_library(written_library(arguments, data, corner))
+        names = [name for name in library.cells if cell in (name, plots.short(name))]
+        if not names:
+            raise UpwaveError(f"{cell} is not a cell of the library at {corner}")
+        datasheets.write_png(build, data, corner, names[0], library, revision, key, Path(arguments.png))
+        log(f"datasheets: {plots.short(names[0])} at {corner} page {key} -> {arguments.png}")
+        return
+
+    start = time.monotonic()
+    libraries = {corner: receiver.read_library(written_library(arguments, data, corner)) for corner in corners}
+    jobs = []
+    for corner, library in libraries.items():
+        stray = [name for name in arguments.cells if name not in library.cells]
+        if stray:
+            raise UpwaveError(f"{', '.join(stray)} is not a cell of the library at {corner}")
+        jobs += [(corner, name) for name in arguments.cells or library.cells]
+    sheets, failures = datasheets.write_many(build, data, libraries, jobs, revision, folder, log)
+    log(f"datasheets: {len(sheets)} of {len(jobs)} written, {sum(len(sheet.pages) for sheet in sheets)} pages, in "
+        f"{time.monotonic() - start:.0f} s, commit {revision}")
+    if failures:
+        raise UpwaveError(f"{len(failures)} datasheets not written: " + " | ".join(failures))
+
+
 def run_pending(arguments, data):
     rows = pending.read(arguments.file)
     print(pending.show(rows))
@@ -876,6 +970,8 @@ def main(argv=None):
             step.add_argument("--cached", action="store_true", help="fail if any deck is not in the cache")
         step.add_argument("--model-form", choices=("devices", "section", "lib"), default="devices",
                           help="load the section cut down to the devices used (default), the whole section, or by .lib")
+    view = steps.add_parser("verilog", help="write build/verilog/CORNER/NAME__CORNER.v from build/lib and prove its delays")
+    view.add_argument("--corner", action="append", help="corner (default: those of the written library)")
     model = steps.add_parser("csm", help="current and charge tables of the [csm] cells and their playback subcircuits")
     model.add_argument("cells", nargs="*", help="cells (default: those of [csm])")
     model.add_argument("--corner", action="append", help="corner (default: those of [csm])")
@@ -883,11 +979,16 @@ def main(argv=None):
     ring_step = steps.add_parser("rings", help="Verilog, SPEF and SDF of each ring case and its ngspice ring under build/rings")
     ring_step.add_argument("cells", nargs="*", help="rings (default: every case of [rings])")
     ring_step.add_argument("--corner", action="append", help="corner (default: those of the written library)")
-    check = steps.add_parser("check", help="the project's own gates: csm (playback), capacitance, sta or rings")
-    check.add_argument("gate", choices=("csm", "capacitance", "sta", "rings"))
+    check = steps.add_parser("check", help="the project's own gates: csm (playback), capacitance, sta, rings or yosys")
+    check.add_argument("gate", choices=("csm", "capacitance", "sta", "rings", "yosys"))
     check.add_argument("cells", nargs="*", help="cells of [csm] or rings of [rings] (default: all)")
     check.add_argument("--corner", action="append", help="corner (default: those of [csm])")
     steps.add_parser("histograms", help="error histograms of the playback and of signoff's arc runs under build/datasheets")
+    sheets = steps.add_parser("datasheets", help="a PDF datasheet of every cell of every written library under build/datasheets")
+    sheets.add_argument("cells", nargs="*", help="cells (default: every cell of each library)")
+    sheets.add_argument("--corner", action="append", help="corner (default: every written library's)")
+    sheets.add_argument("--png", help="write one page as a PNG here instead, the page named by --page")
+    sheets.add_argument("--page", help="CELL/CORNER/PAGE, such as lpflow_clkinvkapwr_1/tt_025C_1v80/delay/A-Y/fall")
     study = steps.add_parser("corners", help="tabulate the kit median of each corner and model set, and the cells each library left out")
     study.add_argument("--sets", nargs="+", default=["combined", "discrete"], help="model sets (default combined discrete)")
     listed = steps.add_parser("pending", help="print signoff/pending and fail if an accuracy check stands on it")
@@ -896,7 +997,7 @@ def main(argv=None):
     actions = {"extract": run_extract, "characterise": run_characterise, "liberty": run_liberty,
                "reports": run_reports, "library": run_library, "bench": run_bench, "corners": run_corners,
                "pending": run_pending, "csm": run_csm, "check": run_check, "histograms": run_histograms,
-               "rings": run_rings}
+               "datasheets": run_datasheets, "rings": run_rings, "verilog": run_verilog}
     try:
         data = config(arguments.config) if arguments.step != "pending" else {}
         if arguments.step != "pending":

@@ -11,7 +11,8 @@ SWINGS = {"20_80": (0.6, math.log(4.0)), "0_50": (0.5, math.log(2.0))}
 
 
 def fit(loads, times, swing, vdd):
-    """Least-squares line of swing time against load: current, effective resistance, intercept, residual."""
+    """Least-squares line of swing time against load: current, effective resistance, intercept, residual, and the
+    times it was fitted to."""
     loads = np.asarray(loads, float)
     times = np.asarray(times, float)
     if len(loads) != len(times):
@@ -27,7 +28,7 @@ def fit(loads, times, swing, vdd):
     residual = times - (slope * loads + intercept)
     return {"slope": float(slope), "current": float(share * vdd / slope), "resistance": float(slope / logarithm),
             "intercept": float(intercept), "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
-            "residual_max": float(np.max(np.abs(residual)))}
+            "residual_max": float(np.max(np.abs(residual))), "times": times.tolist()}
 
 
 def measure(context, timed, pin_cap):

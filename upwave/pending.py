@@ -3,7 +3,7 @@ from pathlib import Path
 from . import UpwaveError
 
 SIGNOFF_ACCURACY = {"reference", "arcs"}
-OWN_ACCURACY = {"csm", "capacitance", "rings", "sta"}
+OWN_ACCURACY = {"csm", "capacitance", "rings", "sta", "yosys"}
 MODEL_GATES = ("csm", "capacitance")
 NOT_BUILT = "not built yet"
 LEFT_OUT_ROW = "upwave:csm-left-out:"

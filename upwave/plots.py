@@ -87,29 +87,34 @@ def heading(cell, corner, arc, panels):
     return f"{short(cell)} {corner} {arc}, worst {quantity}: {worded(found)}"
 
 
+def histograms(axes, panels, against, form, outlines=None):
+    """One histogram of percent error a quantity, each on its own axis of axes."""
+    for axis, (quantity, points) in zip(axes, panels.items()):
+        errors = [found.percent for found in points]
+        outlined = [found.percent for found in (outlines or {}).get(quantity, [])]
+        reach = 1.2 * max(TIMING_PCT, *map(abs, errors + outlined))
+        bins = np.linspace(-reach, reach, BINS + 1)
+        axis.hist(errors, bins=bins, color="tab:blue", alpha=0.75, label=form)
+        if outlined:
+            axis.hist(outlined, bins=bins, histtype="step", color="black", linewidth=1.5,
+                      label="constant capacitances")
+        axis.axvline(-TIMING_PCT, color="tab:red", linestyle="--")
+        axis.axvline(TIMING_PCT, color="tab:red", linestyle="--",
+                     label=f"bound {TIMING_PCT:g}% (or {TIMING_FLOOR * 1e12:g} ps)")
+        found = worst(points)
+        axis.axvline(found.percent, color="tab:orange", linewidth=2, label=f"worst: {found.label}")
+        axis.set_title(f"{quantity}, {len(points)} points; worst {worded(found)}", fontsize=9)
+        axis.set_xlabel(f"{form} against {against} (%)")
+        axis.set_ylabel("points")
+        axis.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axis.legend(fontsize=8, loc="best")
+
+
 def draw(path, title, panels, against, form, outlines=None):
     """One histogram panel of percent error for each quantity, written as a PNG whose Title text is title."""
     figure, axes = plt.subplots(1, len(panels), figsize=SIZE, dpi=DPI, layout="constrained", squeeze=False)
     try:
-        for axis, (quantity, points) in zip(axes[0], panels.items()):
-            errors = [found.percent for found in points]
-            outlined = [found.percent for found in (outlines or {}).get(quantity, [])]
-            reach = 1.2 * max(TIMING_PCT, *map(abs, errors + outlined))
-            bins = np.linspace(-reach, reach, BINS + 1)
-            axis.hist(errors, bins=bins, color="tab:blue", alpha=0.75, label=form)
-            if outlined:
-                axis.hist(outlined, bins=bins, histtype="step", color="black", linewidth=1.5,
-                          label="constant capacitances")
-            axis.axvline(-TIMING_PCT, color="tab:red", linestyle="--")
-            axis.axvline(TIMING_PCT, color="tab:red", linestyle="--",
-                         label=f"bound {TIMING_PCT:g}% (or {TIMING_FLOOR * 1e12:g} ps)")
-            found = worst(points)
-            axis.axvline(found.percent, color="tab:orange", linewidth=2, label=f"worst: {found.label}")
-            axis.set_title(f"{quantity}, {len(points)} points; worst {worded(found)}", fontsize=9)
-            axis.set_xlabel(f"{form} against {against} (%)")
-            axis.set_ylabel("points")
-            axis.yaxis.set_major_locator(MaxNLocator(integer=True))
-            axis.legend(fontsize=8, loc="best")
+        histograms(axes[0], panels, against, form, outlines)
         figure.suptitle(title, fontsize=10)
 
         # rendered whole before the file is replaced

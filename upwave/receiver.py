@@ -47,6 +47,7 @@ class Cell:
     name: str
     inputs: dict
     timings: dict
+    group: object = None
 
 
 @dataclass
@@ -164,7 +165,7 @@ def read_library(path):
 
     cells = {}
     for group in library.get_groups("cell"):
-        cell = Cell(str(text_value(group.args[0])).strip('"'), {}, {})
+        cell = Cell(str(text_value(group.args[0])).strip('"'), {}, {}, group)
         for pin in group.get_groups("pin"):
             pin_name = str(text_value(pin.args[0])).strip('"')
             if str(text_value(pin.get("direction"))).strip('"') == "input":
