@@ -292,6 +292,15 @@ The receiver tables share the grid of the delay table of their input edge. recei
 
 Energies are in the unit of the capacitive load unit times the voltage unit squared (pJ in the kit's header), and leakage in its leakage_power_unit. VPB's groups carry the nwell's share; signoff sums every port of a state or arc.
 
+Verilog
+-------
+
+``upwave verilog``, run by ``make library`` after the Liberty step, writes build/verilog/CORNER/sky130_ring__CORNER.v from each written library. It holds one module a cell, with the output and then the inputs as ports and the supply ports in the kit's order (KAPWR where the cell has it, VPWR, VGND, VPB, VNB) under ```ifdef USE_POWER_PINS``. An ``assign`` carries the Liberty function, and the specify block has one path a timing arc, its polarity from the arc's sense (``-=>`` for negative_unate, ``+=>`` for positive_unate) and its condition from the arc's ``when`` (``if (!SLEEP) (A +=> X)``).
+
+Each delay is one entry of the arc's cell_rise or cell_fall table: the index_1 point nearest the typical input slew and the index_2 point nearest the typical load, a tie taking the lower point. The kit's Liberty header names no typical slew or load, so the typical slew is 50 ps, the drive fit's input edge, and the typical load of an arc is the calibration load of its pin, the middle load of the first grid. No table has an index point at 50 ps, so the entries lie at 33.5 ps on most arcs. The comment on each path names both entries, their indices and index values. Delays are whole femtoseconds under ```timescale 1fs/1fs``, rounded half to even, because Yosys's ``read_verilog -specify`` keeps a real delay only as a rounded string and warns on it.
+
+The step then reads the Liberty and the view back and proves each delay: every arc has exactly one path of the right polarity and an equivalent condition, every stated entry is the one the rule picks, and every delay equals that entry. A missing module, an unread line or an empty specify block fails the step. tests/test_verilog.py moves each delay to the next index point along either axis, and by 1 fs, on a copy, and each fails. The function is run in Icarus Verilog against the truth table, and Icarus and Yosys read the written file with no warning.
+
 Current-source model
 --------------------
 
@@ -730,6 +739,44 @@ The check also reports rise_capacitance and fall_capacitance against the 20-80% 
 
 ``upwave histograms`` draws, under build/datasheets/histograms, the playback error of each model arc and the Liberty's error against signoff's own runs (report.json), a PNG an arc with its worst point named.
 
+Yosys check
+^^^^^^^^^^^
+
+``upwave check yosys`` maps tests/cases/yosys/isolation.v, 14 outputs of data bits held low and held high by their own enables, passed by one enable, inverted and passed inverted, onto each written library with ``synth``, ``abc -liberty`` and ``stat -liberty`` (upwave/tcl/yosys_map.tcl). The mapped netlist must hold only cells of the library, and its area must equal the sum of their Liberty areas. Yosys then proves every output bit of the mapped netlist equal to the source with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert`` (upwave/tcl/yosys_equiv.tcl), with each cell's behaviour read from the corner's Verilog view without power pins. The design has no registers, so each output is proven over all of its inputs. A signal left unproven fails, whether it differs or is undecided, and so do a non-zero exit, a Yosys warning, a log without one of its steps, and a missing tool or file. Both corners map to 16 cells (four each of lpflow_clkinvkapwr_1, lpflow_inputiso0n_1, lpflow_inputiso1p_1 and lpflow_isobufsrc_2) and prove 14 of 14 signals. ABC picks neither lpflow_clkinvkapwr_8 nor lpflow_clkbufkapwr_4, so the proof does not reach their modules. build/reports/yosys.md gives the cells, area and proof of each corner.
+
+Datasheets
+^^^^^^^^^^
+
+``upwave datasheets`` writes build/datasheets/CORNER/CELL.pdf for every cell of every written library, one page a figure. Each page's footer names the commit (``git rev-parse --short HEAD``, marked +dirty when a tracked file differs), the command, the UTC time of the run and the newest modification time of the files it read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - page
+     - shows
+     - read from
+   * - summary
+     - function, pin capacitances, arcs and the list of pages
+     - record, written Liberty
+   * - delay/ARC/EDGE
+     - delay and output slew against load for five input slews of the table, with signoff's own runs and the drive fit's runs off the grid as markers
+     - written Liberty, signoff's report.json, record
+   * - capacitance/PIN
+     - both methods over every swing of both edges, the stage rows at the calibration load, the 10 to 100 ps band and the Liberty's values
+     - record, written Liberty
+   * - drive/ARC
+     - swing time against load with the fitted line, its intercept, current and effective resistance
+     - record
+   * - model/ARC
+     - output current and both charges of each stage over V_in and V_out, a live node at its rest level, a left-out model labelled with its gate
+     - build/csm or build/study/csm, library.toml ``csm.left_out``
+   * - errors/ARC
+     - the playback's and signoff's error histograms
+     - build/csm/playback, signoff's report.json
+
+The table values are direct runs at their grid points. A signoff run is placed by the slew and load that its item states, at its slowest side state. The drive fit is computed again from its stored swing times, and the band's mean from the record's charge points, and a record that disagrees with either by more than one part in a million is refused. A figure whose data is missing or garbled fails with its cell, corner and figure named, and that cell's PDF is removed rather than written without it.
+
+
 Rings
 -----
 
@@ -876,7 +923,7 @@ The Liberty step writes a corner to build/lib and build/study/MODELS only when e
 Parts not built yet
 -------------------
 
-The current-source model of the two-stage and isolation cells, the Verilog views with specify blocks, the Yosys check, the datasheets and the parts listed in signoff/pending are not built yet. A chain of current-source models must be played back against the transistor netlist as well as a single stage, so that charge counted on both sides of a boundary shows.
+The package pin and board trace release, the SG13G2 cells, the rings played back with the current-source models and the other parts listed in signoff/pending are not built yet.
 
 Results
 -------
